@@ -1,0 +1,64 @@
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+# The guard-ring rule only needs klayout.db: the project's venv has it, and so has the kit's Python.
+KLAYOUT_PYTHON = $(firstword $(wildcard $(VENV)/bin/python) $(PYTHON_EXE) python3)
+
+DESIGN := design/lcvco16.toml
+CELLS := lcvco16_stage
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all venv netlist layout check-guard signoff test clean
+
+all: netlist layout
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# SCHEMATICS
+netlist: $(NETLISTS)
+
+build/design/lcvco16.tcl: $(DESIGN) xschem/design_tcl.py
+	@mkdir -p $(@D)
+	python3 xschem/design_tcl.py $< $@
+
+# xschem wants a folder of its own in HOME, and runs started together must keep their undo buffer in memory.
+build/netlist/%.spice: xschem/%.sch build/design/lcvco16.tcl
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1; source build/design/lcvco16.tcl' \
+		-o $(@D) -N $(@F) $< > build/netlist/$*.xschem.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.xschem.log)"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol for $* (PDK=$(PDK))"; rm -f $@; exit 1; }
+
+# LAYOUT
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py $(DESIGN)
+	@mkdir -p $(@D)
+	rm -f $@
+	DESIGN=$(DESIGN) OUTPUT=$@ klayout -zz -r $< > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
+	@test -s $@ || { cat build/gds/$*.log; echo "no layout written for $*"; exit 1; }
+
+check-guard: build/gds/lcvco16_stage.gds
+	$(KLAYOUT_PYTHON) layout/guard_ring.py $<
+
+# SIGN-OFF
+signoff: netlist layout
+	signoff run signoff/lcvco16.toml
+
+# TESTS
+test: venv
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,118 @@
+Review of the lcvco16 plan
+==========================
+
+Each finding of the design review of the lcvco16 plan (DR-1 to DR-12) has one row below, with the test or run that will show its fix. A finding is covered here when that test runs in this repository now. Otherwise the row names the later part, in the plan's order of work, that brings the test:
+
+- valphi tables
+- inductor model, tank and our extraction
+- ring condition, discrimination, start-up and sizing (valphi ring and size)
+- ring schematic, benches and datasheet
+- ring layout and extraction, with the ring rows and faults
+- hand-over views
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - DR-1
+     - critical
+     - With ``en`` gating the shared tail mirror, 100 µA must charge sixteen tail gates, which takes about 2 ns at L = 0.13 µm and 12 ns at 0.5 µm, so start-up fails before the ring grows.
+     - The reference and the gate line stay biased, and ``en`` drives a series switch in every tail source. valphi models the switch turn-on and the charge shared on the gate line.
+     - ``ring`` bench ``t90_ns`` at ss (ring schematic, benches and datasheet). valphi's predicted gate-line disturbance against a transient of the bias network (valphi ring and size).
+   * - DR-2
+     - critical
+     - A differential conductance was mixed with per-device g_m, so the hand case (N = 8, Q = 10, R_diff = 543 Ω) gave a threshold of 1.99 mS instead of 3.99 mS.
+     - One half-circuit convention (per-device g_m, per-side loss 2/R_diff) for threshold, growth, noise amplitude and swing.
+     - valphi tests against the hand case and the eigenvalues of the per-device nodal ring (valphi ring and size). Accuracy rows on the extracted ring (ring layout and extraction).
+   * - DR-3
+     - major
+     - With the cross pair stronger than the tank loss, the linear model gives a negative Q_eff and a phase sensitivity far from the large-signal one.
+     - The linear model is used only for start-up and mode selection, and frequency, swing and mismatch sensitivity come from the large-signal balance.
+     - A valphi test in the coupled regime against a schematic ring transient (ring schematic, benches and datasheet). ``accuracy_f`` and ``accuracy_swing`` (ring layout and extraction).
+   * - DR-4
+     - critical
+     - A source capacitor does nothing (shared source) or gives a lead that favours the backward mode (split sources), and C_gd alone was credited with only 1.04 to 1.05.
+     - A lag element in every coupling path, sized for a discrimination of at least 1.10 at every corner. Source capacitors are never used.
+     - Partly covered here: ``lcvco16_stage`` carries a series ``rppd`` gate resistor. The discrimination test and the lead element that must lower it come with valphi ring and size, and ``start_mode`` and ``start_mode_mc`` with the ring schematic and benches.
+   * - DR-5
+     - major
+     - A half-width tail moves one step to about 32° (coupling tail) or 17° (cross tail) but lengthens start-up by only 10% to 30%, so it cannot fail the start-up row in a design with margin.
+     - The row-3 entry stays, entries of the same patch are added for the phase step and swing rows, and valphi predicts the faulted ring first.
+     - The three ``[[fault]]`` entries in ``signoff run`` (ring layout and extraction).
+   * - DR-6
+     - major
+     - The inductor model had no corner or temperature dependence, so its loss at ss and 85 °C was 1.27 to 1.61 times too low.
+     - Corner parameters ``rsh_tm2`` and ``rho_sub`` and 3800 ppm/K in the model, with the same values in valphi.
+     - An inductor test of one geometry by hand at 85 °C (inductor model, tank and our extraction). The rows at ss (ring layout and extraction).
+   * - DR-7
+     - major
+     - Nothing budgeted systematic capacitance differences between tanks, and a longer crossed link alone gives 8° or more.
+     - Eight identical links with dummy crossovers, matched output routes, and our own check that holds every tank node within 0.5 fF of the mean.
+     - The symmetry check and its test netlists (inductor model, tank and our extraction). Row ``phase_step`` (ring layout and extraction).
+   * - DR-8
+     - major
+     - At 60 s per extracted ``ring`` run and a band-code search inside every run, CI on 2 cores passes 60 minutes.
+     - A 6 ns run at the design point's band code, and a 48-minute budget that is measured once the ring is extracted. Over 45 minutes is a fault to fix without dropping samples or corners.
+     - The extracted run time and the CI wall time (ring layout and extraction).
+   * - DR-9
+     - minor
+     - A ``tune`` run that settles backward reports a frequency below the tank resonance as a band edge.
+     - ``tune`` runs start like ``ring`` and print no frequency unless they settle forward.
+     - The ``tune`` mode check with a case that forces the backward mode (ring schematic, benches and datasheet).
+   * - DR-10
+     - not a fault
+     - The ``3sigma`` statistic was read as the spread alone. The sign-off command judges mean ± 3σ against the bounds.
+     - None. The row's text states the reading.
+     - Row ``phase_step_mc`` (ring layout and extraction).
+   * - DR-11
+     - minor
+     - The kit's LVS deck takes ``inductor3`` ports ``LA`` and ``LB`` on TopMetal1 and ``LC`` on TopMetal2, and labels on other layers read as open.
+     - Listed among the plan's traps.
+     - Covered here: LVS of ``lcvco16_stage``.
+   * - DR-12
+     - major
+     - The kit's length mismatch does not shrink with area and may push the per-tank capacitance sigma past 0.3 to 0.7 fF on short varactor devices.
+     - valphi predicts the step spread from the kit's mismatch parameters, and varactor devices are not drawn at minimum length.
+     - valphi's predicted spread (valphi ring and size) against the 40-sample ``phase_step_mc`` result (ring layout and extraction).
+
+Cases of the second review
+--------------------------
+
+All five cases held for the plan. The runs and figures are in ``doc/review_cases.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Fix or rule
+     - Test or run, status
+   * - 1
+     - A gate-drain capacitor, MIM or C_gd, joins two tanks both ways and gives a discrimination of exactly 1.000 (100 Ω series resistor 1.149, lead network 0.818).
+     - The lag element is the series ``rppd`` gate resistor. valphi's ring model takes discrimination from the full nodal eigenvalues with every capacitor stamped at both ends and credits nothing to C_gd.
+     - Fixed in ``lcvco16_stage``. The study's rows become valphi's ring tests (valphi ring and size).
+   * - 2
+     - A lag element alone leaves a few percent of noise starts backward (2.5% at 1.10), and the backward mode is stable at full swing. One fixed noise draw hides it.
+     - A start circuit sets the direction when ``en`` rises. The start rows run at least eight noise seeds per corner and one start from a 10 mV backward residual.
+     - Not built yet, ``ring:start_direction`` (ring schematic, benches and datasheet).
+   * - 3
+     - Coupling of about k = 0.002 between coils at 200 µm pitch moves a step by up to 2.7° at Q_eff = 17 when stage 7 sits next to stage 0.
+     - Mutual inductances between all tank coils from the drawn turns go into the extracted ring and valphi's step prediction, and the floorplan is chosen from them.
+     - Not built yet, ``extract:mutual_inductance`` (ring layout and extraction).
+   * - 4
+     - A 30 µm lead pair adds about 19 pH to a 450 pH tank, which lowers the frequency by 0.4 GHz unseen by extraction and valphi alike.
+     - Series R and L of every tank lead and stage link from the drawn geometry, in the extracted netlist and in valphi's tank, with one lead checked by hand.
+     - Not built yet, ``extract:lead_rl`` (inductor model, tank and our extraction).
+   * - 5
+     - At 1.4 V differential peak the varactor sees 1.70 V at ``vtune_lo`` but only 1.30 V at mid tuning, where the ``ring`` bench runs.
+     - ``vgs_max_v`` is the worst of runs at ``vtune_lo`` and ``vtune_hi`` at every corner, and valphi's stress prediction uses ``vtune_lo`` for the varactor.
+     - Not built yet, ``ring:vgs_at_tuning_ends`` (ring schematic, benches and datasheet).
