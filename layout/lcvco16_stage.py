@@ -133,9 +133,10 @@ def abba(stage, y, group, nets, buses):
     Every source and both dummies sit on one source bar, which is returned with the bus ends of every net.
     """
     w, l, ng = design[group]["w"], design[group]["l"], design[group]["ng"]
-    pitch = 4.0
+    width = um(ng * (l + 0.38e-6)) + 0.30
+    pitch = width + 1.6
     order = "DABBAD"
-    first = -((len(order) - 1) * pitch + um(ng * (l + 0.38e-6)) + 0.30) / 2
+    first = -((len(order) - 1) * pitch + width) / 2
     risers = {net: [] for net in buses}
     sources = []
     for index, side in enumerate(order):
@@ -235,7 +236,8 @@ def build():
     # TAILS AND ENABLE SWITCHES
     tail, switch = design["tail"], design["switch"]
     tails = {}
-    for name, x, bar, riser in (("x", -11.5, xs_bar, -4.7), ("c", 2.9, cs_bar, 4.7)):
+    tail_width = um(tail["ng"] * (tail["l"] + 0.38e-6)) + 0.30
+    for name, x, bar, riser in (("x", -1.0 - tail_width, xs_bar, -6.0), ("c", 1.0, cs_bar, 4.2)):
         device = stage.mos("nmos", x, -42.0, tail["w"], tail["l"], tail["ng"])
         tails[name] = device
         stage.via("Metal2", riser, centre(bar)[1])
@@ -252,7 +254,8 @@ def build():
     stage.label("Metal3", -edge - 0.25, -36.75, -edge + 0.25, -36.25, "nbias")
 
     enable, switches = [], []
-    for name, x, riser in (("x", -9.5, -7.0), ("c", 4.1, 6.5)):
+    switch_width = um(switch["ng"] * (switch["l"] + 0.38e-6)) + 0.30
+    for name, x, riser in (("x", -1.0 - switch_width, -7.0), ("c", 1.0, 6.5)):
         device = stage.mos("nmos", x, -50.0, switch["w"], switch["l"], switch["ng"])
         switches.append(device)
         top = centre(tails[name]["source"])[1]
@@ -276,7 +279,7 @@ def build():
     tune = []
     for sign in (-1, 1):
         width = um(varactor["ng"] * (varactor["l"] + 0.38e-6)) + 0.30
-        x = -22.0 if sign < 0 else 22.0 - width
+        x = -26.0 if sign < 0 else 26.0 - width
         device = stage.mos("pmos", x, -40.0, varactor["w"], varactor["l"], varactor["ng"])
         right = x + width
         stage.box("Metal1", device["drain"][0], device["drain"][1], right + 0.62, device["drain"][3])
