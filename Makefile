@@ -12,7 +12,7 @@ CELLS := lcvco16_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlist layout check-guard signoff test clean
+.PHONY: all venv netlist layout check-guard signoff test study-inductor clean
 
 all: netlist layout
 
@@ -59,6 +59,10 @@ signoff: netlist layout
 # TESTS
 test: venv
 	$(PYTHON) -m pytest -q
+
+# The study behind doc/inductor_lvs.md takes about 6 minutes on one thread.
+study-inductor:
+	tests/cases/inductor_lvs/run.sh
 
 clean:
 	rm -rf build

@@ -1,0 +1,6 @@
+* ind3_tank by hand with 5.56 fF on LA and LB, and w 10% wide
+.subckt ind3_tank LA LC LB sub
+XL1 LA LC LB sub inductor3 w=5.5u s=2.1u d=60u nr_r=2 m=1
+CLA LA sub 5.56f
+CLB LB sub 5.56f
+.ends

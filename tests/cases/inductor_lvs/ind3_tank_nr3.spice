@@ -1,0 +1,4 @@
+* inductor3 tank, three turns
+.subckt ind3_tank LA LC LB sub
+L1 LA LC LB sub inductor3 w=5u s=2.1u d=60u nr_r=3 m=1
+.ends
