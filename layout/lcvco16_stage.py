@@ -133,7 +133,7 @@ def abba(stage, y, group, nets, buses):
     Every source and both dummies sit on one source bar, which is returned with the bus ends of every net.
     """
     w, l, ng = design[group]["w"], design[group]["l"], design[group]["ng"]
-    width = um(ng * (l + 0.38e-6)) + 0.30
+    width = span(ng, l)
     pitch = width + 1.6
     order = "DABBAD"
     first = -((len(order) - 1) * pitch + width) / 2
@@ -147,11 +147,7 @@ def abba(stage, y, group, nets, buses):
             continue
         drain, gate = nets[side]
         for net, box in ((drain, device["drain"]), (gate, device["gate"])):
-            x, height = centre(box)
-            stage.via("Metal2", x, height)
-            stage.wire("Metal2", x, height, x, buses[net], 0.3)
-            stage.via("Metal3", x, buses[net])
-            risers[net].append(x)
+            risers[net].append(riser(stage, box, buses[net]))
     source = stage.box("Metal1", sources[0][0], sources[0][1], sources[-1][2], sources[0][3])
     return source, risers
 
@@ -169,6 +165,27 @@ def dummy(stage, device):
 
 def bus(stage, height, xs):
     stage.wire("Metal3", min(xs), height, max(xs), height, 0.5)
+
+
+def riser(stage, box, height):
+    """A Metal2 riser from a Metal1 pad or bar up or down to a Metal3 bus at height; returns its x."""
+    x, y = centre(box)
+    stage.via("Metal2", x, y)
+    stage.wire("Metal2", x, y, x, height, 0.3)
+    stage.via("Metal3", x, height)
+    return x
+
+
+def strap(stage, x, top, bottom):
+    """A Metal2 strap between two Metal1 bars at x."""
+    stage.via("Metal2", x, top)
+    stage.via("Metal2", x, bottom)
+    stage.wire("Metal2", x, top, x, bottom, 0.3)
+
+
+def span(ng, l):
+    """Width of a device's active area with ng fingers of length l."""
+    return um(ng * (l + 0.38e-6)) + 0.30
 
 
 def build():
@@ -236,37 +253,22 @@ def build():
     # TAILS AND ENABLE SWITCHES
     tail, switch = design["tail"], design["switch"]
     tails = {}
-    tail_width = um(tail["ng"] * (tail["l"] + 0.38e-6)) + 0.30
-    for name, x, bar, riser in (("x", -1.0 - tail_width, xs_bar, -6.0), ("c", 1.0, cs_bar, 4.2)):
+    tail_width = span(tail["ng"], tail["l"])
+    for name, x, bar, link in (("x", -1.0 - tail_width, xs_bar, -6.0), ("c", 1.0, cs_bar, 4.2)):
         device = stage.mos("nmos", x, -42.0, tail["w"], tail["l"], tail["ng"])
         tails[name] = device
-        stage.via("Metal2", riser, centre(bar)[1])
-        stage.via("Metal2", riser, centre(device["drain"])[1])
-        stage.wire("Metal2", riser, centre(bar)[1], riser, centre(device["drain"])[1], 0.3)
-    nbias = []
-    for device in tails.values():
-        x, height = centre(device["gate"])
-        stage.via("Metal2", x, height)
-        stage.wire("Metal2", x, height, x, -36.5, 0.3)
-        stage.via("Metal3", x, -36.5)
-        nbias.append(x)
+        strap(stage, link, centre(bar)[1], centre(device["drain"])[1])
+    nbias = [riser(stage, device["gate"], -36.5) for device in tails.values()]
     bus(stage, -36.5, nbias + [-edge])
     stage.label("Metal3", -edge - 0.25, -36.75, -edge + 0.25, -36.25, "nbias")
 
     enable, switches = [], []
-    switch_width = um(switch["ng"] * (switch["l"] + 0.38e-6)) + 0.30
-    for name, x, riser in (("x", -1.0 - switch_width, -7.0), ("c", 1.0, 6.5)):
+    switch_width = span(switch["ng"], switch["l"])
+    for name, x, link in (("x", -1.0 - switch_width, -7.0), ("c", 1.0, 6.5)):
         device = stage.mos("nmos", x, -50.0, switch["w"], switch["l"], switch["ng"])
         switches.append(device)
-        top = centre(tails[name]["source"])[1]
-        stage.via("Metal2", riser, top)
-        stage.via("Metal2", riser, centre(device["drain"])[1])
-        stage.wire("Metal2", riser, top, riser, centre(device["drain"])[1], 0.3)
-        x, height = centre(device["gate"])
-        stage.via("Metal2", x, height)
-        stage.wire("Metal2", x, height, x, -45.5, 0.3)
-        stage.via("Metal3", x, -45.5)
-        enable.append(x)
+        strap(stage, link, centre(tails[name]["source"])[1], centre(device["drain"])[1])
+        enable.append(riser(stage, device["gate"], -45.5))
     bus(stage, -45.5, enable + [-edge])
     stage.label("Metal3", -edge - 0.25, -45.75, -edge + 0.25, -45.25, "en")
     substrate_tap(stage, switches[0]["source"][0] - 0.5, -53.0, switches[1]["source"][2] + 0.5, -52.0)
@@ -278,7 +280,7 @@ def build():
     varactor = design["varactor"]
     tune = []
     for sign in (-1, 1):
-        width = um(varactor["ng"] * (varactor["l"] + 0.38e-6)) + 0.30
+        width = span(varactor["ng"], varactor["l"])
         x = -26.0 if sign < 0 else 26.0 - width
         device = stage.mos("pmos", x, -40.0, varactor["w"], varactor["l"], varactor["ng"])
         right = x + width
@@ -295,10 +297,7 @@ def build():
         stage.wire("Metal2", right + 0.47, centre(device["source"])[1], right + 0.47, -44.0, 0.3)
         stage.via("Metal3", right + 0.47, -44.0)
         tune.append(right + 0.47)
-        x, height = centre(device["gate"])
-        stage.via("Metal2", x, height)
-        stage.wire("Metal2", x, height, x, trunk_bottom + 0.5, 0.3)
-        stage.via("Metal3", x, trunk_bottom + 0.5)
+        x = riser(stage, device["gate"], trunk_bottom + 0.5)
         stage.wire("Metal3", x, trunk_bottom + 0.5, sign * lead, trunk_bottom + 0.5, 0.5)
         stage.via("Metal4", sign * lead, trunk_bottom + 0.5)
     bus(stage, -44.0, tune + [-edge])
@@ -323,7 +322,7 @@ def build():
             group = caps[first:first + 2 ** bit]
             first += 2 ** bit
             ng = bank["switch_ng"] * 2 ** bit
-            width = um(ng * (bank["switch_l"] + 0.38e-6)) + 0.30
+            width = span(ng, bank["switch_l"])
             x = switch_x[bit] if sign < 0 else -switch_x[bit] - width
             device = stage.mos("nmos", x, -22.0, bank["switch_w"] * 2 ** bit, bank["switch_l"], ng)
             drop = centre(device["drain"])[0]
@@ -339,11 +338,7 @@ def build():
             substrate_tap(stage, device["source"][0] - 0.3, -25.0, device["source"][2] + 0.3, -24.0)
             stage.box("Metal1", device["source"][0] - 0.3, -25.0, device["source"][2] + 0.3, device["source"][3])
             rail.extend([device["source"][0] - 0.3, device["source"][2] + 0.3])
-            x, height = centre(device["gate"])
-            stage.via("Metal2", x, height)
-            stage.wire("Metal2", x, height, x, band_buses[bit], 0.3)
-            stage.via("Metal3", x, band_buses[bit])
-            bands[bit].append(x)
+            bands[bit].append(riser(stage, device["gate"], band_buses[bit]))
         stage.box("Metal1", min(rail + [sign * 23.2]), -25.0, max(rail + [sign * 23.2]), -24.0)
         ground(stage, sign * 23.5, -24.5, ring_bottom)
     for bit, xs in enumerate(bands):
