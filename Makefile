@@ -12,9 +12,9 @@ CELLS := lcvco16_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv netlist layout check-guard signoff test study-inductor clean
+.PHONY: all venv tables test-table bench-tables netlist layout check-guard signoff test study-inductor clean
 
-all: netlist layout
+all: tables netlist layout
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -24,6 +24,20 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# DEVICE TABLES
+tables: venv
+	$(VENV)/bin/valphi tables --config design/tables.toml --cache build/tables
+
+# The small table set of the tests is committed; this remakes it after a change of its grid.
+test-table: venv
+	rm -rf tests/cases/tables
+	$(VENV)/bin/valphi tables --config tests/cases/tables.toml --cache tests/cases/tables
+
+# Builds the whole set from nothing and prints its time and the share spent inside ngspice.
+bench-tables: venv
+	rm -rf build/bench/tables build/bench/sweeps
+	$(VENV)/bin/valphi tables --config design/tables.toml --cache build/bench/tables --runs build/bench/sweeps $(if $(JOBS),--jobs $(JOBS))
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -53,7 +67,7 @@ check-guard: build/gds/lcvco16_stage.gds
 	$(KLAYOUT_PYTHON) layout/guard_ring.py $<
 
 # SIGN-OFF
-signoff: netlist layout
+signoff: tables netlist layout
 	signoff run signoff/lcvco16.toml
 
 # TESTS

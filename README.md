@@ -2,7 +2,7 @@
 
 valphi sizes the LO-path phase-shifting blocks of a 24 GHz phased-array receiver on IHP SG13G2. It sweeps gm/ID, fT and intrinsic-gain tables of `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice 45 and sizes real blocks that are drawn, extracted and signed off here. The first block is `lcvco16`, an eight-stage differential LC ring VCO near 19.2 GHz whose sixteen tank nodes give the sixteen LO phases.
 
-So far the repository holds the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring) from a hand-written first-pass design point. valphi itself, the ring and its benches follow.
+So far the repository holds valphi's device tables (`valphi tables`, described in `doc/tables.md`) and the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, described in `doc/lcvco16_stage.md`) from a hand-written first-pass design point. The ring, its benches and the rest of valphi follow.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make signoff
 make test
 ```
 
-`make signoff` builds every view from source (design point to xschem netlist, KLayout layout) and runs the sign-off. `make test` installs the Python dependencies in `.venv` and runs the tests. Once valphi sizes the ring, `make size` takes the place of `make signoff` as the main job.
+`make signoff` builds every view from source (device tables, xschem netlist, KLayout layout) and runs the sign-off. `make test` installs the Python dependencies in `.venv` and runs the tests. Once valphi sizes the ring, `make size` takes the place of `make signoff` as the main job.
 
 ## Tools
 
@@ -21,7 +21,7 @@ make test
 | xschem | schematics and netlists, with the kit's symbols |
 | KLayout | layout generators with the kit's SG13_dev PCells, and the guard-ring rule |
 | ngspice 45 | simulation, with the kit's OSDI models |
-| Python 3.11 | valphi (numpy, scipy, pandas, jinja2, spicelib, klayout) |
+| Python 3.11 | valphi (numpy, scipy, pandas, jinja2, spicelib, klayout, and matplotlib for the charts) |
 
 The IHP SG13G2 kit must be installed under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` for xschem, ngspice and Magic, and points `KLAYOUT_PATH` at the kit's KLayout folder.
 
@@ -31,7 +31,8 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT`. The Makefile sets `PDK=ih
 
 | Folder | Contents |
 |---|---|
-| `design/` | design points, one TOML file a block, the one source of every size |
+| `valphi/` | the Python package and its `valphi` command |
+| `design/` | design points, one TOML file a block, the one source of every size, and the grid of the device tables |
 | `xschem/` | schematics and symbols |
 | `layout/` | KLayout Python generators and the guard-ring rule |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
