@@ -12,9 +12,9 @@ CELLS := lcvco16_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv tables test-table bench-tables netlist layout check-guard signoff test study-inductor clean
+.PHONY: all venv tables test-table bench-tables model netlist layout extract check-guard signoff test study-inductor clean
 
-all: tables netlist layout
+all: tables netlist layout extract
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.installed
@@ -63,12 +63,23 @@ build/gds/%.gds: layout/%.py $(DESIGN)
 	DESIGN=$(DESIGN) OUTPUT=$@ klayout -zz -r $< > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@test -s $@ || { cat build/gds/$*.log; echo "no layout written for $*"; exit 1; }
 
+# EXTRACTION
+# Magic cannot extract the kit's inductor, so our own extraction runs Magic without it and puts in its model.
+extract: build/extracted/lcvco16_stage.spice
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice layout/extract.py | venv
+	$(PYTHON) layout/extract.py $< build/netlist/$*.spice $@ --cell $*
+
 check-guard: build/gds/lcvco16_stage.gds
 	$(KLAYOUT_PYTHON) layout/guard_ring.py $<
 
 # SIGN-OFF
-signoff: tables netlist layout
+signoff: tables netlist layout extract
 	signoff run signoff/lcvco16.toml
+
+# TANK INDUCTOR MODEL
+model: venv
+	$(PYTHON) -m valphi.inductor --output models/inductor3.spice
 
 # TESTS
 test: venv

@@ -23,8 +23,9 @@ from .errors import CacheError, ConfigError, RangeError, SimulationError
 from .kit import Kit
 
 KEYS = {"kit": str, "devices": list, "corners": list, "temperatures": list, "lengths": list,
-        "width": float, "fingers": int, "vgs": list, "vds": list, "vsb": list}
+        "width": float, "fingers": int, "vgs": list, "vds": list, "vsb": list, "cv_devices": list, "vgb": list}
 COLUMNS = ["vgs", "vds", "vsb", "id", "id_w", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "vth", "gm_id", "ft", "gm_gds"]
+CV_COLUMNS = ["vgb", "cgg"]
 EXTENSIVE = {"id", "gm", "gds", "gmb", "cgg", "cgd", "cdd"}  # scale with width
 FLOOR_ID_W = 1e-2  # A/m; below 10 nA/um gm/ID is no longer worth looking up
 OP = ["ids", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth"]
@@ -43,6 +44,19 @@ Xm d g 0 b {{ device }} w={{ width }} l={{ length }} ng={{ fingers }}
 .dc Vg {{ vgs_start }} {{ vgs_stop }} {{ vgs_step }} Vd {{ vds_start }} {{ vds_stop }} {{ vds_step }}
 .end
 """)
+
+# A varactor: source, drain and bulk together, the gate swept against them.
+DECK_CV = jinja2.Template("""\
+valphi capacitance table {{ device }} {{ corner }} {{ temp }} C L={{ length }}
+.lib {{ library }} {{ section }}
+.temp {{ temp }}
+Vg g 0 0
+Xm 0 g 0 0 {{ device }} w={{ width }} l={{ length }} ng={{ fingers }}
+.save {% for name in op %}@n.xm.{{ instance }}[{{ name }}] {% endfor %}
+.dc Vg {{ start }} {{ stop }} {{ step }}
+.end
+""")
+CV_OP = ["cgg", "cgsol", "cgdol"]
 
 
 class Ngspice(NGspiceSimulator):
@@ -65,9 +79,12 @@ class Run:
     temp: float
     length: float
     vsb: float
+    kind: str = "iv"
 
     @property
     def name(self):
+        if self.kind == "cv":
+            return f"{self.device}/cv_{self.corner}_{self.temp:g}C_L{round(self.length * 1e9)}nm"
         return f"{self.device}/{self.corner}_{self.temp:g}C_L{round(self.length * 1e9)}nm_vsb{round(self.vsb * 1000)}mV"
 
 
@@ -87,13 +104,15 @@ class Grid:
         self.devices, self.corners = config["devices"], config["corners"]
         self.temperatures, self.lengths = config["temperatures"], config["lengths"]
         self.width, self.fingers, self.vsb = config["width"], config["fingers"], config["vsb"]
+        self.cv_devices = config["cv_devices"]
         self.kit = Kit(config["kit"])
-        for device in self.devices:
+        for device in self.devices + self.cv_devices:
             self.kit.device(device)
         for corner in self.corners:
             self.kit.section(corner)
         self.vgs = points(*config["vgs"])
         self.vds = points(*config["vds"])
+        self.vgb = points(*config["vgb"])
         canonical = json.dumps(self.config, sort_keys=True)
         self.key = hashlib.sha1(canonical.encode()).hexdigest()[:10]
 
@@ -109,13 +128,16 @@ class Grid:
                 value = config[key] = float(value)
             if isinstance(value, bool) or not isinstance(value, kind) or (kind is list and not value):
                 raise ConfigError(f"{self.path}: {key} must be a non-empty {kind.__name__}")
-        for key in ("temperatures", "lengths", "vgs", "vds", "vsb"):
+        for key in ("temperatures", "lengths", "vgs", "vds", "vsb", "vgb"):
             if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in config[key]):
                 raise ConfigError(f"{self.path}: {key} must hold numbers only")
         for key in ("vgs", "vds"):
             values = config[key]
             if len(values) != 3 or not (0 <= values[0] < values[1] and values[2] > 0):
                 raise ConfigError(f"{self.path}: {key} must be [start, stop, step] with 0 <= start < stop and step > 0")
+        values = config["vgb"]
+        if len(values) != 3 or not (values[0] < values[1] and values[2] > 0):
+            raise ConfigError(f"{self.path}: vgb must be [start, stop, step] with start < stop and step > 0")
         if sorted(config["lengths"]) != config["lengths"] or config["lengths"][0] <= 0:
             raise ConfigError(f"{self.path}: lengths must be positive and ascending")
         if config["width"] <= 0 or config["fingers"] < 1 or any(value < 0 for value in config["vsb"]):
@@ -130,9 +152,19 @@ class Grid:
                     for length in self.lengths:
                         for vsb in body:
                             yield Run(device, corner, float(temp), float(length), float(vsb))
+        for device in self.cv_devices:
+            for corner in self.corners:
+                for temp in self.temperatures:
+                    for length in self.lengths:
+                        yield Run(device, corner, float(temp), float(length), 0.0, "cv")
 
     def deck(self, run):
         device = self.kit.device(run.device)
+        if run.kind == "cv":
+            start, stop, step = self.config["vgb"]
+            return DECK_CV.render(device=run.device, corner=run.corner, temp=f"{run.temp:g}", length=f"{run.length:.4g}",
+                                  library=self.kit.library, section=self.kit.section(run.corner), width=f"{self.width:.4g}",
+                                  fingers=self.fingers, instance=device["instance"], op=CV_OP, start=start, stop=stop, step=step)
         sign = device["polarity"]
         vgs, vds = self.config["vgs"], self.config["vds"]
         return DECK.render(device=run.device, corner=run.corner, temp=f"{run.temp:g}", length=f"{run.length:.4g}",
@@ -171,14 +203,19 @@ def read_raw(grid, run, path):
         raise SimulationError(f"unreadable ngspice output for {run.name}: {error}") from None
     names = {name.lower(): name for name in raw.get_trace_names()}
     values = {}
-    for quantity in OP:
+    for quantity in CV_OP if run.kind == "cv" else OP:
         found = [name for lower, name in names.items() if lower.rstrip(")").endswith(f"[{quantity}]")]
         if len(found) != 1:
             raise SimulationError(f"ngspice output for {run.name} has no single trace for {quantity}")
         values[quantity] = numpy.asarray(raw.get_trace(found[0]).get_wave(), dtype=float)
-    count = len(grid.vgs) * len(grid.vds)
+    count = len(grid.vgb) if run.kind == "cv" else len(grid.vgs) * len(grid.vds)
     if any(len(wave) != count for wave in values.values()):
-        raise SimulationError(f"ngspice output for {run.name} has {len(values['gm'])} points, the grid {count}")
+        raise SimulationError(f"ngspice output for {run.name} has {len(values['cgg'])} points, the grid {count}")
+    if run.kind == "cv":
+        table = pandas.DataFrame({"vgb": grid.vgb, "cgg": numpy.abs(values["cgg"]) + values["cgsol"] + values["cgdol"]})
+        if not numpy.isfinite(table.to_numpy()).all():
+            raise SimulationError(f"ngspice output for {run.name} holds values that are not finite")
+        return table
 
     # The dc sweep steps vgs inside vds.
     table = pandas.DataFrame({"vgs": numpy.tile(grid.vgs, len(grid.vds)), "vds": numpy.repeat(grid.vds, len(grid.vgs))})
@@ -267,16 +304,21 @@ class TableSet:
             table = pandas.read_csv(path, comment="#")
         except Exception as error:
             raise CacheError(f"garbled table {path}: {str(error).strip().splitlines()[0]}") from None
-        count = len(self.grid.vgs) * len(self.grid.vds)
-        if list(table.columns) != COLUMNS:
-            raise CacheError(f"garbled table {path}: its columns are not {', '.join(COLUMNS)}")
+        if run.kind == "cv":
+            columns, count, finite = CV_COLUMNS, len(self.grid.vgb), CV_COLUMNS
+            bias = {"vgb": self.grid.vgb}
+        else:
+            columns, count = COLUMNS, len(self.grid.vgs) * len(self.grid.vds)
+            finite = ["vgs", "vds", "vsb", "id", "id_w", "gm", "gds", "cgg", "cgd", "cdd", "vth", "ft"]
+            bias = {"vgs": numpy.tile(self.grid.vgs, len(self.grid.vds)), "vds": numpy.repeat(self.grid.vds, len(self.grid.vgs))}
+        if list(table.columns) != columns:
+            raise CacheError(f"garbled table {path}: its columns are not {', '.join(columns)}")
         if len(table) != count:
             raise CacheError(f"garbled table {path}: {len(table)} rows where the grid has {count}")
         table = table.apply(pandas.to_numeric, errors="coerce")
-        if not numpy.isfinite(table[["vgs", "vds", "vsb", "id", "id_w", "gm", "gds", "cgg", "cgd", "cdd", "vth", "ft"]].to_numpy()).all():
+        if not numpy.isfinite(table[finite].to_numpy()).all():
             raise CacheError(f"garbled table {path}: it holds values that are not numbers")
-        if not (numpy.allclose(table["vgs"], numpy.tile(self.grid.vgs, len(self.grid.vds)))
-                and numpy.allclose(table["vds"], numpy.repeat(self.grid.vds, len(self.grid.vgs)))):
+        if not all(numpy.allclose(table[name], values) for name, values in bias.items()):
             raise CacheError(f"garbled table {path}: its bias points are not the grid's")
         return table
 
@@ -395,6 +437,20 @@ class Tables:
         if width is not None and quantity in EXTENSIVE:
             value *= width / self.grid.width
         return value
+
+    def capacitance(self, device, corner, temp, length, vgb, width=None):
+        """Gate capacitance of a device with source, drain and bulk together, at a gate-to-bulk voltage."""
+        if device not in self.grid.cv_devices:
+            raise RangeError(f"the tables hold capacitance sweeps of {', '.join(self.grid.cv_devices) or 'no device'}, not {device}")
+        if not self.grid.vgb[0] <= vgb <= self.grid.vgb[-1]:
+            raise RangeError(f"VGB {vgb:g} V lies outside {self.grid.vgb[0]:g} to {self.grid.vgb[-1]:g} V")
+        lengths = self.grid.lengths
+        if not any(math.isclose(length, value, rel_tol=1e-9) for value in lengths):
+            raise RangeError(f"the capacitance tables hold L {', '.join(f'{value * 1e6:g}' for value in lengths)} um, not {length * 1e6:g} um")
+        self.sheet(device, corner, temp, length)
+        table = self.set.read(Run(device, corner, float(temp), float(length), 0.0, "cv"))
+        value = float(PchipInterpolator(table["vgb"].to_numpy(), table["cgg"].to_numpy())(vgb))
+        return value * (width / self.grid.width if width is not None else 1.0)
 
     def width_for_current(self, current, device, corner, temp, length, vds, gm_id, vsb=0.0):
         """The width that carries current at gm_id."""

@@ -10,3 +10,5 @@ fingers = 8
 vgs = [0.0, 1.2, 0.05]
 vds = [0.2, 1.2, 0.2]
 vsb = [0.0, 0.2]
+cv_devices = ["sg13_lv_pmos"]    # gate against source, drain and bulk tied, for the varactors
+vgb = [-1.2, 1.2, 0.05]

@@ -1,0 +1,222 @@
+"""Our extraction of a cell that holds inductors: Magic on the layout without them, then one inductor model each."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+INDUCTOR = re.compile(r"^inductor[23]\b")
+ANNOTATION = re.compile(r"width=([\d.]+)\s+space=([\d.]+)\s+diameter=([\d.]+)\s+turns=(\d+)")
+PORT_TEXT = (27, 25)
+PORT_METAL = {"LA": (126, 0), "LB": (126, 0), "LC": (134, 0)}
+PORT_ORDER = ["LA", "LC", "LB"]
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+TEXT_DATATYPE = 25
+
+
+class ExtractionError(Exception):
+    pass
+
+
+def read(path, cell_name):
+    if not Path(path).is_file():
+        raise ExtractionError(f"no such layout {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ExtractionError(f"cannot read {path}: {str(error).strip().splitlines()[0]}") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise ExtractionError(f"no cell {cell_name} in {path}")
+    return layout, cell
+
+
+# INDUCTORS
+
+def inductors(layout, top):
+    """Every inductor placed in the top cell, with its size from the PCell's annotation and its port points in um."""
+    found = []
+    for instance in top.each_inst():
+        cell = instance.cell
+        if not INDUCTOR.match(cell.name):
+            continue
+        texts = [shape.text for index in layout.layer_indexes() for shape in cell.shapes(index).each(db.Shapes.STexts)]
+        sizes = [ANNOTATION.search(text.string) for text in texts]
+        sizes = [match for match in sizes if match]
+        if len(sizes) != 1:
+            raise ExtractionError(f"{cell.name} carries no single size annotation (width, space, diameter, turns)")
+        w, s, d, turns = sizes[0].groups()
+        ports = {}
+        text_layer = layout.find_layer(*PORT_TEXT)
+        if text_layer is not None:
+            for shape in cell.shapes(text_layer).each(db.Shapes.STexts):
+                point = instance.dcplx_trans * db.DPoint(shape.text.x * layout.dbu, shape.text.y * layout.dbu)
+                ports[shape.text.string] = point
+        if set(ports) != set(PORT_ORDER if cell.name.startswith("inductor3") else ["LA", "LB"]):
+            raise ExtractionError(f"{cell.name} at {instance.dcplx_trans.disp} has ports {', '.join(sorted(ports)) or 'none'}")
+        pins = {}
+        for port, point in ports.items():
+            layer = layout.find_layer(PORT_METAL[port][0], 2)
+            boxes = [instance.dcplx_trans * shape.dbbox() for shape in cell.shapes(layer).each()] if layer is not None else []
+            boxes = [box for box in boxes if box.contains(point)]
+            if not boxes:
+                raise ExtractionError(f"{cell.name} has no pin under its port {port}")
+            pins[port] = boxes[0]
+        found.append({"instance": instance, "model": "inductor3" if cell.name.startswith("inductor3") else "inductor2",
+                      "w": float(w), "s": float(s), "d": float(d), "nr_r": int(turns), "ports": ports, "pins": pins})
+    return found
+
+
+def port_nets(layout, top, stubs):
+    """The top cell's net name at each stub, from the labels of the metal stack; None where the net has no label."""
+    shapes = db.RecursiveShapeIterator(layout, top, [])
+    l2n = db.LayoutToNetlist(shapes)
+    regions = {}
+    for number in METALS:
+        regions[number] = l2n.make_layer(layout.layer(*number), f"metal{number[0]}")
+        labels = l2n.make_text_layer(layout.layer(number[0], TEXT_DATATYPE), f"text{number[0]}")
+        l2n.connect(regions[number])
+        l2n.connect(regions[number], labels)
+    for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
+        cut = l2n.make_layer(layout.layer(*via), f"via{via[0]}")
+        l2n.connect(cut)
+        l2n.connect(regions[lower], cut)
+        l2n.connect(cut, regions[upper])
+    l2n.extract_netlist()
+    names = {}
+    for key, (number, point) in stubs.items():
+        net = l2n.probe_net(regions[number], point)
+        names[key] = net.name if net is not None and net.name else None
+    return names
+
+
+# STEPS
+
+def strip(layout, top, found, output):
+    """Writes the flat layout without its inductors, with a metal stub on every port; returns the port nets."""
+    stubs = {}
+    for number, one in enumerate(found, 1):
+        one["name"] = f"L{number}"
+        for port, box in one["pins"].items():
+            top.shapes(layout.layer(*PORT_METAL[port])).insert(box)
+            stubs[one["name"], port] = (PORT_METAL[port], box.center())
+        one["instance"].delete()
+    top.flatten(True)
+    names = port_nets(layout, top, stubs)
+    for (name, port), net in names.items():
+        if net is None:
+            # A port on an unlabelled net gets a label of its own, so Magic names the net the same way.
+            number, point = stubs[name, port]
+            net = names[name, port] = f"{name}_{port}"
+            top.shapes(layout.layer(number[0], TEXT_DATATYPE)).insert(db.DText(net, point.x, point.y))
+    for one in found:
+        one["nets"] = [names[one["name"], port] for port in (PORT_ORDER if one["model"] == "inductor3" else ["LA", "LB"])]
+    for cell in [cell for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]:
+        cell.delete()
+    layout.write(str(output))
+
+
+def magic(gds, cell, folder):
+    rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    script = folder / "extract.tcl"
+    script.write_text(f"""crashbackups stop
+if {{[catch {{
+drc off
+gds read {gds.resolve()}
+if {{[cellname list exists {cell}] eq 0}} {{ error "no cell {cell} read" }}
+load {cell}
+select top cell
+expand
+extract do local
+extract do aliases
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o magic.spice
+}} problem]}} {{ puts "Error: $problem" }} else {{ puts "EXTRACTION FINISHED" }}
+quit -noprompt
+""")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), script.name], cwd=folder,
+                            capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+    (folder / "magic.log").write_text(result.stdout + result.stderr)
+    if "EXTRACTION FINISHED" not in result.stdout or not (folder / "magic.spice").is_file():
+        raise ExtractionError(f"Magic did not finish; see {folder / 'magic.log'}")
+    return (folder / "magic.spice").read_text()
+
+
+def substrate(folder, cell):
+    ext = (folder / f"{cell}.ext").read_text(errors="replace")
+    found = re.findall(r'^substrate "([^"]+)"', ext, re.M)
+    return found[0] if found else None
+
+
+def merge(netlist, cell, found, ports, body):
+    """Magic's subcircuit with one inductor line each, its ports in the schematic's order."""
+    lines = netlist.replace("\n+", " ").splitlines()
+    start = next((index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\b", line, re.I)), None)
+    end = next((index for index, line in enumerate(lines) if start is not None and index > start and re.match(r"\.ends", line, re.I)), None)
+    if start is None or end is None:
+        raise ExtractionError(f"Magic's netlist holds no subcircuit {cell}")
+    have = lines[start].split()[2:]
+    if sorted(have) != sorted(ports):
+        raise ExtractionError(f"Magic's ports {' '.join(have)} are not the schematic's {' '.join(ports)}")
+    body_lines = lines[start + 1:end]
+    for one in found:
+        nets = one["nets"] + [body]
+        body_lines.append(f"X{one['name']} {' '.join(nets)} {one['model']} w={one['w']:g}u s={one['s']:g}u d={one['d']:g}u nr_r={one['nr_r']}")
+    return "\n".join([f".subckt {cell} {' '.join(ports)}", *body_lines, ".ends", ""])
+
+
+def schematic_ports(path, cell):
+    text = Path(path).read_text()
+    found = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise ExtractionError(f"no subcircuit {cell} in {path}")
+    return found.group(1).split()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="extract.py")
+    parser.add_argument("gds")
+    parser.add_argument("schematic", help="the cell's schematic netlist, for its port order")
+    parser.add_argument("output")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--work", default="build/extract")
+    parser.add_argument("--body", default="vss", help="the net that an inductor's substrate terminal joins")
+    arguments = parser.parse_args(argv)
+
+    output = Path(arguments.output)
+    output.unlink(missing_ok=True)
+    folder = Path(arguments.work) / arguments.cell
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    try:
+        ports = schematic_ports(arguments.schematic, arguments.cell)
+        layout, top = read(arguments.gds, arguments.cell)
+        found = inductors(layout, top)
+        if not found:
+            raise ExtractionError(f"{arguments.cell} holds no inductor; signoff extracts such a cell itself")
+        strip(layout, top, found, folder / f"{arguments.cell}.gds")
+        netlist = merge(magic(folder / f"{arguments.cell}.gds", arguments.cell, folder), arguments.cell, found, ports, arguments.body)
+    except ExtractionError as error:
+        print(f"extract: {error}", file=sys.stderr)
+        return 1
+    output.parent.mkdir(parents=True, exist_ok=True)
+    partial = output.with_name(f".{output.name}.partial")
+    partial.write_text(f"* {arguments.cell}: Magic without its inductors, one inductor model each; generated by make extract\n" + netlist)
+    os.replace(partial, output)
+    print(f"extract: wrote {output} with {len(found)} inductor{'s' * (len(found) > 1)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
