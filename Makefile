@@ -12,7 +12,7 @@ CELLS := lcvco16_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv tables test-table bench-tables model netlist layout extract check-guard signoff test study-inductor clean
+.PHONY: all venv tables test-table bench-tables model netlist benches layout extract bench-stage check-guard signoff test study-inductor clean
 
 all: tables netlist layout extract
 
@@ -53,6 +53,22 @@ build/netlist/%.spice: xschem/%.sch build/design/lcvco16.tcl
 		-o $(@D) -N $(@F) $< > build/netlist/$*.xschem.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.xschem.log)"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol for $* (PDK=$(PDK))"; rm -f $@; exit 1; }
+
+# TESTBENCHES
+# A testbench finds the cells' symbols in xschem/, and keeps the values of its code block as drawn.
+benches: build/benches/lcvco16_stage_tank.spice
+
+build/benches/%.spice: xschem/%.sch xschem/lcvco16_stage.sym build/design/lcvco16.tcl
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+		--tcl 'set undo_type memory; source build/design/lcvco16.tcl; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
+		-o $(@D) -N $(@F) $< > build/benches/$*.xschem.log 2>&1
+	@grep -q '^x1 ' $@ || { echo "xschem wrote no testbench $* (see build/benches/$*.xschem.log)"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol for $* (PDK=$(PDK))"; rm -f $@; exit 1; }
+
+# The stage's tank on the extracted stage at tt, band 3, mid tuning.
+bench-stage: build/benches/lcvco16_stage_tank.spice build/extracted/lcvco16_stage.spice | venv
+	$(PYTHON) benches/stage_tank.py
 
 # LAYOUT
 layout: $(LAYOUTS)

@@ -51,7 +51,7 @@ Findings of the first review
      - major
      - The inductor model had no corner or temperature dependence, so its loss at ss and 85 °C was 1.27 to 1.61 times too low.
      - Corner parameters ``rsh_tm2`` and ``rho_sub`` and 3800 ppm/K in the model, with the same values in valphi.
-     - An inductor test of one geometry by hand at 85 °C (inductor model, tank and our extraction). The rows at ss (ring layout and extraction).
+     - Covered here: ``tests/test_inductor.py`` checks one geometry by hand at 85 °C, and ``models/inductor3.spice`` takes ``rsh_tm2``, ``rho_sub`` and the temperature. The rows at ss come with the ring layout and extraction.
    * - DR-7
      - major
      - Nothing budgeted systematic capacitance differences between tanks, and a longer crossed link alone gives 8° or more.

@@ -159,8 +159,46 @@ def substrate(folder, cell):
     return found[0] if found else None
 
 
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def value(text):
+    found = re.fullmatch(r"([-+\d.eE]+)([munpf]?)", text)
+    if not found:
+        raise ExtractionError(f"unreadable value {text} in Magic's netlist")
+    return float(found.group(1)) * SCALE[found.group(2)]
+
+
+def fingers_merged(lines):
+    """Magic gives a device a finger. Fingers that share gate, bulk, model, length and both channel ends become one
+    multi-finger device with its widths and junctions summed, which is the device that the kit's model describes."""
+    groups, others = {}, []
+    for line in lines:
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Xx" and re.fullmatch(r"sg13_(lv|hv)_[np]mos", words[5]):
+            drain, gate, source, bulk = words[1:5]
+            values = dict(word.split("=", 1) for word in words[6:])
+            key = (frozenset((drain, source)), gate, bulk, words[5], values.get("l"))
+            groups.setdefault(key, []).append((drain, source, values))
+        else:
+            others.append(line)
+    merged = []
+    for index, ((_, gate, bulk, model, length), fingers) in enumerate(groups.items()):
+        drain, source, _ = fingers[0]
+        total = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        for finger_drain, _, values in fingers:
+            flip = finger_drain != drain
+            total["w"] += value(values["w"])
+            for name in ("ad", "as", "pd", "ps"):
+                total[SWAPPED[name] if flip else name] += value(values.get(name, "0"))
+        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} w={total['w']:.6g} l={length} ng={len(fingers)} "
+                      + " ".join(f"{name}={total[name]:.6g}" for name in ("ad", "as", "pd", "ps")))
+    return others, merged
+
+
 def merge(netlist, cell, found, ports, body):
-    """Magic's subcircuit with one inductor line each, its ports in the schematic's order."""
+    """Magic's subcircuit with its fingers merged and one inductor line each, its ports in the schematic's order."""
     lines = netlist.replace("\n+", " ").splitlines()
     start = next((index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}\b", line, re.I)), None)
     end = next((index for index, line in enumerate(lines) if start is not None and index > start and re.match(r"\.ends", line, re.I)), None)
@@ -169,7 +207,8 @@ def merge(netlist, cell, found, ports, body):
     have = lines[start].split()[2:]
     if sorted(have) != sorted(ports):
         raise ExtractionError(f"Magic's ports {' '.join(have)} are not the schematic's {' '.join(ports)}")
-    body_lines = lines[start + 1:end]
+    body_lines, devices = fingers_merged(lines[start + 1:end])
+    body_lines += devices
     for one in found:
         nets = one["nets"] + [body]
         body_lines.append(f"X{one['name']} {' '.join(nets)} {one['model']} w={one['w']:g}u s={one['s']:g}u d={one['d']:g}u nr_r={one['nr_r']}")

@@ -2,7 +2,7 @@
 
 valphi sizes the LO-path phase-shifting blocks of a 24 GHz phased-array receiver on IHP SG13G2. It sweeps gm/ID, fT and intrinsic-gain tables of `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice 45 and sizes real blocks that are drawn, extracted and signed off here. The first block is `lcvco16`, an eight-stage differential LC ring VCO near 19.2 GHz whose sixteen tank nodes give the sixteen LO phases.
 
-So far the repository holds valphi's device tables (`valphi tables`, described in `doc/tables.md`) and the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, described in `doc/lcvco16_stage.md`) from a hand-written first-pass design point. The ring, its benches and the rest of valphi follow.
+So far the repository holds valphi's device tables (`doc/tables.md`), the lumped model of the kit's tank inductor (`doc/inductor_model.md`), valphi's tank model, and the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, `doc/lcvco16_stage.md`) from a hand-written first-pass design point, with our own extraction of it (`doc/extraction.md`). The ring, its benches and the rest of valphi follow.
 
 ## Set-up
 
@@ -11,7 +11,21 @@ make signoff
 make test
 ```
 
-`make signoff` builds every view from source (device tables, xschem netlist, KLayout layout) and runs the sign-off. `make test` installs the Python dependencies in `.venv` and runs the tests. Once valphi sizes the ring, `make size` takes the place of `make signoff` as the main job.
+`make signoff` builds every view from source (device tables, xschem netlists, KLayout layout, our extraction) and runs the sign-off. `make test` installs the Python dependencies in `.venv` and runs the tests. Once valphi sizes the ring, `make size` takes the place of `make signoff` as the main job.
+
+Single views have targets of their own:
+
+| Target | Builds or runs |
+|---|---|
+| `make tables` | the device tables in `build/tables/` |
+| `make model` | `models/inductor3.spice` from `valphi/inductor.py` |
+| `make netlist`, `make benches` | netlists of the cells and testbenches |
+| `make layout` | `build/gds/lcvco16_stage.gds` |
+| `make extract` | our extracted netlist of the stage |
+| `make check-guard` | the guard-ring rule on the stage |
+| `make bench-stage` | the stage's tank at tt, band 3, mid tuning |
+| `make bench-tables` | the table build from nothing, with its time |
+| `make study-inductor` | the inductor LVS study (about 6 minutes) |
 
 ## Tools
 

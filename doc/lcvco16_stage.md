@@ -45,6 +45,23 @@ The guard ring is a 1 µm p+ ring that follows the octagonal keep-out (layer IND
 
 `make check-guard` runs our guard-ring rule (`layout/guard_ring.py`) on the stage. It passes only where every IND region is enclosed by a closed p+ ring connected to `vss`, outside the keep-out and no more than 10 µm beyond it.
 
+## Tank
+
+`valphi/tank.py` predicts the stage's tank from the inductor model (`doc/inductor_model.md`), the MIM bank, the varactor's capacitance table and the parasitics of the biased pairs from the device tables (`doc/tables.md`), with the wiring capacitance of the two tank nodes taken from the extracted netlist. The stage bench (`xschem/lcvco16_stage_tank.sch`, run by `make bench-stage` through `benches/stage_tank.py`) drives the extracted stage with a differential AC current at tt, 27 °C, band 3 and `vtune` = 0.6 V, with the pairs biased from a 100 µA reference and the ring input at rest on `vdd`. Two controlled sources in the testbench take out the cross pair's transconductance at its operating point, so the bench sees the tank with every loss of the biased stage, as the plan defines R_diff.
+
+| Figure (tt, band 3, mid tuning) | `valphi.tank` | Stage bench, extracted stage |
+|---|---|---|
+| resonance | 20.59 GHz | 20.27 GHz |
+| differential capacitance | 109.9 fF | 114.0 fF |
+| R_diff | 259 Ω | 280 Ω |
+| Q | 3.68 | 4.06 |
+| cross-pair g_m per side | | 4.66 mS |
+| supply current (two tails and the reference) | | 2.89 mA |
+
+`tests/test_tank.py` holds the prediction within 5% of the bench in resonance, 10% in capacitance and 25% in R_diff and Q. The prediction is low in capacitance by about 4 fF, and its bank switches conduct 14% less than the drawn ones, because the tables are swept in 1 µm fingers and the switches are drawn in 2 µm fingers.
+
+The tank's Q of about 4 at band 3 is set by the bank, not by the inductor (Q of 12.6 at 19.2 GHz, tt). The least significant bit has 38 fF in series with about 67 Ω of switch, so its own Q is about 3. With a cross-pair g_m of 4.66 mS per side against G_se = 2/R_diff = 7.1 mS, the coupling pair (4.66 mS) still clears the ring's threshold of (G_se − g_mx)/cos 22.5° = 2.7 mS at this point, but the margin is thin and the bank switches are the first thing that valphi's sizing must widen.
+
 ## Sign-off state
 
 From `signoff run signoff/lcvco16.toml` on this machine:
@@ -53,14 +70,15 @@ From `signoff run signoff/lcvco16.toml` on this machine:
 |---|---|
 | DRC (kit's KLayout deck) | no violation, 6 s to 9 s |
 | LVS (kit's KLayout deck, because of the inductor) | 25 devices and 12 ports match, 5 s to 12 s |
+| pex (our extraction, `doc/extraction.md`) | pass, 216.2 fF of wiring against 221.3 fF in Magic's own run |
 | area | 150.44 µm × 200.44 µm, 30154 µm² |
 | guard-ring rule | pass; the `no_guard_ring` fault is caught |
-| pex | open: Magic cannot extract `inductor3`, and our own extraction comes with the inductor model |
 
 The four dummies are shorted devices, so LVS drops them from the count.
 
 ## Known weak points
 
+- The bank switches limit the tank's Q (see above).
 - The gate pads of every device sit on its left, so the two sides of the stage are not mirror images. The tank-node symmetry check of the ring will measure what that costs.
 - The tail current is 6.5% below its target at tt (see above). valphi will size the reference and the tails from the tables.
 - The p+ ring is a closed loop around the coil with the resistance of salicided active only. Its effect on L and Q belongs in the inductor model and the coupling study of the ring.

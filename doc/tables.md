@@ -16,8 +16,9 @@ Each sweep is one ngspice run of one device with its source grounded: a DC sweep
 | V_GS | 0 to 1.2 V in 25 mV steps |
 | V_DS | 0.05 to 1.2 V in 50 mV steps |
 | V_SB | 0, 0.2, 0.4 V (NMOS only) |
+| capacitance sweeps | `sg13_lv_pmos` with source, drain and bulk tied, V_GB from −1.2 to 1.2 V in 25 mV steps |
 
-That is 288 sweeps. Every run has its own folder under `build/sweeps/` and one thread (`OMP_NUM_THREADS=1`), and a pool of workers, one a core unless `--jobs` says otherwise, shares the machine. The grid is fixed and nothing is random.
+That is 288 sweeps of current and small-signal values and 72 capacitance sweeps for the varactors, 360 in all. Every run has its own folder under `build/sweeps/` and one thread (`OMP_NUM_THREADS=1`), and a pool of workers, one a core unless `--jobs` says otherwise, shares the machine. The grid is fixed and nothing is random.
 
 The finger count matters. PSP keeps a fixed overlap term at the ends of a device besides the one per finger, so at L = 0.13 µm, V_GS = V_DS = 0.6 V the gate-source overlap is 0.63 fF for one finger alone and 0.46 fF a finger for eight, and f_T is 18.9 GHz against 24.1 GHz. The tables are therefore swept in the pairs' own finger width and a finger count near theirs. Devices with 2 µm fingers (tails, switches) will need a grid of their own.
 
@@ -34,7 +35,7 @@ The finger count matters. PSP keeps a fixed overlap term at the ends of a device
 | `vth` | threshold voltage (V) |
 | `gm_id`, `ft`, `gm_gds` | g_m/I_D (S/A), f_T = g_m/(2π·C_gg) and g_m/g_ds |
 
-Extensive values belong to the swept 8 µm device. The overlap and junction capacitances are added because PSP reports them apart from the intrinsic ones, and f_T computed this way equals the model's own `fug` output.
+A capacitance table holds `vgb` (gate to the tied source, drain and bulk, signed) and `cgg` (intrinsic plus both overlaps). Extensive values belong to the swept 8 µm device. The overlap and junction capacitances are added because PSP reports them apart from the intrinsic ones, and f_T computed this way equals the model's own `fug` output.
 
 ## Cache
 
@@ -49,6 +50,7 @@ The tables sit in `build/tables/<grid key>/<device>/<corner>_<T>C_L<nm>nm_vsb<mV
 - `at(quantity, ..., vds, gm_id=…)`, `at(…, id_w=…)` or `at(…, vgs=…)` returns any stored quantity (or `vgs`) at that bias. Along each V_DS grid line V_GS is found by monotone (PCHIP) interpolation on the falling branch of g_m/I_D, or on log(I_D/W), and the two lines around V_DS are blended linearly. A length between grid lengths is blended linearly in the same way.
 - `width_for_current` and `width_for_gm` return the width that carries a current, or gives a g_m, at a g_m/I_D.
 - `extreme("least" | "greatest", quantity, …)` returns the corner and temperature where a quantity is smallest or largest.
+- `capacitance(device, corner, temp, length, vgb, width=…)` returns the gate capacitance of a varactor device at a grid length.
 
 A request outside the grid (length, V_DS, temperature, corner, V_SB) or outside the g_m/I_D or I_D/W span of a grid line is an error that names the span. Nothing is extrapolated. Below 10 nA/µm the tables are not used for lookups.
 
@@ -65,7 +67,7 @@ From `make tables` on this machine (8 cores):
 
 At L = 0.13 µm and V_GS = V_DS = 0.6 V the NMOS table gives g_m/I_D = 10.367 S/A and f_T = 24.116 GHz. A single ngspice operating point of the same 8 µm device gives g_m/I_D = 1.5235 mS / 146.95 µA = 10.367 S/A and f_T = 24.116 GHz (PSP's `fug` prints the same). `tests/test_tables.py` makes this comparison on the small set on every run.
 
-`make bench-tables` builds the whole set from nothing. It took 13.0 s on 8 workers with 68.5 s inside ngspice (66% of the workers' time), and 30.4 s on 2 workers with 53.1 s inside ngspice (87%). The rest is Python start-up, raw-file reading and CSV writing.
+`make bench-tables` builds the whole set from nothing. It took 15.6 s on 8 workers with 86.4 s inside ngspice (69% of the workers' time), and 39.1 s on 2 workers (`make bench-tables JOBS=2`) with 69.1 s inside ngspice (88%). The rest is Python start-up, raw-file reading and CSV writing.
 
 The charts below were drawn by `valphi tables --plot` and copied from `build/plots/`.
 
