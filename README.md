@@ -13,6 +13,8 @@ make test
 
 `make signoff` builds every view from source (device tables, xschem netlists, KLayout layout, our extraction) and runs the sign-off. `make test` installs the Python dependencies in `.venv` and runs the tests. Once valphi sizes the ring, `make size` takes the place of `make signoff` as the main job.
 
+## Views
+
 Single views have targets of their own:
 
 | Target | Builds or runs |
