@@ -31,17 +31,15 @@ def write_config(path, **changes):
 
 # AGAINST A SINGLE OPERATING POINT
 
-def operating_point(folder, width, fingers, vgs, vds):
+def printed(folder, circuit, instance, names):
+    """Operating-point values of the device Xm in circuit, from one ngspice run at tt and 27 C."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    names = ["ids", "gm", "cgg", "cgsol", "cgdol"]
-    probes = " ".join(f"@n.xm.nsg13_lv_nmos[{name}]" for name in names)
-    (folder / "op.sp").write_text(f"""operating point for the table test
+    probes = " ".join(f"@n.xm.{instance}[{name}]" for name in names)
+    (folder / "op.sp").write_text(f"""operating point for the table tests
 .lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 27
-Vg g 0 {vgs}
-Vd d 0 {vds}
-Xm d g 0 0 sg13_lv_nmos w={width} l=0.13e-6 ng={fingers}
+{circuit}
 .control
 op
 print {probes}
@@ -53,10 +51,15 @@ print {probes}
     assert result.returncode == 0, result.stdout + result.stderr
     values = {}
     for name in names:
-        found = re.search(rf"@n\.xm\.nsg13_lv_nmos\[{name}\] = (\S+)", result.stdout)
+        found = re.search(rf"@n\.xm\.{instance}\[{name}\] = (\S+)", result.stdout)
         assert found, f"ngspice printed no {name}"
         values[name] = float(found.group(1))
     return values
+
+
+def operating_point(folder, width, fingers, vgs, vds):
+    circuit = f"Vg g 0 {vgs}\nVd d 0 {vds}\nXm d g 0 0 sg13_lv_nmos w={width} l=0.13e-6 ng={fingers}"
+    return printed(folder, circuit, "nsg13_lv_nmos", ["ids", "gm", "cgg", "cgsol", "cgdol"])
 
 
 def test_lookup_matches_a_single_operating_point(small, tmp_path):
@@ -100,24 +103,8 @@ def test_body_bias_raises_the_threshold(small):
 
 
 def test_varactor_capacitance_matches_a_single_operating_point(small, tmp_path):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    probes = " ".join(f"@n.xm.nsg13_lv_pmos[{name}]" for name in ("cgg", "cgsol", "cgdol"))
-    (tmp_path / "cv.sp").write_text(f"""varactor operating point for the table test
-.lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.temp 27
-Vg g 0 0.6
-Xm 0 g 0 0 sg13_lv_pmos w=4e-6 l=0.5e-6 ng=4
-.control
-op
-print {probes}
-.endc
-.end
-""")
-    result = subprocess.run(["ngspice", "-b", "cv.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout + result.stderr
-    total = sum(float(value) for value in re.findall(r"\] = (\S+)", result.stdout))
+    circuit = "Vg g 0 0.6\nXm 0 g 0 0 sg13_lv_pmos w=4e-6 l=0.5e-6 ng=4"
+    total = sum(printed(tmp_path, circuit, "nsg13_lv_pmos", ["cgg", "cgsol", "cgdol"]).values())
     assert small.capacitance("sg13_lv_pmos", "tt", 27, 0.5e-6, 0.6, width=4e-6) == pytest.approx(total, rel=0.03)
 
 
