@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy
 
+from valphi.kit import Kit
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -56,7 +58,7 @@ def control(text, commands):
 def ngspice(folder, name, text):
     (folder / name).write_text(text)
     result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
     (folder / Path(name).with_suffix(".log")).write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
         raise BenchError(f"ngspice failed on {folder / name}; see its .log")
@@ -67,7 +69,7 @@ def run(deck, extracted, folder):
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    Kit("ihp-sg13g2").write_spiceinit(folder)
     text = prepared(deck, extracted)
     sides = cross_devices(extracted)
 

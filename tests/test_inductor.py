@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import pytest
 
 from valphi import inductor
 from valphi.errors import ConfigError, RangeError
+from valphi.kit import Kit
 
 ROOT = Path(__file__).parent.parent
 MODEL = ROOT / "models" / "inductor3.spice"
@@ -67,8 +67,7 @@ def test_q_is_the_ratio_of_the_impedance():
 # AGAINST NGSPICE
 
 def simulate(folder, instance, params, temp):
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    Kit("ihp-sg13g2").write_spiceinit(folder)
     (folder / "ac.sp").write_text(f"""inductor3 differential impedance
 .include {MODEL}
 {params}
@@ -85,7 +84,7 @@ print real(v(la)-v(lb)) imag(v(la)-v(lb))
 .end
 """)
     return subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True, timeout=60,
-                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+                          env=dict(os.environ, PDK="ihp-sg13g2"))
 
 
 @pytest.mark.parametrize("geometry, corner", [(TANK, TT), (TANK, SS), (dict(w=8e-6, s=3e-6, d=140e-6, nr_r=3), FF)])

@@ -10,6 +10,7 @@ import pytest
 
 from valphi import tables
 from valphi.errors import CacheError, ConfigError, KitError, RangeError, SimulationError
+from valphi.kit import Kit
 
 CASES = Path(__file__).parent / "cases"
 CONFIG = CASES / "tables.toml"
@@ -34,7 +35,7 @@ def write_config(path, **changes):
 def printed(folder, circuit, instance, names):
     """Operating-point values of the device Xm in circuit, from one ngspice run at tt and 27 C."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    Kit("ihp-sg13g2").write_spiceinit(folder)
     probes = " ".join(f"@n.xm.{instance}[{name}]" for name in names)
     (folder / "op.sp").write_text(f"""operating point for the table tests
 .lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -47,7 +48,7 @@ print {probes}
 .end
 """)
     result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
     assert result.returncode == 0, result.stdout + result.stderr
     values = {}
     for name in names:

@@ -43,6 +43,15 @@ class Kit:
     def spiceinit(self):
         return self.path / self.facts["spiceinit"]
 
+    def write_spiceinit(self, folder):
+        """The kit's .spiceinit beside a deck, with ngspice held to one thread.
+
+        ngspice 45 evaluates devices in two OpenMP threads unless num_threads says otherwise, and it does not
+        read OMP_NUM_THREADS. Runs that share the cores then spin against each other.
+        """
+        text = self.spiceinit.read_text()
+        (Path(folder) / ".spiceinit").write_text(text.rstrip("\n") + "\n\n* ONE THREAD A RUN\nset num_threads=1\n")
+
     def section(self, corner):
         try:
             return self.facts["corners"][corner]

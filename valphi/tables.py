@@ -181,7 +181,7 @@ def simulate(grid, run, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(grid.kit.spiceinit, folder / ".spiceinit")
+    grid.kit.write_spiceinit(folder)
     deck = folder / "sweep.sp"
     deck.write_text(grid.deck(run))
     started = time.perf_counter()
@@ -272,10 +272,9 @@ class TableSet:
                 missing.append(run)
         total = sum(1 for _ in self.grid.runs())
         done, spent, failures = total - len(missing), 0.0, []
-        jobs = jobs or os.cpu_count() or 1
+        jobs = jobs or len(os.sched_getaffinity(0))
         started = time.perf_counter()
         os.environ["PDK"] = self.grid.kit.name
-        os.environ["OMP_NUM_THREADS"] = "1"
         with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
             futures = {pool.submit(simulate, self.grid, run, self.runs / run.name): run for run in missing}
             for future in concurrent.futures.as_completed(futures):

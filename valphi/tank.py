@@ -5,7 +5,6 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy
 from scipy.optimize import brentq
 
 from .errors import RangeError

@@ -1,5 +1,3 @@
-import sys
-
 import pya
 
 # klayout -b -r lvsdb_report.py -rd db=RUN/CELL.lvsdb

@@ -18,7 +18,7 @@ Each sweep is one ngspice run of one device with its source grounded: a DC sweep
 | V_SB | 0, 0.2, 0.4 V (NMOS only) |
 | capacitance sweeps | `sg13_lv_pmos` with source, drain and bulk tied, V_GB from −1.2 to 1.2 V in 25 mV steps |
 
-That is 288 sweeps of current and small-signal values and 72 capacitance sweeps for the varactors, 360 in all. Every run has its own folder under `build/sweeps/` and one thread (`OMP_NUM_THREADS=1`), and a pool of workers, one a core unless `--jobs` says otherwise, shares the machine. The grid is fixed and nothing is random.
+That is 288 sweeps of current and small-signal values and 72 capacitance sweeps for the varactors, 360 in all. Every run has its own folder under `build/sweeps/` and one thread, set by `set num_threads=1` in the `.spiceinit` beside it, because ngspice 45 evaluates devices in two OpenMP threads by default and does not read `OMP_NUM_THREADS`. A pool of workers, one for each core the process may use unless `--jobs` says otherwise, shares the machine. The grid is fixed and nothing is random.
 
 The finger count matters. PSP keeps a fixed overlap term at the ends of a device besides the one per finger, so at L = 0.13 µm, V_GS = V_DS = 0.6 V the gate-source overlap is 0.63 fF for one finger alone and 0.46 fF a finger for eight, and f_T is 18.9 GHz against 24.1 GHz. The tables are therefore swept in the pairs' own finger width and a finger count near theirs. Devices with 2 µm fingers (tails, switches) will need a grid of their own.
 
@@ -67,7 +67,7 @@ From `make tables` on this machine (8 cores):
 
 At L = 0.13 µm and V_GS = V_DS = 0.6 V the NMOS table gives g_m/I_D = 10.367 S/A and f_T = 24.116 GHz. A single ngspice operating point of the same 8 µm device gives g_m/I_D = 1.5235 mS / 146.95 µA = 10.367 S/A and f_T = 24.116 GHz (PSP's `fug` prints the same). `tests/test_tables.py` makes this comparison on the small set on every run.
 
-`make bench-tables` builds the whole set from nothing. It took 15.6 s on 8 workers with 86.4 s inside ngspice (69% of the workers' time), and 39.1 s on 2 workers (`make bench-tables JOBS=2`) with 69.1 s inside ngspice (88%). The rest is Python start-up, raw-file reading and CSV writing.
+`make bench-tables` builds the whole set from nothing. It took 15.4 s on 8 workers with 78.1 s inside ngspice (63% of the workers' time), and 38.8 s on 2 cores (`taskset -c 0,1 make bench-tables`) with 72.7 s inside ngspice (94%). The rest is Python start-up, raw-file reading and CSV writing. Before the runs were held to one thread, the same build on 2 cores with 8 workers had not passed 36 of 360 sweeps after 11 minutes, because the threads of different runs spun against each other.
 
 The charts below were drawn by `valphi tables --plot` and copied from `build/plots/`.
 
