@@ -87,11 +87,18 @@ def run(deck, extracted, folder):
     # TANK ADMITTANCE
     # The cross pair's gain is taken out by two controlled sources of the opposite sign, so what is left
     # is the tank with every loss of the biased stage, as the coupling pair of the next stage sees it.
-    text = re.sub(r"^\.param gmx_p=0 gmx_n=0$", f".param gmx_p={gm['p']:.6e} gmx_n={gm['n']:.6e}", text, flags=re.M)
-    ngspice(folder, "ac.sp", text)
+    ngspice(folder, "ac.sp", compensated(text, gm))
     data = numpy.loadtxt(folder / "tank.txt")
     figures = resonance(data[:, 0], data[:, 1], data[:, 3])
     return figures | {"gmx_ms": gm["p"] * 1e3, "idd_ma": -values["i(vdd)"] * 1e3}
+
+
+def compensated(text, gm):
+    """The deck with the cross pair's gain on each side given to the controlled sources that take it out."""
+    text, count = re.subn(r"^\.param gmx_p=0 gmx_n=0$", f".param gmx_p={gm['p']:.6e} gmx_n={gm['n']:.6e}", text, flags=re.M)
+    if count != 1:
+        raise BenchError("the deck holds no single line '.param gmx_p=0 gmx_n=0' for the cross pair's gain")
+    return text
 
 
 def resonance(frequency, real, imaginary):

@@ -154,9 +154,12 @@ quit -noprompt
 
 
 def substrate(folder, cell):
-    ext = (folder / f"{cell}.ext").read_text(errors="replace")
-    found = re.findall(r'^substrate "([^"]+)"', ext, re.M)
-    return found[0] if found else None
+    """The net that Magic gives the substrate, which an inductor's B terminal joins."""
+    ext = folder / f"{cell}.ext"
+    found = re.findall(r'^substrate "([^"]+)"', ext.read_text(errors="replace"), re.M) if ext.is_file() else []
+    if len(found) != 1:
+        raise ExtractionError(f"Magic named no single substrate net in {ext}")
+    return found[0]
 
 
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -230,7 +233,6 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--work", default="build/extract")
-    parser.add_argument("--body", default="vss", help="the net that an inductor's substrate terminal joins")
     arguments = parser.parse_args(argv)
 
     output = Path(arguments.output)
@@ -245,7 +247,8 @@ def main(argv=None):
         if not found:
             raise ExtractionError(f"{arguments.cell} holds no inductor; signoff extracts such a cell itself")
         strip(layout, top, found, folder / f"{arguments.cell}.gds")
-        netlist = merge(magic(folder / f"{arguments.cell}.gds", arguments.cell, folder), arguments.cell, found, ports, arguments.body)
+        netlist = magic(folder / f"{arguments.cell}.gds", arguments.cell, folder)
+        netlist = merge(netlist, arguments.cell, found, ports, substrate(folder, arguments.cell))
     except ExtractionError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1

@@ -119,7 +119,7 @@ class Stage:
             self.box("Metal1", left, y - 1.05, left + 0.16, y)
         drain = self.box("Metal1", min(drains[0], drains[-1] - 0.17), top + 0.75, max(drains[-1] + 0.16, drains[0] + 0.33), top + 1.05)
         source = self.box("Metal1", sources[0], y - 1.05, sources[-1] + 0.16, y - 0.75)
-        return {"gate": gate, "drain": drain, "source": source, "right": x + ng * pitch + 0.30}
+        return {"gate": gate, "drain": drain, "source": source, "right": x + span(ng, l)}
 
 
 def centre(box):

@@ -151,3 +151,10 @@ def test_unequal_cross_sides_fail(tmp_path):
     netlist.write_text("X1 outp outn xs vss sg13_lv_nmos w=1u l=0.13u\n")
     with pytest.raises(bench.BenchError, match="1 and 0 cross-pair fingers"):
         bench.cross_devices(netlist)
+
+
+def test_bench_gives_the_cross_pair_gain_to_its_sources_or_fails():
+    deck = "title\n.param gmx_p=0 gmx_n=0\n.end\n"
+    assert ".param gmx_p=4.660000e-03 gmx_n=4.650000e-03" in bench.compensated(deck, {"p": 4.66e-3, "n": 4.65e-3})
+    with pytest.raises(bench.BenchError, match="no single line"):
+        bench.compensated("title\n.param gmx_p=1 gmx_n=1\n.end\n", {"p": 4.66e-3, "n": 4.65e-3})
