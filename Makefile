@@ -12,7 +12,7 @@ CELLS := lcvco16_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv tables test-table bench-tables model netlist benches layout extract bench-stage check-guard signoff test study-inductor clean
+.PHONY: all venv tables test-table bench-tables model netlist benches layout extract bench-stage check-guard signoff test test-ring study-inductor clean
 
 all: tables netlist layout extract
 
@@ -100,6 +100,10 @@ model: venv
 # TESTS
 test: venv
 	$(PYTHON) -m pytest -q
+
+# The ring model's tests alone, which the ring_phase_360 fault runs on a patched copy.
+test-ring: venv
+	$(PYTHON) -m pytest -q tests/test_ring.py
 
 # The study behind doc/inductor_lvs.md takes about 6 minutes on one thread.
 study-inductor:

@@ -1,7 +1,7 @@
 Review of the lcvco16 plan
 ==========================
 
-Each finding of the design review of the lcvco16 plan (DR-1 to DR-12) has one row below, with the test or run that will show its fix. A finding is covered here when that test runs in this repository now. Otherwise the row names the later part, in the plan's order of work, that brings the test:
+Each finding of the design review of the lcvco16 plan (DR-1 to DR-12), and each case of its second and third reviews, has one row below, with the test or run that will show its fix. A finding is covered here when that test runs in this repository now. Otherwise the row names the later part, in the plan's order of work, that brings the test:
 
 - valphi tables
 - inductor model, tank and our extraction
@@ -26,22 +26,22 @@ Findings of the first review
      - critical
      - With ``en`` gating the shared tail mirror, 100 µA must charge sixteen tail gates, which takes about 2 ns at L = 0.13 µm and 12 ns at 0.5 µm, so start-up fails before the ring grows.
      - The reference and the gate line stay biased, and ``en`` drives a series switch in every tail source. valphi models the switch turn-on and the charge shared on the gate line.
-     - ``ring`` bench ``t90_ns`` at ss (ring schematic, benches and datasheet). valphi's predicted gate-line disturbance against a transient of the bias network (valphi ring and size).
+     - Covered here for the model: ``tests/test_bias.py`` holds valphi's gate-line step (121 mV) and recovery (5.28 ns) against an ngspice transient of the reference, line and sixteen tails with their drain switches (133 mV peak, 5.27 ns). The step is large, so ``ring:tail_gate_line`` is pending. ``ring`` bench ``t90_ns`` at ss (ring schematic, benches and datasheet).
    * - DR-2
      - critical
      - A differential conductance was mixed with per-device g_m, so the hand case (N = 8, Q = 10, R_diff = 543 Ω) gave a threshold of 1.99 mS instead of 3.99 mS.
      - One half-circuit convention (per-device g_m, per-side loss 2/R_diff) for threshold, growth, noise amplitude and swing.
-     - valphi tests against the hand case and the eigenvalues of the per-device nodal ring (valphi ring and size). Accuracy rows on the extracted ring (ring layout and extraction).
+     - Covered here: ``tests/test_ring.py`` holds the hand case (3.9867 mS) and the closed forms against the eigenvalues of the whole nodal ring for N = 3, 4, 5, 8 and 12. The ``ring_phase_360`` fault is caught. Accuracy rows on the extracted ring (ring layout and extraction).
    * - DR-3
      - major
      - With the cross pair stronger than the tank loss, the linear model gives a negative Q_eff and a phase sensitivity far from the large-signal one.
      - The linear model is used only for start-up and mode selection, and frequency, swing and mismatch sensitivity come from the large-signal balance.
-     - A valphi test in the coupled regime against a schematic ring transient (ring schematic, benches and datasheet). ``accuracy_f`` and ``accuracy_swing`` (ring layout and extraction).
+     - Partly covered here: the large-signal balance is held against a behavioural ring transient (0.1% in swing, 0.04% in frequency), which is held against ngspice. The comparison with the schematic ring comes with ``valphi predict`` (ring schematic, benches and datasheet). ``accuracy_f`` and ``accuracy_swing`` (ring layout and extraction).
    * - DR-4
      - critical
      - A source capacitor does nothing (shared source) or gives a lead that favours the backward mode (split sources), and C_gd alone was credited with only 1.04 to 1.05.
      - A lag element in every coupling path, sized for a discrimination of at least 1.10 at every corner. Source capacitors are never used.
-     - Partly covered here: ``lcvco16_stage`` carries a series ``rppd`` gate resistor. The discrimination test and the lead element that must lower it come with valphi ring and size, and ``start_mode`` and ``start_mode_mc`` with the ring schematic and benches.
+     - Covered here for the model: ``tests/test_ring.py`` takes discrimination from the eigenvalues with the series resistor (1.149) and shows that a lead element lowers it (0.818). ``start_mode`` and ``start_mode_mc`` come with the ring schematic and benches.
    * - DR-5
      - major
      - A half-width tail moves one step to about 32° (coupling tail) or 17° (cross tail) but lengthens start-up by only 10% to 30%, so it cannot fail the start-up row in a design with margin.
@@ -99,11 +99,11 @@ All five cases held for the plan. The runs and figures are in ``doc/review_cases
    * - 1
      - A gate-drain capacitor, MIM or C_gd, joins two tanks both ways and gives a discrimination of exactly 1.000 (100 Ω series resistor 1.149, lead network 0.818).
      - The lag element is the series ``rppd`` gate resistor. valphi's ring model takes discrimination from the full nodal eigenvalues with every capacitor stamped at both ends and credits nothing to C_gd.
-     - Fixed in ``lcvco16_stage``. The study's rows become valphi's ring tests (valphi ring and size).
+     - Fixed in ``lcvco16_stage``. Covered here: the study's rows are ``tests/test_ring.py`` (1.000 for C_gd and a MIM, 1.149 for 100 Ω, 0.818 for the lead).
    * - 2
      - A lag element alone leaves a few percent of noise starts backward (2.5% at 1.10), and the backward mode is stable at full swing. One fixed noise draw hides it.
      - A start circuit sets the direction when ``en`` rises. The start rows run at least eight noise seeds per corner and one start from a 10 mV backward residual.
-     - Not built yet, ``ring:start_direction`` (ring schematic, benches and datasheet).
+     - Partly covered here: valphi's share from rest, held against 1000 behavioural noise starts, and its start study (``doc/ring_model.md``). The start over seeds on the ring is pending as ``ring:start_direction`` (ring schematic, benches and datasheet).
    * - 3
      - Coupling of about k = 0.002 between coils at 200 µm pitch moves a step by up to 2.7° at Q_eff = 17 when stage 7 sits next to stage 0.
      - Mutual inductances between all tank coils from the drawn turns go into the extracted ring and valphi's step prediction, and the floorplan is chosen from them.
@@ -116,3 +116,37 @@ All five cases held for the plan. The runs and figures are in ``doc/review_cases
      - At 1.4 V differential peak the varactor sees 1.70 V at ``vtune_lo`` but only 1.30 V at mid tuning, where the ``ring`` bench runs.
      - ``vgs_max_v`` is the worst of runs at ``vtune_lo`` and ``vtune_hi`` at every corner, and valphi's stress prediction uses ``vtune_lo`` for the varactor.
      - Not built yet, ``ring:vgs_at_tuning_ends`` (ring schematic, benches and datasheet).
+
+Cases of the third review
+-------------------------
+
+The third review read the plan after the feasibility estimate, by arithmetic only. Each case changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - ID
+     - Failing case
+     - Fix or rule
+     - Test or run, status
+   * - RV3-1
+     - The backward mode persists wherever g_mc·cos θ·cos(22.5° + θ) + g_mx > G_se, and with a third less tank loss at ff it survives there at any lag.
+     - The start is specified from rest. I_x/I_c and the lag are sized together for all-mode discrimination, a wrong-mode share from rest below one in a million and a phase-locking time constant of at most 0.9 ns at every corner, with a start circuit where sizing cannot reach the share.
+     - Covered here for the model: ``valphi ring`` prints which wrong modes persist at each corner, and ``tests/test_ring.py`` holds a persisting backward mode against a behavioural transient. The start study in ``doc/ring_model.md`` searches lag and ratio for the share and models the two-site start kick with its spread. The ring's starts over seeds are pending as ``ring:start_direction``.
+   * - RV3-2
+     - With ``en`` in the tail's source the tail channels collapse while off, and sixteen of them take about 0.9 pC from the gate line when they close.
+     - The enable switch sits between the tail's drain and the pair's common source, and valphi models the remaining gate-line disturbance.
+     - Covered here for the model: ``tests/test_bias.py`` against a transient with kit devices. The remaining step is large (121 mV, 5.3 ns to recover), so ``ring:tail_gate_line`` is pending until the bias network is sized for it. The stage keeps its switch in the tail's source until it is redrawn from the sized design point (``valphi:size``).
+   * - RV3-3
+     - 0.94 V of swing needs 750 Ω, not 570 Ω, and at that swing the varactor reaches 1.66 V at ``vtune_lo`` and ff, so the swing has a window.
+     - valphi sizes for a window, the swing limit with margin at ss and the stress limit at ff, and predicts the worst code and tuning voltage for the stress point.
+     - Not built yet, ``valphi:size`` and ``ring:vgs_at_tuning_ends``.
+   * - RV3-4
+     - Stepping ``vtune`` inside the 6 ns window breaks the settling test, and the budget rows summed to 52 min, past the 45-minute line.
+     - The stress point follows the window, and the budget is closed by measurement before the extracted ring gates CI.
+     - Not built yet: the ``ring`` bench (ring schematic, benches and datasheet) and the extracted run time (ring layout and extraction).
+   * - RV3-5
+     - A 0.5 fF symmetry threshold gives about 3° of step error on a 208 fF tank at a Q_eff of 23.
+     - The threshold is C_node·(1°)/Q_eff at the worst corner, computed by valphi.
+     - Not built yet, ``extract:tank_symmetry``. ``valphi ring`` prints Q_eff at each corner, and ``valphi size`` will write the threshold.

@@ -2,7 +2,7 @@ import argparse
 import sys
 import time
 
-from .errors import ValphiError
+from .errors import ConfigError, ValphiError
 
 
 def tables(arguments):
@@ -25,6 +25,104 @@ def tables(arguments):
             print(f"tables: wrote {path}")
 
 
+def ring(arguments):
+    from . import ring as model
+
+    ideal = [arguments.rdiff, arguments.q, arguments.f0]
+    if arguments.design:
+        if any(value is not None for value in ideal + [arguments.gmx]):
+            raise ConfigError("give either --design or --rdiff, --q and --f0, not both")
+        return ring_design(arguments)
+    if any(value is None for value in ideal):
+        raise ConfigError("give --rdiff, --q and --f0 for a ring of ideal transconductors, or --design")
+    if arguments.stages is None:
+        raise ConfigError("give --stages")
+    figures = model.hand_figures(arguments.stages, arguments.rdiff, arguments.q, arguments.f0, arguments.gmx or 0.0)
+    print(f"gmc_threshold_ms = {figures['gmc_threshold_ms']:.4f}")
+    print(f"offset_pct = {figures['offset_pct']:.4f}")
+
+
+def ring_design(arguments):
+    import tomllib
+
+    from . import bias, start
+    from . import stage as stages_model
+    from .tables import Tables
+
+    try:
+        with open(arguments.design, "rb") as file:
+            design = tomllib.load(file)
+    except OSError as error:
+        raise ConfigError(f"{arguments.design}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{arguments.design} is not valid TOML: {error}") from None
+    corners = stages_model.corners(arguments.limits)
+    names = arguments.corner or list(corners)
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        raise ConfigError(f"no corner {', '.join(unknown)} in {arguments.limits}; it has {', '.join(corners)}")
+    tables = Tables(arguments.tables, arguments.cache)
+    count = arguments.stages or 8
+    for name in names:
+        corner = corners[name]
+        band = arguments.band if arguments.band is not None else design.get("band", {}).get(name, 3)
+        vtune = arguments.vtune if arguments.vtune is not None else (corner.vtune_lo + corner.vtune_hi) / 2
+        try:
+            stage, cross, coupling, figures = stages_model.stage_model(design, tables, corner, band, vtune)
+        except KeyError as error:
+            raise ConfigError(f"{arguments.design} has no {error.args[0]} where the ring model reads it") from None
+        temperature = corner.temp + 273.15
+        kick = None
+        if arguments.kick:
+            kick = start.Kick.forward(count, figures["tank"]["f0_ghz"] * 1e9, arguments.kick)
+        summary = start.corner_summary(stage, count, cross, coupling, temperature, kick)
+        figures["line"] = bias.gate_line(tables, corner.process, corner.temp, design.get("tail"), design.get("switch"),
+                                         design.get("reference"), design.get("coupling"),
+                                         design.get("bias", {}).get("ibias"), corner.vdd, count=2 * count)
+        print_corner(name, corner, band, vtune, stage, figures, summary)
+
+
+def print_corner(name, corner, band, vtune, stage, figures, summary):
+    import math
+
+    tank = figures["tank"]
+    omega = 2 * math.pi * tank["f0_ghz"] * 1e9
+    print(f"corner {name}: {corner.process}, {corner.temp:g} C, band {band}, vtune {vtune:g} V")
+    print(f"  tank            {tank['f0_ghz']:.3f} GHz, R_diff {tank['rdiff_ohm']:.0f} ohm, Q {tank['q']:.2f}")
+    print(f"  pairs           g_mx {stage.cross.gm * 1e3:.3f} mS, g_mc {stage.coupling.gm * 1e3:.3f} mS, "
+          f"tails {figures['tail_cross'] * 1e3:.3g} and {figures['tail_coupling'] * 1e3:.3g} mA")
+    print(f"  lag             {figures['r_gate']:.1f} ohm, {stage.lag(omega):.2f} deg at the tank resonance")
+    print(f"  discrimination  {summary['discrimination']:.3f} against the {summary['nearest']:g} deg mode "
+          f"(forward threshold {summary['threshold'] * 1e3:.3f} mS)")
+    if not summary["starts"]:
+        print("  forward mode    does not start")
+    else:
+        forward = summary["forward"]
+        share = summary["share"]
+        persisting = [f"{step:g}" for step, mode in summary["modes"].items() if mode["persists"] and step != forward.step]
+        print(f"  forward mode    {forward.frequency / 1e9:.3f} GHz, swing {forward.swing:.3f} V, "
+              f"tank angle {forward.tank_angle:.2f} deg, Q_eff {forward.q_eff:.2f}")
+        print(f"  phase locking   {summary['lock'] * 1e9:.3f} ns")
+        print(f"  wrong modes     persist: {', '.join(persisting) or 'none'}; share of noise starts from rest "
+              f"{share['total']:.3g}")
+        print(f"  start-up        {summary['rise'] * 1e9:.3f} ns from {summary['thermal'] * 1e6:.0f} uV a side to 90%")
+        if "kick_share" in summary:
+            print(f"  with the kick   share {summary['kick_share']['total']:.3g}, start-up {summary['kick_rise'] * 1e9:.3f} ns")
+        print(f"  lag resistor    noise {summary['noise']['ratio']:.2f} times the tank's, "
+              f"{summary['noise']['cost_db']:.2f} dB of phase noise")
+    line = figures["line"]
+    print(f"  tail gate line  steps {line['step_v'] * 1e3:.1f} mV at enable (tails {line['current_step_pct']:+.1f}%), "
+          f"recovers in {line['tau_s'] * 1e9:.2f} ns, within 1% after {line['settling_s'] * 1e9:.1f} ns")
+    print(f"  {'mode':>7s} {'threshold':>10s} {'growth':>8s} {'f':>8s} {'swing':>7s} {'angle':>7s} {'persists':>8s}")
+    print(f"  {'deg':>7s} {'mS':>10s} {'1/ns':>8s} {'GHz':>8s} {'V':>7s} {'deg':>7s} {'':>8s}")
+    for step, mode in summary["modes"].items():
+        point = mode["point"]
+        held = point is not None and point.exists
+        print(f"  {step:7.1f} {mode['threshold'] * 1e3:10.3f} {mode['sigma'] * 1e-9:8.2f} "
+              f"{(point.frequency / 1e9 if held else float('nan')):8.3f} {(point.swing if held else float('nan')):7.3f} "
+              f"{(point.tank_angle if held else float('nan')):7.2f} {('yes' if mode['persists'] else 'no'):>8s}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="valphi", description="Sizing of LO-path blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -36,6 +134,22 @@ def main(argv=None):
     sweep.add_argument("--plot", action="store_true", help="also draw the charts")
     sweep.add_argument("--plots", default="build/plots", help="chart folder (default: %(default)s)")
     sweep.set_defaults(action=tables)
+
+    model = commands.add_parser("ring", help="ring condition, modes, start and phase locking of an N-stage LC ring")
+    model.add_argument("--stages", type=int, help="stages in the ring (8 with --design)")
+    model.add_argument("--rdiff", type=float, help="differential parallel resistance of the tank, ohm")
+    model.add_argument("--q", type=float, help="the tank's Q")
+    model.add_argument("--f0", type=float, help="the tank's resonance, Hz")
+    model.add_argument("--gmx", type=float, help="cross pair g_m per device, S (default 0)")
+    model.add_argument("--design", help="design point of the real stage, such as design/lcvco16.toml")
+    model.add_argument("--limits", default="signoff/lcvco16.limits.toml", help="corners (default: %(default)s)")
+    model.add_argument("--tables", default="design/tables.toml", help="table grid (default: %(default)s)")
+    model.add_argument("--cache", default="build/tables", help="table folder (default: %(default)s)")
+    model.add_argument("--corner", action="append", help="a corner of the limits file; every one when left out")
+    model.add_argument("--band", type=int, help="band code (default: the design point's for the corner, else 3)")
+    model.add_argument("--vtune", type=float, help="tuning voltage (default: the middle of the corner's span)")
+    model.add_argument("--kick", type=float, help="per-side step of the two-site start kick, V")
+    model.set_defaults(action=ring)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)

@@ -1,0 +1,210 @@
+"""lcvco16_stage as the ring model sees it: the tank from valphi.tank, the pairs from the device tables."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from .errors import ConfigError, RangeError
+from .ring import Device, Pair, Stage
+from .tank import NMOS, Condition, stage_tank
+
+# PPD POLY RESISTOR
+# Sheet resistance of rppd at the kit's res_typ, res_bcs and res_wcs, its head resistance per end and
+# temperature coefficients, as the kit's resistor model states them.
+RPPD_SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+RPPD_HEAD = 35e-6          # ohm m, divided by the width, at each end
+RPPD_WIDTH_GAIN = 0.006e-6
+RPPD_TC = 170e-6
+RPPD_HEAD_TC = -950e-6
+T_NOMINAL = 27.0
+
+
+def rppd(w, l, res="typ", temp=T_NOMINAL):
+    if res not in RPPD_SHEET:
+        raise RangeError(f"no rppd corner {res}; the kit has {', '.join(RPPD_SHEET)}")
+    body = RPPD_SHEET[res] * l / (w + RPPD_WIDTH_GAIN) * (1 + RPPD_TC * (temp - T_NOMINAL))
+    heads = 2 * RPPD_HEAD / w * (1 + RPPD_HEAD_TC * (temp - T_NOMINAL))
+    return body + heads
+
+
+# CORNERS
+
+def load(path):
+    try:
+        with open(path, "rb") as file:
+            return tomllib.load(file)
+    except OSError as error:
+        raise ConfigError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path} is not valid TOML: {error}") from None
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str
+    cap: str
+    rsh_tm2: float
+    rho_sub: float
+    cload: float
+    vtune_lo: float
+    vtune_hi: float
+
+
+def corners(path="signoff/lcvco16.limits.toml"):
+    found = []
+    for entry in load(path).get("corner", []):
+        params = entry.get("params", {})
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                                entry.get("res", "typ"), entry.get("cap", "typ"), float(params["rsh_tm2"]),
+                                float(params["rho_sub"]), float(params["cload"]), float(params["vtune_lo"]),
+                                float(params["vtune_hi"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ConfigError(f"{path}: corner {entry.get('name', '?')} lacks a readable {error}") from None
+    if not found:
+        raise ConfigError(f"{path} holds no corners")
+    return {corner.name: corner for corner in found}
+
+
+# DEVICE CURRENT
+# Drain current per width against VGS, VDS and VSB, from the table sheets of one length. A line at
+# VDS = 0 with no current is added below the grid, so that a device pushed into deep triode stays sane.
+
+class Surface:
+    def __init__(self, tables, device, corner, temp, length):
+        body = [value for value in tables.grid.vsb] if tables.grid.kit.device(device)["polarity"] > 0 else [0.0]
+        lengths = tables.grid.lengths
+        if not lengths[0] - 1e-15 <= length <= lengths[-1] + 1e-15:
+            raise RangeError(f"L {length * 1e6:g} um lies outside the tables' {lengths[0] * 1e6:g} to {lengths[-1] * 1e6:g} um")
+        upper = min(int(np.searchsorted(lengths, length - 1e-15)), len(lengths) - 1)
+        lower = upper if math.isclose(lengths[upper], length, rel_tol=1e-9) else upper - 1
+        weight = 0.0 if lower == upper else (length - lengths[lower]) / (lengths[upper] - lengths[lower])
+        grids = []
+        for index in sorted({lower, upper}):
+            sheets = [tables.sheet(device, corner, temp, lengths[index], vsb).data["id_w"] for vsb in body]
+            grids.append(np.stack([np.vstack([np.zeros(len(tables.grid.vgs)), sheet]) for sheet in sheets]))
+        data = grids[0] if len(grids) == 1 else (1 - weight) * grids[0] + weight * grids[1]
+        vds = np.concatenate([[0.0], tables.grid.vds])
+        self.body = np.array(body)
+        if len(body) == 1:
+            self.interpolator = RegularGridInterpolator((vds, tables.grid.vgs), data[0], bounds_error=False, fill_value=None)
+        else:
+            self.interpolator = RegularGridInterpolator((self.body, vds, tables.grid.vgs), data, bounds_error=False, fill_value=None)
+
+    def __call__(self, vgs, vds, vsb):
+        vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.maximum(np.asarray(vds, float), 0.0),
+                                             np.maximum(np.asarray(vsb, float), 0.0))
+        points = np.stack([vds, vgs], axis=-1) if len(self.body) == 1 else np.stack([vsb, vds, vgs], axis=-1)
+        return np.maximum(self.interpolator(points), 0.0)
+
+
+def common_source(surface, width, tail, gates, drains, vdd):
+    """Common-source voltage at which two devices carry the tail together, by bisection for every sample."""
+    gates = [np.asarray(gate, float) for gate in gates]
+    low = np.full(np.broadcast(*gates).shape, -0.2)
+    high = np.full(low.shape, vdd + 0.6)
+
+    def excess(source):
+        return width * sum(surface(gate - source, drain - source, source) for gate, drain in zip(gates, drains)) - tail
+
+    if np.any(excess(low) < 0):
+        raise RangeError(f"the pair cannot carry {tail * 1e3:.3g} mA with its gates near {vdd:g} V")
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        above = excess(middle) > 0
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    return 0.5 * (low + high)
+
+
+def pair_transfer(surface, width, tail, vdd, cross, label, span=1.2, points=241):
+    """The pair's static transfer from the tables. The cross pair's drains move against their gates."""
+    difference = np.linspace(-span, span, points)
+    first, second = vdd + difference / 2, vdd - difference / 2
+    drains = (second, first) if cross else (np.full(points, vdd), np.full(points, vdd))
+    source = common_source(surface, width, tail, (first, second), drains, vdd)
+    one = width * surface(first - source, drains[0] - source, source)
+    other = width * surface(second - source, drains[1] - source, source)
+    return Pair.sampled(difference, (one - other) / 2, tail, label)
+
+
+def interpolated(tables, quantity, corner, temp, length, vds, vgs, vsb, width):
+    """A table quantity with the body bias taken between the grid's lines, and past the last one linearly."""
+    body = list(tables.grid.vsb)
+    upper = min(int(np.searchsorted(body, vsb)), len(body) - 1)
+    lower = max(upper - 1, 0)
+    values = [tables.at(quantity, NMOS, corner, temp, length, vds, vgs=vgs, vsb=body[index], width=width)
+              for index in (lower, upper)]
+    if upper == lower:
+        return values[0]
+    return values[0] + (vsb - body[lower]) / (body[upper] - body[lower]) * (values[1] - values[0])
+
+
+def pair_device(tables, corner, temp, part, tail, vdd):
+    """Small-signal values of one device of a pair with its tail at balance, gates and drains at vdd."""
+    width = part["w"] * part.get("m", 1)
+    surface = Surface(tables, NMOS, corner, temp, part["l"])
+    source = float(np.squeeze(common_source(surface, width, tail, (np.array([vdd]), np.array([vdd])), (vdd, vdd), vdd)))
+    vgs = vdd - source
+    vgs_grid = min(max(vgs, tables.grid.vgs[0]), tables.grid.vgs[-1])
+    vds_grid = min(max(vgs, tables.grid.vds[0]), tables.grid.vds[-1])
+    value = {name: interpolated(tables, name, corner, temp, part["l"], vds_grid, vgs_grid, source, width)
+             for name in ("gm", "gds", "cgg", "cgd", "cdd")}
+    device = Device(value["gm"], value["gds"], value["cgg"] - value["cgd"], value["cgd"], value["cdd"] - value["cgd"])
+    return device, surface, source
+
+
+# STAGE
+
+def tails(design):
+    bias = design["bias"]
+    if "tail_cross" in bias or "tail_coupling" in bias:
+        return bias["tail_cross"], bias["tail_coupling"]
+    return bias["tail"], bias["tail"]
+
+
+def stage_model(design, tables, corner, band, vtune, wiring=0.0):
+    """The Stage, its two limited pairs and the parts' figures at a corner, band code and tuning voltage."""
+    vdd, temp, process = corner.vdd, corner.temp, corner.process
+    tail_cross, tail_coupling = tails(design)
+    cross, cross_surface, cross_source = pair_device(tables, process, temp, design["cross"], tail_cross, vdd)
+    coupling, coupling_surface, coupling_source = pair_device(tables, process, temp, design["coupling"], tail_coupling, vdd)
+
+    condition = Condition(process, temp, corner.rsh_tm2, corner.rho_sub, band, vtune, vdd, corner.cap, corner.cload, wiring)
+    tank = stage_tank(design, tables, condition)
+    passive = [(name, function) for name, function in tank.shunt if name not in ("cross", "coupling")]
+    omega = 2 * math.pi * tank.resonance()
+
+    def side(frequency_omega):
+        frequency = frequency_omega / (2 * math.pi)
+        shunt = sum(function(frequency_omega) for _, function in passive)
+        return 2 * (1 / tank.inductor.impedance(frequency) + shunt / 2)
+
+    step = omega * 1e-4
+    admittance = side(omega)
+    slope = (side(omega + step) - side(omega - step)).imag / (2 * step)
+    susceptance = admittance.imag
+    c_side = (susceptance / omega + slope) / 2
+    l_side = 2 / (omega * (omega * slope - susceptance))
+
+    lag = design["lag"]
+    r_gate = rppd(lag["w"], lag["l"], corner.res, temp)
+    switch = design["switch"]
+    c_tail = tables.at("cdd", NMOS, process, temp, switch["l"], tables.grid.vds[0], vgs=vdd, width=switch["w"])
+    stage = Stage(l_side, c_side, admittance.real, cross, coupling, r_gate=r_gate,
+                  c_tail=c_tail + 2 * coupling.cdb)
+
+    width_cross = design["cross"]["w"] * design["cross"].get("m", 1)
+    width_coupling = design["coupling"]["w"] * design["coupling"].get("m", 1)
+    cross_pair = pair_transfer(cross_surface, width_cross, tail_cross, vdd, True, f"cross pair at {corner.name}")
+    coupling_pair = pair_transfer(coupling_surface, width_coupling, tail_coupling, vdd, False, f"coupling pair at {corner.name}")
+    figures = {"tank": tank.figures(), "r_gate": r_gate, "source_cross": cross_source, "source_coupling": coupling_source,
+               "tail_cross": tail_cross, "tail_coupling": tail_coupling}
+    return stage, cross_pair, coupling_pair, figures

@@ -2,7 +2,7 @@
 
 valphi sizes the LO-path phase-shifting blocks of a 24 GHz phased-array receiver on IHP SG13G2. It sweeps gm/ID, fT and intrinsic-gain tables of `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice 45 and sizes real blocks that are drawn, extracted and signed off here. The first block is `lcvco16`, an eight-stage differential LC ring VCO near 19.2 GHz whose sixteen tank nodes give the sixteen LO phases.
 
-So far the repository holds valphi's device tables (`doc/tables.md`), the lumped model of the kit's tank inductor (`doc/inductor_model.md`), valphi's tank model, and the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, `doc/lcvco16_stage.md`) from a hand-written first-pass design point, with our own extraction of it (`doc/extraction.md`). The ring, its benches and the rest of valphi follow.
+So far the repository holds valphi's device tables (`doc/tables.md`), the lumped model of the kit's tank inductor (`doc/inductor_model.md`), valphi's tank model, valphi's ring model (`doc/ring_model.md`), and the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, `doc/lcvco16_stage.md`) from a hand-written first-pass design point, with our own extraction of it (`doc/extraction.md`). The ring, its benches and the rest of valphi follow.
 
 ## Set-up
 
@@ -28,6 +28,7 @@ Single views have targets of their own:
 | `make bench-stage` | the stage's tank at tt, band 3, mid tuning |
 | `make bench-tables` | the table build from nothing, with its time |
 | `make study-inductor` | the inductor LVS study (about 6 minutes) |
+| `make test-ring` | valphi's ring tests alone (about a minute) |
 
 ## Tools
 
@@ -40,6 +41,8 @@ Single views have targets of their own:
 | Python 3.11 | valphi (numpy, scipy, pandas, jinja2, spicelib, klayout, and matplotlib for the charts) |
 
 The IHP SG13G2 kit must be installed under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` for xschem, ngspice and Magic, and points `KLAYOUT_PATH` at the kit's KLayout folder.
+
+`valphi ring --stages 8 --rdiff 543 --q 10 --f0 19.2e9` prints the forward threshold and frequency offset of a ring of ideal transconductors, and `valphi ring --design design/lcvco16.toml` prints the discrimination, every mode's large-signal figures, the wrong modes that persist, the share of noise starts from rest that end in them, the phase-locking time constant, the start-up time and the tail gate line at each corner.
 
 `signoff run signoff/lcvco16.toml` judges what is built. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending` with its reason. That list also names every part of the specification that is not built yet, and no release is made while it holds a row.
 

@@ -1,0 +1,121 @@
+# valphi's ring model
+
+`valphi ring` states what an N-stage coupled LC ring needs to oscillate in its forward mode, where it runs, which of its N modes can win the start and how fast the phases lock. `valphi size` is built on it. The model lives in `valphi/ring.py` (closed forms, nodal ring, describing functions, large-signal balance, envelope model), `valphi/start.py` (start from rest, start kick, start-up time, noise cost of the lag resistor), `valphi/behaviour.py` (a behavioural ring in the time domain) and `valphi/bias.py` (the tail gate line at enable). `valphi/stage.py` builds the model of `lcvco16_stage` from the design point, valphi's tank model and the device tables.
+
+## Conventions
+
+Every equation is written for one side of a stage with per-device transconductances. One side of the tank has L_diff/2, C_node and the loss G_se = 2/R_diff. The cross pair adds −g_mx to that side and the coupling pair drives it with g_mc times the previous side. A mode is named by its stage step, the lag from one stage to the next in degrees. The last stage drives the first crossed when N is even and straight when N is odd, so the N modes have steps of (180° + 360°·m)/N or 360°·m/N. The forward mode is the smallest step above 180° (202.5° for N = 8), where every tank runs above its resonance.
+
+| Figure | Meaning |
+|---|---|
+| threshold | g_mc at which a mode's growth rate crosses zero, everything else held |
+| discrimination | the lowest threshold among all other modes over the forward one |
+| tank angle | admittance angle of the passive tank (the pairs' current over the tank voltage), positive above resonance |
+| swing | differential peak across one tank |
+| Q_eff | half the phase, in radians, that one stage moves per unit of its own tank's δω/ω with its input held |
+| phase-locking time constant | −1/Re of the slowest perturbation about the forward steady state, the turning of the whole ring taken out |
+| persists | a wrong mode's steady state exists and every small perturbation about it decays |
+| share from rest | the share of noise starts from rest that end in a wrong mode |
+
+## Closed forms
+
+For ideal transconductors the forward threshold is g_mc = (G_se − g_mx)/cos(180°/N) and each tank supplies ±180°/N. The frequency at threshold solves ω·C_node − 1/(ω·L_diff/2) = ±(G_se − g_mx)·tan(180°/N) exactly. The command's first form prints these two figures:
+
+```
+$ valphi ring --stages 8 --rdiff 543 --q 10 --f0 19.2e9
+gmc_threshold_ms = 3.9867
+offset_pct = 2.0925
+```
+
+It refuses N < 2, a Q, R_diff or f0 that is not above zero, a ring of two stages (each tank would need 90°) and a cross pair that cancels the whole tank loss (each tank then oscillates alone), each in one line.
+
+## Nodal ring
+
+The independent solution is the state matrix of all N stages built from per-device nodal equations, with every capacitor stamped at both of its ends, each pair with its own common-source node and tail capacitance, and the coupling gate behind its own network (series resistor, or the test elements: a capacitor across it, an AC-coupled gate or a gate-drain MIM). The generalized eigenvalues give every mode's growth rate and frequency, and the eigenvectors name the mode by the measured stage step. Thresholds come from a bracketed root search on g_mc. For speed, `ModeSolver` folds the neighbours into one stage through the mode's step (the ring is symmetric), and the tests hold it to the whole ring.
+
+The second review's nodal cases come out as the study in `doc/review_cases.md` printed them. A gate-drain capacitance or MIM gives exactly 1.000, the 100 Ω series resistor 1.149 and the lead network 0.818. A lag well above 180°/N (500 Ω on 12 fF, 36°) makes the 247.5° mode the nearest competitor, as the plan predicts.
+
+## Large-signal balance
+
+Each pair is described by its static transfer, one device's deviation from half the tail against the difference of its gates. `Pair.tanh` is the behavioural form. `Pair.sampled` is the form for the real stage, which `valphi/stage.py` builds from the tables with the body effect of the common source. The cross pair's drains move against its gates, so its transfer includes the triode region at large swing. The describing function is the fundamental of that current over the per-side amplitude.
+
+The balance of a mode replaces g_mx and g_mc in the nodal model by their describing functions at the tank amplitude and at the coupling gate's amplitude, which is read from the eigenvector, and finds the amplitude at which the mode's growth rate is zero. Where the growth rate is already negative at 10 µV, the mode has no steady state.
+
+The describing function holds while the pairs respond quasi-statically and the tank filters the harmonics. It does not hold for the coupling pair's own drain swing (its transfer is taken at balanced drains, so its triode region at large swing is not modelled), for frequencies near f_T/5 of the pair devices, or for a tank Q below about 3, where the harmonics are no longer filtered.
+
+## Envelope model
+
+The complex amplitude z_k of each stage's side obeys Y'(ω)·dz_k/dt = I_k(z) − Y(ω)·z_k in a frame turning at ω. Y is the lumped side admittance (tank, device capacitance, and the load of the next stage's gate network through its resistor) and I_k holds both pairs' currents from their describing functions. Its steady states are the balances of the lumped stage. The Jacobian there gives the phase-locking time constant of the forward mode and tells whether a wrong mode's steady state persists. In the hard-limited regime a wrong mode that exists is stable, because a weak second tone sees about half the describing-function gain. That is why the plan's probe runs kept a backward ring backward.
+
+## Start from rest
+
+Every mode starts from an independent complex Gaussian amplitude (kT/(N·C_node) at rest) and grows at its small-signal rate σ_m, while the tank loss and the pairs' channel noise keep feeding it, which adds q/(2σ_m) to its variance. A wrong mode wins when it is the larger one as the forward mode reaches its limiting amplitude, and it keeps the ring only where its own steady state persists. The share is integrated over the Rayleigh start of the forward mode.
+
+The start-up time is the envelope model's rise of the forward mode from the thermal amplitude of one tank side, √(kT/C_node), to 90% of its steady amplitude. At each amplitude the frequency settles where the balance has no imaginary part.
+
+The lag resistor's noise voltage reaches the tank through the gate divider and g_mc. Its noise current is compared with the tank's own, 4kT·R·g_mc²·|H|² against 4kT·G_se, and its cost in phase noise is that current added to the tank's and both pairs' channel noise (γ = 1).
+
+## Start direction of lcvco16
+
+Discrimination alone does not set the start direction, so we asked the model whether any lag and cross-pair ratio bring the share of noise starts from rest that end in a wrong mode below one in a million at every corner. `doc/studies/start_share.py` builds a lumped ring for each corner from the plan's feasibility figures (208 fF a side, the 0.66 nH coil with a tank Q of 9.4 at ss from R_diff = 750 Ω, a third less loss at ff, and 11.5 at tt), tanh pairs at the g_m/I_D that valphi's tables give at 20 µA/µm and L = 0.13 µm (9.28, 9.85 and 10.2 S/A at ss, tt and ff), and the lag resistor at the kit's res_wcs and res_bcs. It searches seven lags from 5° to 30°, I_x/I_c from 0 to 1 and I_c from 0.5 mA to 2 mA.
+
+`OPENBLAS_NUM_THREADS=1 .venv/bin/python doc/studies/start_share.py` (about 5 minutes) printed:
+
+| Lag | I_x/I_c | I_c | Start-up at ss | Swing at ss | Share at ss | at tt | at ff | Phase locking at ff | Persisting at ff |
+|---|---|---|---|---|---|---|---|---|---|
+| 20° | 0.25 | 2.0 mA | 0.63 ns | 0.775 V | 1.3e-3 | 2.4e-3 | 3.1e-3 | 0.61 ns | 157.5°, 247.5° |
+| 22.5° | 0.25 | 2.0 mA | 0.64 ns | 0.749 V | 2.4e-3 | 3.7e-3 | 4.0e-3 | 0.58 ns | 157.5°, 247.5° |
+| 15° | 0.25 | 2.0 mA | 0.62 ns | 0.836 V | 2.1e-3 | 3.1e-3 | 4.1e-3 | 0.68 ns | 157.5° |
+| 20° | 0.5 | 1.5 mA | 0.70 ns | 0.759 V | 7.0e-3 | 1.1e-2 | 1.3e-2 | 0.81 ns | 157.5°, 247.5° |
+
+These are the best of the 62 points that start within 3 ns and swing 0.72 V at ss within 30 mA. The lowest share at the worst corner is 3.1e-3, more than three orders above the target, and in every one of them the backward mode persists at ff. Only a ring that barely starts at ss reaches a share of zero (20°, no cross pair, I_c = 0.75 mA, 29 ns to start at ss), because its wrong modes then have no gain at ff. The reason is general: a share of one in a million needs the forward amplitude 1000 times ahead of the nearest mode at limiting, which takes about 13.5 net-loss time constants of growth near threshold, and the tank loss moves by half from ss to ff while the start at ss sets the coupling gain.
+
+The ring therefore needs a start circuit. We model a two-site kick: a charge into both sides of tank 0 when `en` rises, and the same into tank 4 a quarter of the forward travel later (4 × 202.5° is 90° modulo 360°). The two add in the forward mode and cancel exactly in the backward and 247.5° modes. They also excite the 112.5° and 292.5° modes, which need a tank angle of about 90° and do not grow at these lags. A delay or size error leaves the backward mode with cot(|ω·δ − 90°|/2) less than the forward mode, so the forward mode still leads by 2.4 times at half or one and a half times the right delay. `doc/studies/start_kick.py` takes the point at 22.5°, I_x/I_c = 0.5 and I_c = 1 mA and bounds the share over the kick's own spread (delay 0.5 to 1.5 times, second kick 0.5 to 2 times the first, both up to 100 ps before the tails conduct, decaying in the bare tank meanwhile), with the forward amplitude taken six standard deviations below its kick.
+
+`OPENBLAS_NUM_THREADS=1 .venv/bin/python doc/studies/start_kick.py` (about 25 s) printed:
+
+| Corner | Noise only | Kick 5 mV | Kick 10 mV | Kick 20 mV |
+|---|---|---|---|---|
+| ss | 1.2e-3 | 1 | below 1e-16 | below 1e-16 |
+| tt | 3.9e-3 | 1.1e-16 | below 1e-16 | below 1e-16 |
+| ff | 7.0e-3 | below 1e-16 | below 1e-16 | below 1e-16 |
+
+A 5 mV kick that comes early fails at ss, where the forward mode grows slowly and the noise keeps feeding every mode. At 10 mV a side the share stays below anything the model resolves over the whole spread, and the behavioural ring started 1000 times at the spread point with the smallest forward lead ended forward 1000 times at ss (delay 0.5 times, second kick twice the first) and 1000 times at ff (delay 1.5 times). `valphi ring --design ... --kick 0.01` prints the share and the start-up time with the kick. The kick circuit is sized by `valphi size` and drawn with the ring. A ring of an odd number of stages has no pair of tanks a quarter of the travel apart in this way, so `Kick.forward` refuses one.
+
+## Tail gate line at enable
+
+`valphi/bias.py` predicts the step of the shared tail gate line when `en` closes all sixteen drain switches at once. The tails' drains rise from 0 V to their settled V_DS and return the integral of C_gd over that rise to the line. The line, held only by the diode-connected reference, steps by that charge over its capacitance and recovers with one pole at that capacitance over the reference's g_m + g_ds. The reference's replica switch is not modelled.
+
+## Comparisons
+
+Each kind of figure that `signoff` does not simulate again is compared once with a hand calculation or a second simulation. Every row is a test in `tests/test_ring.py`, `tests/test_behaviour.py` or `tests/test_bias.py`, and the figures were printed by those tests' cases on this machine.
+
+| Own figure | Compared with | Case | Result |
+|---|---|---|---|
+| forward threshold | hand case N = 8, Q = 10, R_diff = 543 Ω, no cross pair | | 3.9867 mS, G_se/cos 22.5° to 1e-9 |
+| threshold and frequency offset | eigenvalues of the whole nodal ring, ideal transconductors | N = 3, 4, 5, 8, 12, g_mx = 0 and 0.5·G_se | growth within ω·1e-6 of zero, frequency within 1e-7, forward and backward |
+| per-mode reduction | whole nodal ring | first-pass stage, 100 Ω lag | every mode's σ within 1e-6, frequency within 1e-9 |
+| discrimination with the lag element | eigenvalues with the element, a lead element | the second review's nodal cases | 1.000, 1.149, 0.818, and 247.5° nearest at 36° of lag |
+| large-signal balance | behavioural ring transient | tanh pairs, 208 fF, Q 10, 200 Ω lag | 0.3360 V against 0.3357 V a side, 19.336 against 19.329 GHz |
+| behavioural ring | ngspice transient of the same lumped ring | same case, forward and backward | 0.05% in amplitude, 0.008% in frequency, 0.008° in step |
+| phase-locking time constant | behavioural transient after a 20° push of one stage | same case | 0.77 ns against 0.65 ns, held within 30% |
+| persistence of a wrong mode | behavioural transient started in it | cross pair at 1.4 times the loss | backward holds, as predicted |
+| share from rest | 1000 behavioural noise starts (seed 11) | 100 Ω lag, discrimination 1.13 | 2.1% predicted, 26 of 1000 backward |
+| start-up time | behavioural transient from 1 mV | 200 Ω lag | 0.689 ns against 0.721 ns |
+| two-site start kick | its own algebra, 200 behavioural noise starts | no lag, delay at 0.6 times, second kick at 0.6 times | backward cancels exactly, forward/backward cot 22.5° at 0.5 and 1.5 times the delay, 200 of 200 forward |
+| lag resistor noise | hand calculation | 230 Ω, 5 mS, G_se = 2.5 mS | R·g_mc²/G_se to 1e-9 |
+| gate-line step | ngspice transient of the reference, line, sixteen tails, switches and pairs with kit devices, tt | first-pass sizes at 1 µm fingers | 121.3 mV against a 133.1 mV peak and a 110.5 mV plateau, 5.28 ns against 5.27 ns, tail 1.344 mA against 1.349 mA |
+
+The share from rest is about 1.2 to 1.5 times low against the behavioural counts in the cases we ran (2.1% against 2.6% and 3.3% in two draws, 11.5% against 12.9% with no lag), because a mode that leads only just at the onset of limiting can still lose it.
+
+## The hand first pass
+
+`valphi ring --design design/lcvco16.toml` at band 3 and mid tuning printed:
+
+| Corner | Tank Q | Discrimination | Forward | Swing | Phase locking | Persisting wrong modes | Share from rest | Start-up | Gate-line step |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.15 | 1.156 | 21.24 GHz | 0.149 V | 0.38 ns | none | 0 | 3.79 ns | 121 mV, +43%, 5.3 ns |
+| ss | 2.35 | 1.150 | does not start | | | | | | 117 mV, +27%, 6.5 ns |
+| ff | 3.95 | 1.158 | 21.45 GHz | 0.425 V | 0.39 ns | 157.5° | 0.40% | 1.23 ns | 127 mV, +58%, 4.8 ns |
+
+The first pass fails at ss, as `doc/lcvco16_stage.md` expected from its bank switches. The gate-line figures are for the plan's drain-side enable switch, which the stage will carry once it is redrawn. The present stage has its switch in the tail's source. Even with the drain-side switch the line steps by about a tenth of its voltage and needs 14 ns to 18 ns to settle within 1%, so the tail current is 27% to 58% high during the ring's start. `valphi size` must hold the line (a larger reference or a decoupled line), or the 6 ns window of the `ring` bench sees a tail current that still moves.
