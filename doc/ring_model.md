@@ -68,7 +68,7 @@ Discrimination alone does not set the start direction, so we asked the model whe
 | 15° | 0.25 | 2.0 mA | 0.62 ns | 0.836 V | 2.1e-3 | 3.1e-3 | 4.1e-3 | 0.68 ns | 157.5° |
 | 20° | 0.5 | 1.5 mA | 0.70 ns | 0.759 V | 7.0e-3 | 1.1e-2 | 1.3e-2 | 0.81 ns | 157.5°, 247.5° |
 
-These are the best of the 62 points that start within 3 ns and swing 0.72 V at ss within 30 mA. The lowest share at the worst corner is 3.1e-3, more than three orders above the target, and in every one of them the backward mode persists at ff. Only a ring that barely starts at ss reaches a share of zero (20°, no cross pair, I_c = 0.75 mA, 29 ns to start at ss), because its wrong modes then have no gain at ff. The reason is general: a share of one in a million needs the forward amplitude 1000 times ahead of the nearest mode at limiting, which takes about 13.5 net-loss time constants of growth near threshold, and the tank loss moves by half from ss to ff while the start at ss sets the coupling gain.
+These are the best of the 62 points that start within 3 ns and swing 0.72 V at ss within 30 mA. The lowest share at the worst corner is 3.1e-3, more than three orders above the target, and in every one of them the backward mode persists at ff. The swing is what binds. The study also printed that, with swing and current set aside, a ring with no cross pair and I_c = 1 mA at 22.5° reaches a share of zero, because no wrong mode has gain at any corner, and starts in 3.64 ns at ss. It swings only 0.25 V at ss, and at 1.25 mA (0.36 V at ss) the backward mode already persists at ff. The reason is general: a share of one in a million needs the forward amplitude 1000 times ahead of the nearest mode at limiting, which takes about 13.5 net-loss time constants of growth near threshold, and the tank loss moves by half from ss to ff while the start at ss sets the coupling gain.
 
 The ring therefore needs a start circuit. We model a two-site kick: a charge into both sides of tank 0 when `en` rises, and the same into tank 4 a quarter of the forward travel later (4 × 202.5° is 90° modulo 360°). The two add in the forward mode and cancel exactly in the backward and 247.5° modes. They also excite the 112.5° and 292.5° modes, which need a tank angle of about 90° and do not grow at these lags. A delay or size error leaves the backward mode with cot(|ω·δ − 90°|/2) less than the forward mode, so the forward mode still leads by 2.4 times at half or one and a half times the right delay. `doc/studies/start_kick.py` takes the point at 22.5°, I_x/I_c = 0.5 and I_c = 1 mA and bounds the share over the kick's own spread (delay 0.5 to 1.5 times, second kick 0.5 to 2 times the first, both up to 100 ps before the tails conduct, decaying in the bare tank meanwhile), with the forward amplitude taken six standard deviations below its kick.
 
