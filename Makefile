@@ -7,12 +7,13 @@ PYTHON := $(VENV)/bin/python
 # The guard-ring rule only needs klayout.db: the project's venv has it, and so has the kit's Python.
 KLAYOUT_PYTHON = $(firstword $(wildcard $(VENV)/bin/python) $(PYTHON_EXE) python3)
 
-DESIGN := design/lcvco16.toml
+# DESIGN may also come from the environment. A change of it remakes the views.
+DESIGN ?= design/lcvco16.toml
 CELLS := lcvco16_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all venv tables test-table bench-tables model netlist benches layout extract bench-stage check-guard signoff test test-ring study-inductor clean
+.PHONY: FORCE all venv size check-size parasitics tables test-table bench-tables model netlist benches layout extract bench-stage check-guard signoff test test-ring study-inductor clean
 
 all: tables netlist layout extract
 
@@ -42,7 +43,11 @@ bench-tables: venv
 # SCHEMATICS
 netlist: $(NETLISTS)
 
-build/design/lcvco16.tcl: $(DESIGN) xschem/design_tcl.py
+build/design/source: FORCE
+	@mkdir -p $(@D)
+	@echo '$(DESIGN)' | cmp -s - $@ || echo '$(DESIGN)' > $@
+
+build/design/lcvco16.tcl: $(DESIGN) xschem/design_tcl.py build/design/source
 	@mkdir -p $(@D)
 	python3 xschem/design_tcl.py $< $@
 
@@ -51,8 +56,7 @@ build/netlist/%.spice: xschem/%.sch build/design/lcvco16.tcl
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1; source build/design/lcvco16.tcl' \
 		-o $(@D) -N $(@F) $< > build/netlist/$*.xschem.log 2>&1
-	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/netlist/$*.xschem.log)"; rm -f $@; exit 1; }
-	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol for $* (PDK=$(PDK))"; rm -f $@; exit 1; }
+	@python3 xschem/check_netlist.py $@ '^.subckt $* '
 
 # TESTBENCHES
 # A testbench finds the cells' symbols in xschem/, and keeps the values of its code block as drawn.
@@ -63,8 +67,7 @@ build/benches/%.spice: xschem/%.sch xschem/lcvco16_stage.sym build/design/lcvco1
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 		--tcl 'set undo_type memory; source build/design/lcvco16.tcl; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
 		-o $(@D) -N $(@F) $< > build/benches/$*.xschem.log 2>&1
-	@grep -q '^x1 ' $@ || { echo "xschem wrote no testbench $* (see build/benches/$*.xschem.log)"; rm -f $@; exit 1; }
-	@! grep -q 'IS MISSING' $@ || { echo "xschem could not find a symbol for $* (PDK=$(PDK))"; rm -f $@; exit 1; }
+	@python3 xschem/check_netlist.py $@ '^x1 '
 
 # The stage's tank on the extracted stage at tt, band 3, mid tuning.
 bench-stage: build/benches/lcvco16_stage_tank.spice build/extracted/lcvco16_stage.spice | venv
@@ -73,7 +76,7 @@ bench-stage: build/benches/lcvco16_stage_tank.spice build/extracted/lcvco16_stag
 # LAYOUT
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py $(DESIGN)
+build/gds/%.gds: layout/%.py $(DESIGN) build/design/source
 	@mkdir -p $(@D)
 	rm -f $@
 	DESIGN=$(DESIGN) OUTPUT=$@ klayout -zz -r $< > build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
@@ -92,6 +95,19 @@ check-guard: build/gds/lcvco16_stage.gds
 # SIGN-OFF
 signoff: tables netlist layout extract
 	signoff run signoff/lcvco16.toml
+
+# SIZING
+# The design point from the specification, the tables and the wiring of the stage as last extracted. After a
+# change of the stage's layout, make parasitics takes its new wiring and make size sizes again.
+size: tables
+	$(VENV)/bin/valphi size
+
+# CI's proof that the committed design point is the one that valphi size writes.
+check-size: tables
+	$(VENV)/bin/valphi size --check $(DESIGN)
+
+parasitics: extract
+	$(VENV)/bin/valphi parasitics --design $(DESIGN)
 
 # TANK INDUCTOR MODEL
 model: venv

@@ -65,12 +65,14 @@ def ngspice(folder, name, text):
     return result.stdout
 
 
-def run(deck, extracted, folder):
+def run(deck, extracted, folder, band=None):
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     Kit("ihp-sg13g2").write_spiceinit(folder)
     text = prepared(deck, extracted)
+    if band is not None:
+        text = banded(text, band)
     sides = cross_devices(extracted)
 
     # OPERATING POINT
@@ -91,6 +93,21 @@ def run(deck, extracted, folder):
     data = numpy.loadtxt(folder / "tank.txt")
     figures = resonance(data[:, 0], data[:, 1], data[:, 3])
     return figures | {"gmx_ms": gm["p"] * 1e3, "idd_ma": -values["i(vdd)"] * 1e3}
+
+
+def banded(text, band):
+    """The deck with its band<k> parameters set from a band code; the testbench drives every bandb<k> as the
+    complement of band<k>."""
+    found = re.search(r"^\.param .*\bband0=.*$", text, re.M)
+    if not found:
+        raise BenchError("the deck holds no .param line with band0")
+    line = found.group(0)
+    bits = len(re.findall(r"\bband\d+=", line))
+    if not 0 <= band < 2 ** bits:
+        raise BenchError(f"band code {band} lies outside 0 to {2 ** bits - 1} for the deck's {bits} bits")
+    for bit in range(bits):
+        line = re.sub(rf"\bband{bit}=\S+", f"band{bit}={band >> bit & 1}", line)
+    return text[:found.start()] + line + text[found.end():]
 
 
 def compensated(text, gm):
@@ -122,9 +139,10 @@ def main(argv=None):
     parser.add_argument("--deck", default="build/benches/lcvco16_stage_tank.spice")
     parser.add_argument("--extracted", default="build/extracted/lcvco16_stage.spice")
     parser.add_argument("--work", default="build/benches/stage_tank")
+    parser.add_argument("--band", type=int, help="band code (default: the testbench's own, 3)")
     arguments = parser.parse_args(argv)
     try:
-        figures = run(arguments.deck, arguments.extracted, arguments.work)
+        figures = run(arguments.deck, arguments.extracted, arguments.work, arguments.band)
     except (BenchError, OSError) as error:
         print(f"stage_tank: {error}", file=sys.stderr)
         return 1

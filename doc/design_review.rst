@@ -26,7 +26,7 @@ Findings of the first review
      - critical
      - With ``en`` gating the shared tail mirror, 100 µA must charge sixteen tail gates, which takes about 2 ns at L = 0.13 µm and 12 ns at 0.5 µm, so start-up fails before the ring grows.
      - The reference and the gate line stay biased, and ``en`` drives a series switch in every tail source. valphi models the switch turn-on and the charge shared on the gate line.
-     - Covered here for the model: ``tests/test_bias.py`` holds valphi's gate-line step (121 mV) and recovery (5.28 ns) against an ngspice transient of the reference, line and sixteen tails with their drain switches (133 mV peak, 5.27 ns). The step is large, so ``ring:tail_gate_line`` is pending. ``ring`` bench ``t90_ns`` at ss (ring schematic, benches and datasheet).
+     - Covered here for the model: ``tests/test_bias.py`` holds valphi's gate-line step (121 mV) and recovery (5.28 ns) against an ngspice transient of the reference, line and sixteen tails with their drain switches (133 mV peak, 5.27 ns). ``valphi size`` then fed the line 1.5 mA, which the model settles within 1% in 1.4 ns. ``ring`` bench ``t90_ns`` at ss (ring schematic, benches and datasheet), ``ring:tail_gate_line`` until then.
    * - DR-2
      - critical
      - A differential conductance was mixed with per-device g_m, so the hand case (N = 8, Q = 10, R_diff = 543 Ω) gave a threshold of 1.99 mS instead of 3.99 mS.
@@ -81,7 +81,7 @@ Findings of the first review
      - major
      - The kit's length mismatch does not shrink with area and may push the per-tank capacitance sigma past 0.3 to 0.7 fF on short varactor devices.
      - valphi predicts the step spread from the kit's mismatch parameters, and varactor devices are not drawn at minimum length.
-     - valphi's predicted spread (valphi ring and size) against the 40-sample ``phase_step_mc`` result (ring layout and extraction).
+     - Partly covered here: ``valphi size`` draws the varactors at 0.5 µm. The prediction of the spread is not built yet (``valphi:mismatch_spread``); the 40-sample ``phase_step_mc`` result comes with the ring layout and extraction.
 
 Cases of the second review
 --------------------------
@@ -137,11 +137,11 @@ The third review read the plan after the feasibility estimate, by arithmetic onl
    * - RV3-2
      - With ``en`` in the tail's source the tail channels collapse while off, and sixteen of them take about 0.9 pC from the gate line when they close.
      - The enable switch sits between the tail's drain and the pair's common source, and valphi models the remaining gate-line disturbance.
-     - Covered here for the model: ``tests/test_bias.py`` against a transient with kit devices. The remaining step is large (121 mV, 5.3 ns to recover), so ``ring:tail_gate_line`` is pending until the bias network is sized for it. The stage keeps its switch in the tail's source until it is redrawn from the sized design point (``valphi:size``).
+     - Covered here for the model and the stage: ``tests/test_bias.py`` against a transient with kit devices (121 mV and 5.3 ns at the first-pass sizes). The stage is redrawn with its enable switches on the tails' drain side, and ``valphi size`` feeds the line 1.5 mA, which the model settles within 1% in 1.4 ns. No transient of the ring shows it yet (``ring:tail_gate_line``).
    * - RV3-3
      - 0.94 V of swing needs 750 Ω, not 570 Ω, and at that swing the varactor reaches 1.66 V at ``vtune_lo`` and ff, so the swing has a window.
      - valphi sizes for a window, the swing limit with margin at ss and the stress limit at ff, and predicts the worst code and tuning voltage for the stress point.
-     - Not built yet, ``valphi:size`` and ``ring:vgs_at_tuning_ends``.
+     - Covered here for the sizing: ``valphi size`` sizes the ss swing to 0.72 V and sets the off plates' level (1.11 V) for 1.65 V at the ff stress point, which it writes to the design point (code 0 at 1.0 V, 1.60 V of worst stress). The stress point of the ``ring`` bench is not built yet (``ring:vgs_at_tuning_ends``).
    * - RV3-4
      - Stepping ``vtune`` inside the 6 ns window breaks the settling test, and the budget rows summed to 52 min, past the 45-minute line.
      - The stress point follows the window, and the budget is closed by measurement before the extracted ring gates CI.
@@ -149,4 +149,4 @@ The third review read the plan after the feasibility estimate, by arithmetic onl
    * - RV3-5
      - A 0.5 fF symmetry threshold gives about 3° of step error on a 208 fF tank at a Q_eff of 23.
      - The threshold is C_node·(1°)/Q_eff at the worst corner, computed by valphi.
-     - Not built yet, ``extract:tank_symmetry``. ``valphi ring`` prints Q_eff at each corner, and ``valphi size`` will write the threshold.
+     - Partly covered here: ``valphi size`` writes the threshold, 0.257 fF at the worst corner's Q_eff. The check is not built yet (``extract:tank_symmetry``).

@@ -200,6 +200,34 @@ def fingers_merged(lines):
     return others, merged
 
 
+def floating_removed(lines, ports):
+    """Removes every net that only capacitors touch, by star-mesh reduction.
+
+    Magic extracts an isolated conductor as a net of its own, which leaves ngspice a node with no DC path. Such
+    a conductor joins its neighbours through its capacitors in series, C_i C_j / sum C, at every frequency.
+    """
+    capacitors, others = [], []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc":
+            capacitors.append([words[1], words[2], value(words[3])])
+        else:
+            others.append(line)
+    touched = {net for line in others for net in line.split()[1:]}
+    floating = {net for a, b, _ in capacitors for net in (a, b)} - touched - set(ports) - {"0"}
+    for net in sorted(floating):
+        joined = [(b if a == net else a, size) for a, b, size in capacitors if net in (a, b) and a != b]
+        capacitors = [entry for entry in capacitors if net not in entry[:2]]
+        total = sum(size for _, size in joined)
+        for first in range(len(joined)):
+            for second in range(first + 1, len(joined)):
+                (one, c_one), (two, c_two) = joined[first], joined[second]
+                if total > 0 and one != two:
+                    capacitors.append([one, two, c_one * c_two / total])
+    kept = [f"C{index} {a} {b} {size * 1e15:.6g}f" for index, (a, b, size) in enumerate(capacitors) if size > 0]
+    return others + kept, sorted(floating)
+
+
 def merge(netlist, cell, found, ports, body):
     """Magic's subcircuit with its fingers merged and one inductor line each, its ports in the schematic's order."""
     lines = netlist.replace("\n+", " ").splitlines()
@@ -212,6 +240,7 @@ def merge(netlist, cell, found, ports, body):
         raise ExtractionError(f"Magic's ports {' '.join(have)} are not the schematic's {' '.join(ports)}")
     body_lines, devices = fingers_merged(lines[start + 1:end])
     body_lines += devices
+    body_lines, _ = floating_removed(body_lines, ports)
     for one in found:
         nets = one["nets"] + [body]
         body_lines.append(f"X{one['name']} {' '.join(nets)} {one['model']} w={one['w']:g}u s={one['s']:g}u d={one['d']:g}u nr_r={one['nr_r']}")

@@ -81,3 +81,18 @@ def test_cell_without_an_inductor_fails(layouts, tmp_path):
     assert result.returncode == 1
     assert "holds no inductor" in result.stderr
     assert not output.exists()
+
+
+def test_floating_conductors_become_series_capacitors():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import extract
+
+    lines = ["XM0 a g b vss sg13_lv_nmos w=1u l=0.13u", "C0 a f 2f", "C1 f b 2f", "C2 g h 3f", "C3 h a 3f", "C4 h vss 3f",
+             "C5 p f2 1f"]
+    kept, floating = extract.floating_removed(lines, ["a", "b", "g", "vss", "p"])
+    assert floating == ["f", "f2", "h"]
+    series = {tuple(sorted(line.split()[1:3])): float(line.split()[3].rstrip("f")) for line in kept if line.startswith("C")}
+    # 2 fF and 2 fF in series is 1 fF; three 3 fF caps meeting at h give 1 fF between each pair; f2 touches one net only.
+    assert series == {("a", "b"): pytest.approx(1.0), ("a", "g"): pytest.approx(1.0), ("g", "vss"): pytest.approx(1.0),
+                      ("a", "vss"): pytest.approx(1.0)}
+    assert kept[0].startswith("XM0")

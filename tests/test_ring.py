@@ -158,6 +158,18 @@ def test_balance_against_a_transient_of_the_behavioural_ring():
     assert behaviour.step_errors(phases, -1, 202.5).max() < 0.1
 
 
+def test_envelope_balance_equals_the_nodal_one_with_gate_drain_capacitance():
+    # C_gd of the coupling device bridges a tank and an antiphase gate, which the lumped stage must solve exactly.
+    stage = study_stage(r_gate=100.0, c_gate=1e-15)
+    cross, coupling = Pair.tanh(stage.cross.gm, 0.5e-3), Pair.tanh(8e-3, 1e-3)
+    for step in (202.5, 157.5):
+        nodal = ring.balance(stage, 8, cross, coupling, step)
+        exists, amplitude, frequency = ring.Envelope(stage, 8, cross, coupling).balance(step)
+        assert exists and nodal.exists
+        assert amplitude == pytest.approx(nodal.amplitude, rel=1e-4)
+        assert frequency == pytest.approx(nodal.frequency, rel=1e-6)
+
+
 def test_backward_mode_holds_where_the_envelope_says_it_persists():
     stage, cross, coupling = tanh_ring(cross_share=1.4, tail_cross=1e-3)
     starts = start.mode_starts(stage, 8, cross, coupling)

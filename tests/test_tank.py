@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+from valphi import parasitics
 from valphi.errors import RangeError, ValphiError
 from valphi.tables import Tables
 from valphi.tank import Condition, Tank, mim, stage_tank, wiring
@@ -85,9 +86,12 @@ def extracted_bench():
 
 
 def test_stage_tank_matches_the_extracted_stage(extracted_bench):
+    # The stage bench has no next stage, so no coupling gate of one hangs on the tank.
     design = tomllib.loads((ROOT / "design/lcvco16.toml").read_text())
     tables = Tables(ROOT / "design/tables.toml", ROOT / "build/tables")
-    condition = Condition("tt", 27, 0.011, 50, band=3, vtune=0.6, wiring=wiring(ROOT / "build/extracted/lcvco16_stage.spice"))
+    drawn = parasitics.read(ROOT / "build/extracted/lcvco16_stage.spice")
+    condition = Condition("tt", 27, 0.011, 50, band=3, vtune=0.6, wiring=drawn["tank_wiring"], next_gate=False,
+                          plate_fixed=drawn["plate_fixed"], plate_per_unit=drawn["plate_per_unit"])
     predicted = stage_tank(design, tables, condition).figures()
     assert predicted["f0_ghz"] == pytest.approx(extracted_bench["f0_ghz"], rel=0.05)
     assert predicted["cdiff_ff"] == pytest.approx(extracted_bench["cdiff_ff"], rel=0.10)

@@ -14,10 +14,12 @@ class Ring:
     def __init__(self, stage, stages, cross, coupling, temperature=300.0, noise_factor=None):
         if stage.c_series or stage.c_bypass or stage.c_mim:
             raise RangeError("the behavioural ring holds a series gate resistor or a direct gate only")
+        if stage.coupling.cgd:
+            raise RangeError("the behavioural ring takes the coupling gate's capacitance to ground, so it holds no C_gd")
         self.stage, self.stages = stage, checked_stages(stages)
         self.cross, self.coupling = cross, coupling
         self.sign = closure(stages)
-        self.c, self.g, self.l = stage.c_total, stage.g_total, stage.l_side
+        self.c, self.g, self.l = stage.c_tank, stage.g_total, stage.l_side
         self.tau = stage.r_gate * (stage.coupling.cgs + stage.coupling.cgd + stage.c_gate / 2)
         self.kt = BOLTZMANN * temperature
         # Channel noise of both pairs at their small-signal g_m on top of the tank's own loss.

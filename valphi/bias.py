@@ -6,7 +6,7 @@ import numpy
 from scipy.optimize import brentq
 
 from .errors import ConfigError, RangeError
-from .tank import NMOS
+from .tank import NMOS, fingers
 
 NUDGE = 1e-3  # V; line offset for the drains' slope
 
@@ -24,7 +24,7 @@ def device(name, part):
             raise ConfigError(f"{name} {key} must be a positive number, not {value!r}")
         if key in ("ng", "m") and value != int(value):
             raise ConfigError(f"{name} {key} must be a whole number, not {value!r}")
-    return part["w"] * part.get("m", 1), part["l"]
+    return part["w"] * part.get("m", 1), part["l"], part["w"] / part["ng"]
 
 
 def positive(name, value, zero=False):
@@ -34,24 +34,26 @@ def positive(name, value, zero=False):
 
 
 def at_body(tables, quantity, corner, temp, part, vds, vgs, vsb=0.0):
-    """quantity of an NMOS (width, length) at any body bias, by the polynomial through the tables' VSB lines."""
-    width, length = part
+    """quantity of an NMOS (width, length, finger) at any body bias, by the polynomial through the tables' VSB lines."""
+    width, length, finger = part
+    extra = fingers(tables, finger)
     lines = [float(line) for line in tables.grid.vsb]
     for line in lines:
         if math.isclose(vsb, line, abs_tol=1e-12):
-            return tables.at(quantity, NMOS, corner, temp, length, vds, vgs=vgs, vsb=line, width=width)
-    values = [tables.at(quantity, NMOS, corner, temp, length, vds, vgs=vgs, vsb=line, width=width) for line in lines]
+            return tables.at(quantity, NMOS, corner, temp, length, vds, vgs=vgs, vsb=line, width=width, **extra)
+    values = [tables.at(quantity, NMOS, corner, temp, length, vds, vgs=vgs, vsb=line, width=width, **extra) for line in lines]
     return float(numpy.polyval(numpy.polyfit(lines, values, len(lines) - 1), vsb))
 
 
-def gate_line(tables, corner, temp, tail, switch, reference, pair, ibias, vdd=1.2, count=16, wiring=0.0):
+def gate_line(tables, corner, temp, tail, switch, reference, pair, ibias, vdd=1.2, count=16, wiring=0.0, others=()):
     """The step of the tail gate line when en closes the drain switches of count tails at once, and its recovery.
 
     The reference is a plain diode-connected NMOS fed with ibias, so the line sits at its VGS before enable and
     again once it has recovered. A replica switch in the reference branch (switch_w, switch_l) is not modelled.
     tail, switch, reference and pair are design sections with w, l and ng, and m multiplies w where given. A pair
     is one of the two devices on a switch, with gate and drain on vdd. Every device is read at the tables' own
-    finger width, so ng is only checked.
+    finger width, so ng is only checked. others holds more groups of tails on the same line, each a tuple of
+    (tail, switch, pair, count); the figures that describe one tail are those of the first group.
 
     The tails' drains rise from 0 V to their settled VDS at the line voltage before enable, and return the
     integral of cgd over that rise to the line. The step is that charge over the line capacitance, and the
@@ -59,13 +61,17 @@ def gate_line(tables, corner, temp, tail, switch, reference, pair, ibias, vdd=1.
     drain_v, source_v, tail_a, charge_c, line_f, step_v, tau_s, settling_s (to within 1% of line_v) and
     current_step_pct (the tail current at the top of the step against its settled value).
     """
-    tail, switch, reference, pair = (device(name, part) for name, part in
-                                     (("tail", tail), ("switch", switch), ("reference", reference), ("pair", pair)))
+    reference = device("reference", reference)
+    groups = [(tail, switch, pair, count)] + list(others)
     positive("ibias", ibias)
     positive("vdd", vdd)
     positive("wiring", wiring, zero=True)
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise ConfigError(f"count must be a whole number of tails from 1, not {count!r}")
+    checked = []
+    for tail, switch, pair, count in groups:
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ConfigError(f"count must be a whole number of tails from 1, not {count!r}")
+        checked.append(tuple(device(name, part) for name, part in (("tail", tail), ("switch", switch), ("pair", pair)))
+                       + (count,))
 
     grid = tables.grid
     floor, top = float(grid.vds[0]), min(float(grid.vds[-1]), float(grid.vgs[-1]))
@@ -87,7 +93,7 @@ def gate_line(tables, corner, temp, tail, switch, reference, pair, ibias, vdd=1.
     line = brentq(diode, floor, top, xtol=1e-7)
 
     # SETTLED TAILS
-    def source(current):
+    def source(pair, current):
         """Pair source at half the tail current, or its lowest value where the pair cannot carry that."""
         low, high = max(0.0, vdd - top), min(reach, vdd - floor)
 
@@ -100,44 +106,46 @@ def gate_line(tables, corner, temp, tail, switch, reference, pair, ibias, vdd=1.
             raise RangeError(f"the pair source would rise above {high:.3g} V, beyond the VSB and VDS that the tables reach")
         return brentq(excess, low, high, xtol=1e-7)
 
-    def switched(drain, pair_source):
+    def switched(switch, drain, pair_source):
         # A drop below the lowest VDS line is taken on the chord of that line, which holds in deep triode.
         vds = pair_source - drain
         if vds >= floor:
             return at("id", switch, vds, vdd - drain, drain)
         return at("id", switch, floor, vdd - drain, drain) * vds / floor
 
-    def settle(voltage):
+    def settle(tail, switch, pair, voltage):
         def excess(drain):
             current = at("id", tail, drain, voltage)
-            return switched(drain, source(current)) - current
+            return switched(switch, drain, source(pair, current)) - current
 
-        high = source(at("id", tail, floor, voltage))
+        high = source(pair, at("id", tail, floor, voltage))
         if high <= floor or excess(floor) < 0:
             raise RangeError(f"at vdd {vdd:g} V the pair and switch leave the tail drains below {floor:g} V, the lowest VDS of the tables")
         drain = brentq(excess, floor, high, xtol=1e-7)
         return drain, at("id", tail, drain, voltage)
 
-    drain, current = settle(line)
-
-    # RETURNED CHARGE
-    # cgd is known from the lowest VDS line up, so it is held at that line's value down to 0 V.
-    volts = numpy.concatenate(([0.0], grid.vds[grid.vds < drain], [drain]))
-    cgd = numpy.array([at("cgd", tail, max(volt, floor), line) for volt in volts])
-    charge = count * float(numpy.sum((cgd[1:] + cgd[:-1]) / 2 * numpy.diff(volts)))
-
-    # LINE CAPACITANCE
-    # A higher line draws more tail current, which pulls the drains down through the pair and switch and takes
-    # back part of the charge. The tails' cgd therefore counts again, scaled by the drains' fall per volt of line.
-    slope = (settle(line + NUDGE)[0] - drain) / NUDGE
-    diode_node = at("cgg", reference, line, line) + at("cdd", reference, line, line) - 2 * at("cgd", reference, line, line)
-    capacitance = count * (at("cgg", tail, drain, line) - slope * at("cgd", tail, drain, line)) + diode_node + wiring
+    # RETURNED CHARGE AND LINE CAPACITANCE
+    # cgd is known from the lowest VDS line up, so it is held at that line's value down to 0 V. A higher line
+    # draws more tail current, which pulls the drains down through the pair and switch and takes back part of
+    # the charge, so the tails' cgd counts again, scaled by the drains' fall per volt of line.
+    charge, capacitance, settled = 0.0, 0.0, []
+    for tail, switch, pair, count in checked:
+        drain, current = settle(tail, switch, pair, line)
+        volts = numpy.concatenate(([0.0], grid.vds[grid.vds < drain], [drain]))
+        cgd = numpy.array([at("cgd", tail, max(volt, floor), line) for volt in volts])
+        charge += count * float(numpy.sum((cgd[1:] + cgd[:-1]) / 2 * numpy.diff(volts)))
+        slope = (settle(tail, switch, pair, line + NUDGE)[0] - drain) / NUDGE
+        capacitance += count * (at("cgg", tail, drain, line) - slope * at("cgd", tail, drain, line))
+        settled.append((tail, pair, drain, current, slope))
+    capacitance += at("cgg", reference, line, line) + at("cdd", reference, line, line) - 2 * at("cgd", reference, line, line)
+    capacitance += wiring
 
     # STEP AND RECOVERY
     step = charge / capacitance
     tau = capacitance / (at("gm", reference, line, line) + at("gds", reference, line, line))
+    tail, pair, drain, current, slope = settled[0]
     peak = at("id", tail, max(drain + slope * step, floor), line + step)
     settling = tau * math.log(abs(step) / (0.01 * line)) if abs(step) > 0.01 * line else 0.0
-    return {"line_v": line, "drain_v": drain, "source_v": source(current), "tail_a": current, "charge_c": charge,
+    return {"line_v": line, "drain_v": drain, "source_v": source(pair, current), "tail_a": current, "charge_c": charge,
             "line_f": capacitance, "step_v": step, "tau_s": tau, "current_step_pct": 100 * (peak / current - 1),
-            "settling_s": settling}
+            "settling_s": settling, "tails_a": [entry[3] for entry in settled]}

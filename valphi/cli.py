@@ -43,19 +43,14 @@ def ring(arguments):
 
 
 def ring_design(arguments):
-    import tomllib
-
     from . import bias, start
+    from . import design as design_point
+    from . import parasitics as parasitic_wiring
     from . import stage as stages_model
     from .tables import Tables
 
-    try:
-        with open(arguments.design, "rb") as file:
-            design = tomllib.load(file)
-    except OSError as error:
-        raise ConfigError(f"{arguments.design}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{arguments.design} is not valid TOML: {error}") from None
+    design = design_point.load(arguments.design)
+    wiring = parasitic_wiring.load(arguments.parasitics)
     corners = stages_model.corners(arguments.limits)
     names = arguments.corner or list(corners)
     unknown = [name for name in names if name not in corners]
@@ -65,20 +60,18 @@ def ring_design(arguments):
     count = arguments.stages or 8
     for name in names:
         corner = corners[name]
-        band = arguments.band if arguments.band is not None else design.get("band", {}).get(name, 3)
+        band = arguments.band if arguments.band is not None else design["band"][name]
         vtune = arguments.vtune if arguments.vtune is not None else (corner.vtune_lo + corner.vtune_hi) / 2
-        try:
-            stage, cross, coupling, figures = stages_model.stage_model(design, tables, corner, band, vtune)
-        except KeyError as error:
-            raise ConfigError(f"{arguments.design} has no {error.args[0]} where the ring model reads it") from None
+        stage, cross, coupling, figures = stages_model.stage_model(design, tables, corner, band, vtune, wiring)
         temperature = corner.temp + 273.15
         kick = None
         if arguments.kick:
             kick = start.Kick.forward(count, figures["tank"]["f0_ghz"] * 1e9, arguments.kick)
         summary = start.corner_summary(stage, count, cross, coupling, temperature, kick)
-        figures["line"] = bias.gate_line(tables, corner.process, corner.temp, design.get("tail"), design.get("switch"),
-                                         design.get("reference"), design.get("coupling"),
-                                         design.get("bias", {}).get("ibias"), corner.vdd, count=2 * count)
+        figures["line"] = bias.gate_line(tables, corner.process, corner.temp, design["tail_coupling"],
+                                         design["switch_coupling"], design["reference"], design["coupling"],
+                                         design["bias"]["line_current"], corner.vdd, count=count,
+                                         others=[(design["tail_cross"], design["switch_cross"], design["cross"], count)])
         print_corner(name, corner, band, vtune, stage, figures, summary)
 
 
@@ -123,6 +116,43 @@ def print_corner(name, corner, band, vtune, stage, figures, summary):
               f"{(point.tank_angle if held else float('nan')):7.2f} {('yes' if mode['persists'] else 'no'):>8s}")
 
 
+def size(arguments):
+    import time
+
+    from . import size as sizing
+    from .tables import Tables
+
+    from . import parasitics
+
+    began = time.perf_counter()
+    tables = Tables(arguments.tables, arguments.cache)
+    point, rows, choice, target = sizing.size(arguments.limits, tables, parasitics.load(arguments.parasitics))
+    failures = sizing.binding_failures(rows, choice, target)
+    print(sizing.report(point, rows, choice, target, time.perf_counter() - began))
+    if failures:
+        raise sizing.SizingError(f"no design meets {'; '.join(failures)}, so {arguments.output} is left as it was")
+    if arguments.check:
+        found = sizing.differences(point, arguments.check)
+        if found:
+            raise sizing.SizingError(f"{arguments.check} is not what valphi size writes: {'; '.join(found[:4])}"
+                                     + (f"; and {len(found) - 4} more" if len(found) > 4 else ""))
+        print(f"size: {arguments.check} is what valphi size writes")
+        return
+    sizing.write(point, arguments.output)
+    print(f"size: wrote {arguments.output}")
+
+
+def parasitics(arguments):
+    from . import design as design_point
+    from . import parasitics as wiring
+
+    bits = design_point.load(arguments.design)["bank"]["bits"]
+    values = wiring.read(arguments.netlist, bits)
+    wiring.write(values, arguments.netlist, arguments.output)
+    print(f"parasitics: tank nodes {values['tank_wiring'] * 1e15:.1f} fF a side, bank plates "
+          f"{values['plate_fixed'] * 1e15:.1f} fF and {values['plate_per_unit'] * 1e15:.1f} fF a unit; wrote {arguments.output}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="valphi", description="Sizing of LO-path blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -146,10 +176,26 @@ def main(argv=None):
     model.add_argument("--tables", default="design/tables.toml", help="table grid (default: %(default)s)")
     model.add_argument("--cache", default="build/tables", help="table folder (default: %(default)s)")
     model.add_argument("--corner", action="append", help="a corner of the limits file; every one when left out")
-    model.add_argument("--band", type=int, help="band code (default: the design point's for the corner, else 3)")
+    model.add_argument("--band", type=int, help="band code (default: the design point's for the corner)")
     model.add_argument("--vtune", type=float, help="tuning voltage (default: the middle of the corner's span)")
     model.add_argument("--kick", type=float, help="per-side step of the two-site start kick, V")
+    model.add_argument("--parasitics", default="design/parasitics.toml", help="the stage's wiring (default: %(default)s)")
     model.set_defaults(action=ring)
+
+    sizing = commands.add_parser("size", help="size lcvco16 from the specification and write its design point")
+    sizing.add_argument("--limits", default="signoff/lcvco16.limits.toml", help="specification (default: %(default)s)")
+    sizing.add_argument("--tables", default="design/tables.toml", help="table grid (default: %(default)s)")
+    sizing.add_argument("--cache", default="build/tables", help="table folder (default: %(default)s)")
+    sizing.add_argument("--output", default="design/lcvco16.toml", help="design point to write (default: %(default)s)")
+    sizing.add_argument("--parasitics", default="design/parasitics.toml", help="the stage's wiring (default: %(default)s)")
+    sizing.add_argument("--check", help="compare with this design point instead of writing one, and fail where it differs")
+    sizing.set_defaults(action=size)
+
+    wiring = commands.add_parser("parasitics", help="the stage's wiring from our extracted netlist, for valphi size")
+    wiring.add_argument("netlist", nargs="?", default="build/extracted/lcvco16_stage.spice")
+    wiring.add_argument("--design", default="design/lcvco16.toml", help="design point the netlist was drawn from")
+    wiring.add_argument("--output", default="design/parasitics.toml")
+    wiring.set_defaults(action=parasitics)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)

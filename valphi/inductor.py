@@ -6,7 +6,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from .errors import ConfigError, RangeError, ValphiError
@@ -247,6 +246,8 @@ C6 sc B {4*radius_centre*{{ eps0 }}*{{ eps_si }}}
 
 
 def render():
+    import jinja2
+
     def number(value):
         return repr(float(value))
 

@@ -144,44 +144,66 @@ class Stage:
 
     @property
     def c_total(self):
-        """Capacitance of one side in the differential mode, with the coupling gate taken as still."""
+        """Side capacitance in the differential mode with the coupling gate taken as still (a figure, not a model)."""
+        return self.c_tank + self.coupling.cgd
+
+    @property
+    def c_tank(self):
+        """Side capacitance to ground in the differential mode, the coupling device's gate-drain capacitance apart."""
         cross, coupling = self.cross, self.coupling
-        return (self.c_side + cross.cdb + cross.cgs + 4 * cross.cgd + coupling.cdb + coupling.cgd
-                + 2 * self.c_mim + self.c_gate / 2)
+        return self.c_side + cross.cdb + cross.cgs + 4 * cross.cgd + coupling.cdb + 2 * self.c_mim + self.c_gate / 2
 
     @property
     def g_total(self):
         return self.g_side + self.cross.gds + self.coupling.gds
 
-    def gate(self, omega):
-        """The coupling gate's voltage over the previous tank's, for the lumped model."""
-        load = 1j * omega * (self.coupling.cgs + self.coupling.cgd + self.c_gate / 2)
+    def divider(self, omega):
+        """The coupling gate as h_previous times the previous tank plus h_own times this stage's own tank.
+
+        The gate node is solved exactly: its resistor or series capacitor to the previous tank, its bias resistor,
+        C_gs to the still common source, and C_gd to this stage's own tank.
+        """
+        coupling = self.coupling
         if self.c_series:
-            bias = 1 / self.r_bias if self.r_bias else 0.0
             series = 1j * omega * self.c_series
-            return series / (series + load + bias)
-        if not self.r_gate:
-            return 1.0 + 0j
-        series = 1 / self.r_gate + 1j * omega * self.c_bypass
-        return series / (series + load)
+            ground = (1 / self.r_bias if self.r_bias else 0.0) + 1j * omega * (coupling.cgs + self.c_gate / 2)
+        elif self.r_gate:
+            series = 1 / self.r_gate + 1j * omega * self.c_bypass
+            ground = 1j * omega * (coupling.cgs + self.c_gate / 2)
+        else:
+            return 1.0 + 0j, 0j
+        total = series + ground + 1j * omega * coupling.cgd
+        return series / total, 1j * omega * coupling.cgd / total
 
-    def load(self, omega):
-        """What the next stage's coupling gate network draws from this tank, as an admittance."""
-        gate_load = 1j * omega * (self.coupling.cgs + self.coupling.cgd)
-        if self.c_series:
-            return 1j * omega * self.c_series * (1 - self.gate(omega))
-        if self.r_gate:
-            return (1 / self.r_gate + 1j * omega * self.c_bypass) * (1 - self.gate(omega))
-        return gate_load
+    def gate(self, omega):
+        """The coupling gate's voltage over the previous tank's with this stage's own tank still."""
+        return self.divider(omega)[0]
 
-    def admittance(self, omega):
-        """One side of the lumped stage in the differential mode, pairs' transconductances left out."""
-        return self.g_total + 1j * (omega * self.c_total - 1 / (omega * self.l_side)) + self.load(omega)
+    def tank(self, omega):
+        """The side's own admittance to ground, without the pairs' transconductances and the gate networks."""
+        return self.g_total + 1j * (omega * self.c_tank - 1 / (omega * self.l_side))
+
+    def mode_admittance(self, omega, step):
+        """Side admittance in a mode, with both gate networks and C_gd in it; the coupling gate's share comes apart.
+
+        Returns (admittance, gate) where gate is the coupling gate over this side's own voltage in the mode.
+        """
+        forward, backward = cmath.exp(1j * math.radians(step)), cmath.exp(-1j * math.radians(step))
+        previous, own = self.divider(omega)
+        gate = previous * forward + own
+        coupling = self.coupling
+        admittance = self.tank(omega) + 1j * omega * coupling.cgd * (1 - gate)
+        if self.c_series or self.r_gate:
+            series = 1j * omega * self.c_series if self.c_series else 1 / self.r_gate + 1j * omega * self.c_bypass
+            admittance += series * (1 - (previous + own * backward))
+        else:
+            admittance += 1j * omega * (coupling.cgs + coupling.cgd * (1 - backward))
+        admittance += 1j * omega * self.c_mim * ((1 - forward) + (1 - backward))
+        return admittance, gate
 
     def slope(self, omega):
-        """dY/d(j omega) of the lumped side."""
-        step = omega * 1e-6
-        return (self.admittance(omega + step) - self.admittance(omega - step)) / (2j * step)
+        """dY/d(j omega) of the side's own tank."""
+        return self.c_tank + 1 / (omega ** 2 * self.l_side)
 
     def lag(self, omega):
         """The coupling path's lag in degrees, negative for a lead."""
@@ -233,8 +255,11 @@ class Network:
         size, count = len(self.nodes), len(self.inductors)
         capacitance = np.zeros((size, size), complex)
         conductance = np.zeros((size, size), complex)
-        for kind, row, column, value in self.entries:
-            (capacitance if kind == "C" else conductance)[row, column] += value
+        for kind, matrix in (("C", capacitance), ("G", conductance)):
+            entries = [(row, column, value) for entry_kind, row, column, value in self.entries if entry_kind == kind]
+            if entries:
+                rows, columns, values = zip(*entries)
+                np.add.at(matrix, (np.array(rows), np.array(columns)), np.array(values, complex))
         incidence = np.zeros((size, count))
         for column, (node, _) in enumerate(self.inductors):
             incidence[node, column] = 1.0
@@ -440,7 +465,7 @@ def discrimination(stage, stages):
 # The pair's half-circuit current, one device's deviation from half the tail, against the difference of
 # its two gates. Its describing function is the fundamental of that current over the per-side amplitude.
 
-ANGLES = np.linspace(0.0, 2 * math.pi, 128, endpoint=False)
+ANGLES = np.linspace(0.0, 2 * math.pi, 64, endpoint=False)
 
 
 class Pair:
@@ -502,7 +527,7 @@ def balance(stage, stages, cross, coupling, step, low=1e-5, high=3.0):
         for _ in range(8):
             trial = stage.with_gm(cross.df(amplitude), coupling.df(amplitude * ratio))
             mode = ModeSolver(trial, stages).mode(step)
-            if mode is None or abs(mode.gate_ratio - ratio) < 1e-9:
+            if mode is None or abs(mode.gate_ratio - ratio) < 1e-6 * ratio:
                 break
             ratio = mode.gate_ratio
         return trial, mode
@@ -515,21 +540,21 @@ def balance(stage, stages, cross, coupling, step, low=1e-5, high=3.0):
         return Balance(step, False)
     if growth(math.log(high)) > 0:
         raise RangeError(f"the mode at {step:g} degrees still grows at {high:g} V a side, so the pairs do not limit it")
-    amplitude = math.exp(brentq(growth, math.log(low), math.log(high), xtol=1e-9))
+    amplitude = math.exp(brentq(growth, math.log(low), math.log(high), xtol=1e-6))
     trial, mode = solve(amplitude)
-    q_eff = effective_q(trial, mode.frequency, amplitude, cross)
+    q_eff = effective_q(trial, mode.frequency, amplitude, cross, step)
     return Balance(step, True, mode.frequency, amplitude, mode.gate_ratio, mode.tank_angle,
                    trial.cross.gm, trial.coupling.gm, q_eff)
 
 
-def effective_q(stage, frequency, amplitude, cross):
+def effective_q(stage, frequency, amplitude, cross, step=None):
     """Half the phase that one stage moves by per unit of its own tank's df/f, with its input held.
 
     The coupling pair's drive stays as it is at the balance. Only the cross pair's describing function depends
     on the stage's own amplitude, so the detuned stage settles where |drive| = s |Y - G_x(s)|.
     """
     omega = 2 * math.pi * frequency
-    admittance = stage.admittance(omega)
+    admittance = stage.tank(omega) if step is None else stage.mode_admittance(omega, step)[0]
     drive = amplitude * (admittance - cross.df(amplitude))
 
     def phase(detuning):
@@ -541,8 +566,8 @@ def effective_q(stage, frequency, amplitude, cross):
         size = brentq(mismatch, 0.5 * amplitude, 2.0 * amplitude, xtol=1e-12 * amplitude)
         return cmath.phase(drive / (shifted - cross.df(size)))
 
-    step = 1e-4
-    return abs(wrapped(math.degrees(phase(step) - phase(-step)))) * math.pi / 180 / (4 * step)
+    step_size = 1e-4
+    return abs(wrapped(math.degrees(phase(step_size) - phase(-step_size)))) * math.pi / 180 / (4 * step_size)
 
 
 # ENVELOPE MODEL
@@ -552,41 +577,72 @@ def effective_q(stage, frequency, amplitude, cross):
 
 class Envelope:
     def __init__(self, stage, stages, cross, coupling):
+        if stage.c_mim:
+            raise RangeError("the envelope model holds no gate-drain capacitor between tanks")
         self.stage, self.stages = stage, checked_stages(stages)
         self.cross, self.coupling = cross, coupling
         self.sign = closure(stages)
-
-    def admittance(self, omega):
-        return self.stage.admittance(omega)
-
-    def slope(self, omega):
-        return self.stage.slope(omega)
 
     def previous(self, z):
         shifted = np.roll(z, 1)
         shifted[0] *= self.sign
         return shifted
 
+    def following(self, z):
+        shifted = np.roll(z, -1)
+        shifted[-1] *= self.sign
+        return shifted
+
     def rate(self, z, omega):
-        gate = self.stage.gate(omega) * self.previous(z)
+        """dz/dt of every side: the pairs' currents from their describing functions and the linear stage."""
+        stage = self.stage
+        previous, own = stage.divider(omega)
+        gate = previous * self.previous(z) + own * z
         cross = np.array([self.cross.df(abs(value)) for value in z])
         coupling = np.array([self.coupling.df(abs(value)) for value in gate])
-        return (cross * z - coupling * gate - self.admittance(omega) * z) / self.slope(omega)
+        current = cross * z - coupling * gate - stage.tank(omega) * z - 1j * omega * stage.coupling.cgd * (z - gate)
+        if stage.c_series or stage.r_gate:
+            series = 1j * omega * stage.c_series if stage.c_series else 1 / stage.r_gate + 1j * omega * stage.c_bypass
+            current -= series * (z - self.following(gate))
+        else:
+            current -= 1j * omega * (stage.coupling.cgs * z + stage.coupling.cgd * (z - self.following(z)))
+        return current / stage.slope(omega)
+
+    def net(self, step, amplitude, omega):
+        """(I - Y z) / (Y' z) for the pure mode at this amplitude: its real part is the growth rate."""
+        admittance, gate = self.stage.mode_admittance(omega, step)
+        return (self.cross.df(amplitude) - self.coupling.df(amplitude * abs(gate)) * gate - admittance) / self.stage.slope(omega)
+
+    def growth(self, step, amplitude):
+        """Growth rate of the pure mode at this amplitude, at the frequency where the balance has no imaginary part."""
+        centre = self.stage.resonance()
+        omega = brentq(lambda value: self.net(step, amplitude, value).imag, 0.7 * centre, 1.4 * centre, xtol=1.0)
+        return self.net(step, amplitude, omega).real, omega
+
+    def balance(self, step, low=1e-5, high=3.0):
+        """The lumped stage's steady state of a mode: exists, per-side amplitude and frequency in Hz."""
+        def rate(log_amplitude):
+            return self.growth(step, math.exp(log_amplitude))[0]
+
+        try:
+            if rate(math.log(low)) <= 0:
+                return False, math.nan, math.nan
+        except ValueError:
+            return False, math.nan, math.nan
+        if rate(math.log(high)) > 0:
+            raise RangeError(f"the mode at {step:g} degrees still grows at {high:g} V a side, so the pairs do not limit it")
+        amplitude = math.exp(brentq(rate, math.log(low), math.log(high), xtol=1e-6))
+        return True, amplitude, self.growth(step, amplitude)[1] / (2 * math.pi)
 
     def steady(self, step, guess):
         """Amplitude and angular frequency of the mode's steady state in the lumped stage."""
-        twist = cmath.exp(1j * math.radians(step))
-
         def residual(values):
-            amplitude, omega = abs(values[0]), values[1] * 1e11
-            gate = self.stage.gate(omega)
-            error = (self.cross.df(amplitude) - self.coupling.df(amplitude * abs(gate)) * gate * twist
-                     - self.admittance(omega)) / self.stage.g_total
+            error = self.net(step, abs(values[0]), values[1] * 1e11) * self.stage.slope(values[1] * 1e11) / self.stage.g_total
             return [error.real, error.imag]
 
-        solution, _, found, _ = fsolve(residual, [guess.amplitude, 2 * math.pi * guess.frequency / 1e11],
-                                        full_output=True, xtol=1e-12)
-        if found != 1 or max(abs(value) for value in residual(solution)) > 1e-8:
+        # fsolve reports no progress when it starts on the solution, so the residual alone is judged.
+        solution, *_ = fsolve(residual, [guess.amplitude, 2 * math.pi * guess.frequency / 1e11], xtol=1e-12, full_output=True)
+        if max(abs(value) for value in residual(solution)) > 1e-8:
             raise RangeError(f"the envelope model has no steady state near the balance of the mode at {step:g} degrees")
         return abs(solution[0]), solution[1] * 1e11
 

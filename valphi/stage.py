@@ -5,11 +5,10 @@ import tomllib
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from .errors import ConfigError, RangeError
 from .ring import Device, Pair, Stage
-from .tank import NMOS, Condition, stage_tank
+from .tank import NMOS, Condition, StageParts, fingers, tails
 
 # PPD POLY RESISTOR
 # Sheet resistance of rppd at the kit's res_typ, res_bcs and res_wcs, its head resistance per end and
@@ -78,7 +77,7 @@ def corners(path="signoff/lcvco16.limits.toml"):
 # VDS = 0 with no current is added below the grid, so that a device pushed into deep triode stays sane.
 
 class Surface:
-    def __init__(self, tables, device, corner, temp, length):
+    def __init__(self, tables, device, corner, temp, length, finger=None):
         body = [value for value in tables.grid.vsb] if tables.grid.kit.device(device)["polarity"] > 0 else [0.0]
         lengths = tables.grid.lengths
         if not lengths[0] - 1e-15 <= length <= lengths[-1] + 1e-15:
@@ -88,21 +87,36 @@ class Surface:
         weight = 0.0 if lower == upper else (length - lengths[lower]) / (lengths[upper] - lengths[lower])
         grids = []
         for index in sorted({lower, upper}):
-            sheets = [tables.sheet(device, corner, temp, lengths[index], vsb).data["id_w"] for vsb in body]
+            sheets = [tables.sheet(device, corner, temp, lengths[index], vsb, **fingers(tables, finger)).data["id_w"]
+                      for vsb in body]
             grids.append(np.stack([np.vstack([np.zeros(len(tables.grid.vgs)), sheet]) for sheet in sheets]))
-        data = grids[0] if len(grids) == 1 else (1 - weight) * grids[0] + weight * grids[1]
-        vds = np.concatenate([[0.0], tables.grid.vds])
-        self.body = np.array(body)
-        if len(body) == 1:
-            self.interpolator = RegularGridInterpolator((vds, tables.grid.vgs), data[0], bounds_error=False, fill_value=None)
-        else:
-            self.interpolator = RegularGridInterpolator((self.body, vds, tables.grid.vgs), data, bounds_error=False, fill_value=None)
+        self.data = grids[0] if len(grids) == 1 else (1 - weight) * grids[0] + weight * grids[1]
+        self.axes = [np.array(body), np.concatenate([[0.0], tables.grid.vds]), np.asarray(tables.grid.vgs)]
 
     def __call__(self, vgs, vds, vsb):
+        """Current per width, linear between the grid's points on each axis and straight on past its ends."""
         vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.maximum(np.asarray(vds, float), 0.0),
                                              np.maximum(np.asarray(vsb, float), 0.0))
-        points = np.stack([vds, vgs], axis=-1) if len(self.body) == 1 else np.stack([vsb, vds, vgs], axis=-1)
-        return np.maximum(self.interpolator(points), 0.0)
+        indices, weights = [], []
+        for axis, value in zip(self.axes, (vsb, vds, vgs)):
+            if len(axis) == 1:
+                indices.append(np.zeros(value.shape, int))
+                weights.append(np.zeros(value.shape))
+                continue
+            index = np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2)
+            indices.append(index)
+            weights.append((value - axis[index]) / (axis[index + 1] - axis[index]))
+        (body, drain, gate), (w_body, w_drain, w_gate) = indices, weights
+        result = 0.0
+        for d_body in (0, 1) if len(self.axes[0]) > 1 else (0,):
+            factor_body = w_body if d_body else 1 - w_body
+            for d_drain in (0, 1):
+                factor_drain = w_drain if d_drain else 1 - w_drain
+                for d_gate in (0, 1):
+                    factor_gate = w_gate if d_gate else 1 - w_gate
+                    result = result + (factor_body * factor_drain * factor_gate
+                                       * self.data[body + d_body, drain + d_drain, gate + d_gate])
+        return np.maximum(result, 0.0)
 
 
 def common_source(surface, width, tail, gates, drains, vdd):
@@ -116,7 +130,7 @@ def common_source(surface, width, tail, gates, drains, vdd):
 
     if np.any(excess(low) < 0):
         raise RangeError(f"the pair cannot carry {tail * 1e3:.3g} mA with its gates near {vdd:g} V")
-    for _ in range(50):
+    for _ in range(24):
         middle = 0.5 * (low + high)
         above = excess(middle) > 0
         low = np.where(above, middle, low)
@@ -124,7 +138,7 @@ def common_source(surface, width, tail, gates, drains, vdd):
     return 0.5 * (low + high)
 
 
-def pair_transfer(surface, width, tail, vdd, cross, label, span=1.2, points=241):
+def pair_transfer(surface, width, tail, vdd, cross, label, span=1.2, points=97):
     """The pair's static transfer from the tables. The cross pair's drains move against their gates."""
     difference = np.linspace(-span, span, points)
     first, second = vdd + difference / 2, vdd - difference / 2
@@ -135,27 +149,59 @@ def pair_transfer(surface, width, tail, vdd, cross, label, span=1.2, points=241)
     return Pair.sampled(difference, (one - other) / 2, tail, label)
 
 
-def interpolated(tables, quantity, corner, temp, length, vds, vgs, vsb, width):
+def transfer(tables, corner, part, surface, tail, cross):
+    key = (corner.process, corner.temp, part["w"], part["l"], part["ng"], part.get("m", 1), tail, corner.vdd, cross)
+    found = remembered("transfer", tables, *key)
+    if found is None:
+        label = f"{'cross' if cross else 'coupling'} pair at {corner.name}"
+        found = remember("transfer", tables, pair_transfer(surface, part["w"] * part.get("m", 1), tail, corner.vdd,
+                                                           cross, label), *key)
+    return found
+
+
+def interpolated(tables, quantity, corner, temp, length, vds, vgs, vsb, width, finger=None):
     """A table quantity with the body bias taken between the grid's lines, and past the last one linearly."""
     body = list(tables.grid.vsb)
     upper = min(int(np.searchsorted(body, vsb)), len(body) - 1)
     lower = max(upper - 1, 0)
-    values = [tables.at(quantity, NMOS, corner, temp, length, vds, vgs=vgs, vsb=body[index], width=width)
-              for index in (lower, upper)]
+    values = [tables.at(quantity, NMOS, corner, temp, length, vds, vgs=vgs, vsb=body[index], width=width,
+                        **fingers(tables, finger)) for index in (lower, upper)]
     if upper == lower:
         return values[0]
     return values[0] + (vsb - body[lower]) / (body[upper] - body[lower]) * (values[1] - values[0])
 
 
+MEMORY = {}
+
+
+def remembered(kind, tables, *key):
+    """The pair models are asked for again and again while sizing; each is built once per table set."""
+    return MEMORY.get((kind, id(tables), *key))
+
+
+def remember(kind, tables, value, *key):
+    MEMORY[(kind, id(tables), *key)] = value
+    return value
+
+
 def pair_device(tables, corner, temp, part, tail, vdd):
+    key = (corner, temp, part["w"], part["l"], part["ng"], part.get("m", 1), tail, vdd)
+    found = remembered("device", tables, *key)
+    if found is None:
+        found = remember("device", tables, pair_device_from_tables(tables, corner, temp, part, tail, vdd), *key)
+    return found
+
+
+def pair_device_from_tables(tables, corner, temp, part, tail, vdd):
     """Small-signal values of one device of a pair with its tail at balance, gates and drains at vdd."""
     width = part["w"] * part.get("m", 1)
-    surface = Surface(tables, NMOS, corner, temp, part["l"])
+    finger = part["w"] / part["ng"]
+    surface = Surface(tables, NMOS, corner, temp, part["l"], finger)
     source = float(np.squeeze(common_source(surface, width, tail, (np.array([vdd]), np.array([vdd])), (vdd, vdd), vdd)))
     vgs = vdd - source
     vgs_grid = min(max(vgs, tables.grid.vgs[0]), tables.grid.vgs[-1])
     vds_grid = min(max(vgs, tables.grid.vds[0]), tables.grid.vds[-1])
-    value = {name: interpolated(tables, name, corner, temp, part["l"], vds_grid, vgs_grid, source, width)
+    value = {name: interpolated(tables, name, corner, temp, part["l"], vds_grid, vgs_grid, source, width, finger)
              for name in ("gm", "gds", "cgg", "cgd", "cdd")}
     device = Device(value["gm"], value["gds"], value["cgg"] - value["cgd"], value["cgd"], value["cdd"] - value["cgd"])
     return device, surface, source
@@ -163,23 +209,28 @@ def pair_device(tables, corner, temp, part, tail, vdd):
 
 # STAGE
 
-def tails(design):
-    bias = design["bias"]
-    if "tail_cross" in bias or "tail_coupling" in bias:
-        return bias["tail_cross"], bias["tail_coupling"]
-    return bias["tail"], bias["tail"]
+def corner_condition(corner, band, vtune, wiring=None, temp=None):
+    """The tank's Condition at a corner, with the stage's parasitics where they are given."""
+    wiring = wiring or {}
+    return Condition(corner.process, corner.temp if temp is None else temp, corner.rsh_tm2, corner.rho_sub, band, vtune,
+                     corner.vdd, corner.cap, corner.cload, wiring.get("tank_wiring", 0.0),
+                     plate_fixed=wiring.get("plate_fixed", 0.0), plate_per_unit=wiring.get("plate_per_unit", 0.0))
 
 
-def stage_model(design, tables, corner, band, vtune, wiring=0.0):
-    """The Stage, its two limited pairs and the parts' figures at a corner, band code and tuning voltage."""
+def stage_model(design, tables, corner, band, vtune, wiring=None, parts=None):
+    """The Stage, its two limited pairs and the parts' figures at a corner, band code and tuning voltage.
+
+    wiring is a dict of valphi.parasitics, or None for a stage without any.
+    """
     vdd, temp, process = corner.vdd, corner.temp, corner.process
     tail_cross, tail_coupling = tails(design)
     cross, cross_surface, cross_source = pair_device(tables, process, temp, design["cross"], tail_cross, vdd)
     coupling, coupling_surface, coupling_source = pair_device(tables, process, temp, design["coupling"], tail_coupling, vdd)
 
-    condition = Condition(process, temp, corner.rsh_tm2, corner.rho_sub, band, vtune, vdd, corner.cap, corner.cload, wiring)
-    tank = stage_tank(design, tables, condition)
-    passive = [(name, function) for name, function in tank.shunt if name not in ("cross", "coupling")]
+    if parts is None:
+        parts = StageParts(design, tables, corner_condition(corner, band, vtune, wiring))
+    tank = parts.tank(band, vtune)
+    passive = [(name, function) for name, function in tank.shunt if name not in ("cross", "coupling", "gate")]
     omega = 2 * math.pi * tank.resonance()
 
     def side(frequency_omega):
@@ -196,15 +247,14 @@ def stage_model(design, tables, corner, band, vtune, wiring=0.0):
 
     lag = design["lag"]
     r_gate = rppd(lag["w"], lag["l"], corner.res, temp)
-    switch = design["switch"]
-    c_tail = tables.at("cdd", NMOS, process, temp, switch["l"], tables.grid.vds[0], vgs=vdd, width=switch["w"])
+    switch = design["switch_coupling"]
+    c_tail = tables.at("cdd", NMOS, process, temp, switch["l"], tables.grid.vds[0], vgs=vdd, width=switch["w"],
+                       **fingers(tables, switch["w"] / switch["ng"]))
     stage = Stage(l_side, c_side, admittance.real, cross, coupling, r_gate=r_gate,
                   c_tail=c_tail + 2 * coupling.cdb)
 
-    width_cross = design["cross"]["w"] * design["cross"].get("m", 1)
-    width_coupling = design["coupling"]["w"] * design["coupling"].get("m", 1)
-    cross_pair = pair_transfer(cross_surface, width_cross, tail_cross, vdd, True, f"cross pair at {corner.name}")
-    coupling_pair = pair_transfer(coupling_surface, width_coupling, tail_coupling, vdd, False, f"coupling pair at {corner.name}")
+    cross_pair = transfer(tables, corner, design["cross"], cross_surface, tail_cross, True)
+    coupling_pair = transfer(tables, corner, design["coupling"], coupling_surface, tail_coupling, False)
     figures = {"tank": tank.figures(), "r_gate": r_gate, "source_cross": cross_source, "source_coupling": coupling_source,
                "tail_cross": tail_cross, "tail_coupling": tail_coupling}
     return stage, cross_pair, coupling_pair, figures

@@ -157,19 +157,6 @@ def share_with_kick(stage, stages, cross, coupling, temperature, kick, starts=No
 # The forward mode's amplitude from the envelope model: at each amplitude the frequency settles where the
 # stage's balance has no imaginary part, and the real part sets the growth.
 
-def growth_rate(envelope, step, amplitude, guess):
-    stage = envelope.stage
-    twist = cmath.exp(1j * math.radians(step))
-
-    def net(omega):
-        gate = stage.gate(omega)
-        return (envelope.cross.df(amplitude) - envelope.coupling.df(amplitude * abs(gate)) * gate * twist
-                - stage.admittance(omega)) / stage.slope(omega)
-
-    omega = brentq(lambda value: net(value).imag, 0.8 * guess, 1.25 * guess, xtol=1.0)
-    return net(omega).real, omega
-
-
 def rise_time(stage, stages, cross, coupling, start, final_share=0.9):
     """Time for the forward mode to grow from start volts a side to final_share of its steady amplitude."""
     envelope = Envelope(stage, stages, cross, coupling)
@@ -180,17 +167,15 @@ def rise_time(stage, stages, cross, coupling, start, final_share=0.9):
     target = final_share * point.amplitude
     if start >= target:
         return 0.0
-    guess = 2 * math.pi * point.frequency
-
     def derivative(_, log_amplitude):
-        rate, _ = growth_rate(envelope, step, math.exp(log_amplitude[0]), guess)
+        rate, _ = envelope.growth(step, math.exp(log_amplitude[0]))
         return [rate]
 
     def reached(_, log_amplitude):
         return log_amplitude[0] - math.log(target)
 
     reached.terminal = True
-    solution = solve_ivp(derivative, (0.0, 1e-6), [math.log(start)], events=reached, max_step=2e-11, rtol=1e-8)
+    solution = solve_ivp(derivative, (0.0, 1e-6), [math.log(start)], events=reached, max_step=5e-11, rtol=1e-6)
     if not solution.t_events[0].size:
         raise RangeError(f"the forward mode does not reach {target:.3g} V from {start:.3g} V")
     return float(solution.t_events[0][0])
@@ -214,12 +199,12 @@ def gate_resistor_noise(stage, frequency, gamma=1.0):
 
 # ONE CORNER
 
-def corner_summary(stage, stages, cross, coupling, temperature, kick=None):
+def corner_summary(stage, stages, cross, coupling, temperature, kick=None, starts=None, thermal_rise=True):
     """Every start and mode figure of one stage model, for the valphi ring table."""
     found = discrimination(stage, stages)
     summary = {"stages": stages, "discrimination": found["discrimination"], "nearest": found["nearest"],
                "threshold": found["forward"], "modes": {}}
-    starts = mode_starts(stage, stages, cross, coupling)
+    starts = starts or mode_starts(stage, stages, cross, coupling)
     for step in mode_steps(stages):
         mode = starts.get(step)
         summary["modes"][step] = {"threshold": found["thresholds"][step], "sigma": mode.sigma if mode else math.nan,
@@ -232,7 +217,7 @@ def corner_summary(stage, stages, cross, coupling, temperature, kick=None):
     summary["lock"], summary["locks"] = lock_time(Envelope(stage, stages, cross, coupling), forward.step, forward.point)
     summary["share"] = share_from_rest(stage, stages, cross, coupling, temperature, starts)
     summary["thermal"] = thermal_amplitude(stage, temperature)
-    summary["rise"] = rise_time(stage, stages, cross, coupling, summary["thermal"])
+    summary["rise"] = rise_time(stage, stages, cross, coupling, summary["thermal"]) if thermal_rise else math.nan
     if kick is not None:
         summary["kick_share"] = share_with_kick(stage, stages, cross, coupling, temperature, kick, starts)
         kicked = abs(kick.amplitudes(stages, forward.frequency)[forward.step])

@@ -1,16 +1,30 @@
-"""Writes the design point as a Tcl array for xschem's tcleval attributes."""
+"""Writes the design point as a Tcl array for xschem's tcleval attributes, after the schema's check."""
 
 import sys
-import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from valphi.design import load  # noqa: E402
+from valphi.errors import ConfigError  # noqa: E402
 
 source, target = sys.argv[1:3]
-with open(source, "rb") as file:
-    design = tomllib.load(file)
+try:
+    design = load(source)
+except ConfigError as error:
+    sys.exit(f"valphi: {error}")
 
 entries = []
 for group, values in design.items():
     if isinstance(values, dict):
         entries += [f"{group},{key} {value!r}" for key, value in values.items() if isinstance(value, (int, float))]
+
+# BANK BITS
+# Bit k holds 2**k units a side and a switch of 2**k unit widths.
+bank = design["bank"]
+for bit in range(bank["bits"]):
+    count = 2 ** bit
+    entries += [f"bank,units{bit} {count}", f"bank,switch_w{bit} {bank['switch_w'] * count!r}",
+                f"bank,switch_ng{bit} {bank['switch_ng'] * count}"]
 
 with open(target, "w") as file:
     file.write(f"# generated from {source} by xschem/design_tcl.py\n")

@@ -5,7 +5,7 @@ devices = ["sg13_lv_nmos", "sg13_lv_pmos"]
 corners = ["tt", "ss"]
 temperatures = [27]
 lengths = [0.13e-6, 0.5e-6]
-width = 8e-6
+finger_widths = [1e-6, 2e-6]
 fingers = 8
 vgs = [0.0, 1.2, 0.05]
 vds = [0.2, 1.2, 0.2]

@@ -2,16 +2,18 @@
 
 valphi sizes the LO-path phase-shifting blocks of a 24 GHz phased-array receiver on IHP SG13G2. It sweeps gm/ID, fT and intrinsic-gain tables of `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice 45 and sizes real blocks that are drawn, extracted and signed off here. The first block is `lcvco16`, an eight-stage differential LC ring VCO near 19.2 GHz whose sixteen tank nodes give the sixteen LO phases.
 
-So far the repository holds valphi's device tables (`doc/tables.md`), the lumped model of the kit's tank inductor (`doc/inductor_model.md`), valphi's tank model, valphi's ring model (`doc/ring_model.md`), and the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, `doc/lcvco16_stage.md`) from a hand-written first-pass design point, with our own extraction of it (`doc/extraction.md`). The ring, its benches and the rest of valphi follow.
+So far the repository holds valphi's device tables (`doc/tables.md`), the lumped model of the kit's tank inductor (`doc/inductor_model.md`), valphi's tank model, valphi's ring model (`doc/ring_model.md`), valphi's sizing of the ring (`doc/size.md`), and the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, `doc/lcvco16_stage.md`) drawn from the sized design point, with our own extraction of it (`doc/extraction.md`). The ring, its benches and the rest of valphi follow.
 
 ## Set-up
 
 ```
-make signoff
+make size
 make test
 ```
 
-`make signoff` builds every view from source (device tables, xschem netlists, KLayout layout, our extraction) and runs the sign-off. `make test` installs the Python dependencies in `.venv` and runs the tests. Once valphi sizes the ring, `make size` takes the place of `make signoff` as the main job.
+`make size` installs the Python dependencies in `.venv`, builds the device tables and sizes the ring. It writes the design point `design/lcvco16.toml`, from which every view is built, and prints a margin table for every target at every corner. `make test` runs the tests. `make signoff` builds every view from source (xschem netlists, KLayout layout, our extraction) and runs the sign-off.
+
+Sizes come only from `valphi size`. After a change of the stage's layout, `make parasitics` takes the extracted stage's wiring into `design/parasitics.toml`, from which `make size` sizes again. `make check-size` sizes afresh and fails where the committed design point differs.
 
 ## Views
 
@@ -19,6 +21,9 @@ Single views have targets of their own:
 
 | Target | Builds or runs |
 |---|---|
+| `make size` | the design point `design/lcvco16.toml` |
+| `make parasitics` | the stage's wiring for the sizing, from our extraction |
+| `make check-size` | a fresh sizing compared with the committed design point |
 | `make tables` | the device tables in `build/tables/` |
 | `make model` | `models/inductor3.spice` from `valphi/inductor.py` |
 | `make netlist`, `make benches` | netlists of the cells and testbenches |
@@ -51,7 +56,7 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT`. The Makefile sets `PDK=ih
 | Folder | Contents |
 |---|---|
 | `valphi/` | the Python package and its `valphi` command |
-| `design/` | design points, one TOML file a block, the one source of every size, and the grid of the device tables |
+| `design/` | the design point that `valphi size` writes, the wiring it sizes with, and the grid of the device tables |
 | `xschem/` | schematics and symbols |
 | `layout/` | KLayout Python generators and the guard-ring rule |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |

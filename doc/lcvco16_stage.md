@@ -1,24 +1,28 @@
 # lcvco16_stage
 
-`lcvco16_stage` is one of the eight stages of the ring `lcvco16`: a cross-coupled NMOS pair and a coupling NMOS pair on one LC tank, each pair with its own tail mirror and enable switch, a three-bit MIM bank, two PMOS varactors and a p+ guard ring around the tank inductor. Every size comes from `design/lcvco16.toml`, which is a first pass written by hand from the plan's current and tank budget until `valphi size` writes it.
+`lcvco16_stage` is one of the eight stages of the ring `lcvco16`: a cross-coupled NMOS pair and a coupling NMOS pair on one LC tank, each pair with an enable switch on the drain side of its own tail, a differential three-bit MIM bank, two PMOS varactors, two kick caps and a p+ guard ring around the tank inductor. Every size comes from the design point that `valphi size` writes (`design/lcvco16.toml`, `doc/size.md`), read through the schema in `valphi/design.py`. `make DESIGN=...` builds the views from another point, such as `tests/cases/design_point.toml`. The figures below are for the sized point.
 
 ## Circuit
 
-| Device | Kind | Size (per device) | Connection |
+| Device | Kind | Size (sized point) | Connection |
 |---|---|---|---|
-| MX1, MX2 | `sg13_lv_nmos` | 12 µm / 0.13 µm, 12 fingers in two halves | cross pair, drains on `outp`/`outn`, gates crossed |
-| MC1, MC2 | `sg13_lv_nmos` | 12 µm / 0.13 µm, 12 fingers in two halves | coupling pair, gates from `inp`/`inn` through RP, RN |
-| RP, RN | `rppd` | 2 µm × 0.5 µm (about 100 Ω) | lag element in each coupling gate |
-| MTX, MTC | `sg13_lv_nmos` | 30 µm / 0.5 µm, 15 fingers | tails, gates on `nbias` |
-| MSX, MSC | `sg13_lv_nmos` | 30 µm / 0.13 µm, 15 fingers | enable switches in the tail sources, gates on `en` |
-| L1 | `inductor3` | w 5 µm, s 2.1 µm, d 60 µm, two turns | tank, centre tap on `vdd` |
-| CBP*k*, CBN*k* | `cap_cmim` | 2^k units of 5 µm × 5 µm | bank bit *k*, top plate on the tank node |
-| MBP*k*, MBN*k* | `sg13_lv_nmos` | 2^k × 10 µm / 0.13 µm | bank switches to `vss`, gates on `band`*k* |
-| MVP, MVN | `sg13_lv_pmos` | 6 µm / 0.5 µm, 6 fingers | varactors, gate on the tank node, source, drain and well on `vtune` |
+| L1 | `inductor3` | w 8 µm, s 2.1 µm, d 82 µm, two turns | `LA` on `outp`, `LC` on `vdd`, `LB` on `outn`, substrate on `vss` |
+| MX1, MX2 | `sg13_lv_nmos` | 2 µm / 0.13 µm, 2 fingers a half, m = 2 | cross pair, drains on `outp`/`outn`, gates crossed, sources on `sx` |
+| MC1, MC2 | `sg13_lv_nmos` | 8 µm / 0.13 µm, 8 fingers a half, m = 2 | coupling pair, drains on `outp`/`outn`, gates on `gp`/`gn`, sources on `sc` |
+| RP, RN | `rppd` | 4 µm × 0.81 µm | lag element from `inp` to `gp` and from `inn` to `gn` |
+| MSX, MSC | `sg13_lv_nmos` | 20 µm and 82 µm / 0.13 µm, 10 and 41 fingers | enable switches from `sx` to `tx` and `sc` to `tc`, gates on `en` |
+| MTX, MTC | `sg13_lv_nmos` | 34 µm and 136 µm / 0.5 µm, 17 and 68 fingers | tails from `tx` and `tc` to `vss`, gates on `nbias` |
+| CBP*k*, CBN*k* | `cap_cmim` | 2^k units of 3.24 µm × 3.24 µm | bank bit *k*, top plates on `outp`/`outn`, bottom plates on `ap`*k*/`an`*k* |
+| MB*k* | `sg13_lv_nmos` | 2^k × 28 µm / 0.13 µm in 2^k × 14 fingers | bank switch from `ap`*k* to `an`*k*, gate on `band`*k* |
+| RAP*k*, RAN*k* | `rhigh` | 0.5 µm × 17 µm | from `ap`*k* and `an`*k* to `bandb`*k* |
+| MVP, MVN | `sg13_lv_pmos` | 12 µm / 0.5 µm, 12 fingers | varactors, gates on `outp`/`outn`, source, drain and well on `vtune` |
+| CKP, CKN | `cap_cmim` | 1.34 µm × 1.34 µm | kick caps, top plates on `outp`/`outn`, bottom plates on `kp`/`kn` |
 
-The lag element is the series gate resistor. A capacitor from the coupling gate to its drain joins two tanks and loads the forward and backward modes alike, so it gives no start direction (the second review's case 1, in `doc/review_cases.md`).
+With `band`*k* high the switch joins the two bottom plates of bit *k* and the bit's caps load the tank in series. With `band`*k* low, `bandb`*k* is high and holds both plates at the design point's `plate_v` (1.11 V) through the resistors, which keeps the junctions of the off switch reverse-biased as the tank swings and its gate oxide within 1.65 V. The ring makes `bandb`*k* at that level. No part of the bank goes to `vss`.
 
-The tails mirror a reference branch in the ring that holds one 2 µm finger of the tail and one of the enable switch with its gate on `vdd`, so the ratio of 15 is set by finger count and the switch drop is replicated. An operating point of the schematic with an ideal stand-in for the inductor (`doc/studies/stage_op.sp`, tt, 27 °C) gave 1.40 mA per tail, 6.5% below the 1.5 mA of the design point. The tail sees 0.39 V across it against 0.69 V in the reference, and drain-induced barrier lowering takes the rest. The core current of the ring at this point is 8 × 2.8 mA plus 0.1 mA, about 22.5 mA against the 30 mA limit.
+The ring drives `kp` of two of its stages with fast edges and holds every other `kp` and every `kn` still. Every stage carries the same kick caps, so every tank sees the same load.
+
+valphi's bias model (`valphi/bias.py`) takes the tails to mirror a diode-connected reference of the `[reference]` size fed with `[bias] line_current`, and the stage bench biases them the same way.
 
 ## Ports
 
@@ -26,59 +30,101 @@ The tails mirror a reference branch in the ring that holds one 2 µm finger of t
 |---|---|---|
 | `vdd` | TopMetal2 | inductor centre tap |
 | `vss` | Metal1 (guard ring) | ground and substrate |
-| `nbias` | Metal3 | tail gate line from the ring's reference branch |
-| `en` | Metal3 | tail switches, high on |
+| `nbias` | Metal3 | tail gate line from the ring's reference |
+| `en` | Metal3 | enable switches, high on |
 | `vtune` | Metal3 | varactor control |
-| `band0` to `band2` | Metal3 | bank code |
+| `band0` to `band2` | Metal3 | bank switch gates, high joins the plates of a bit |
+| `bandb0` to `bandb2` | Metal3 | complement of `band`*k* at the level `plate_v`, holds the plates while a bit is off |
+| `kp`, `kn` | Metal3 | kick cap bottom plates |
 | `inp`, `inn` | Metal3 | previous stage's tank nodes |
 | `outp`, `outn` | TopMetal1 | this stage's tank nodes (`LA`, `LB` of the inductor) |
 
+The ports are in the order `vdd vss nbias en vtune band0 band1 band2 bandb0 bandb1 bandb2 kp kn inp inn outp outn`. The control pins lie at the left edge of the cell, except `inn` and `kn`, which lie at the right edge.
+
+The schematic (`xschem/lcvco16_stage.sch`) is drawn with three bank bits, because xschem cannot add or drop pins and devices with the design point. The layout generator draws any bit count, but it stops with a message when the design point asks for other than three bits.
+
 ## Layout
 
-`layout/lcvco16_stage.py` draws the stage with the kit's SG13_dev PCells and its own wiring. The inductor sits on top with its ports at the bottom edge of its keep-out. `LA` and `LB` continue down on TopMetal1 as the tank nodes and `LC` on TopMetal2 as `vdd`. The circuit lies below the keep-out:
+`layout/lcvco16_stage.py` draws the stage with the kit's SG13_dev PCells and its own wiring, mirrored about x = 0 wherever the circuit allows: `outp` and everything on it on the left, `outn` on the right. The inductor sits on top with its ports at the bottom edge of its keep-out. Each tank lead turns in at once to a TopMetal1 strap of the least width (1.64 µm), and the two straps run straight down over the caps and the varactors to the pairs. The tank nodes have no other long wire, and no Metal3 track of theirs runs beside another one. The circuit lies below the coil, from top to bottom:
 
-- The two pairs are each a row of six devices, D A B B A D, in which every device is split into two halves on a common centroid and the dummies at the ends have gate, drain and source on the row's source bar. The tank nodes reach the rows on Metal4 trunks under the TopMetal1 leads and are spread on Metal3 buses.
-- The tails and the enable switches sit below the pairs, with a substrate tap row under the switches.
-- The bank caps hang from TopMetal1 straps off the leads, left for `outp` and right for `outn`, with their switches below them. The varactors sit in their own n-wells with an n+ tap each.
+- The kick caps, one under each strap, with their plates taken out to `kp` and `kn` at the two edges.
+- The bank in one column, bit 0 at the top. Each unit of a bit has its two caps side by side under the two straps and its own switch below them (22 µm in 11 fingers here), so that each bottom plate reaches its switch through one stack: `ap`*k* from the upper comb on the left, `an`*k* from the lower comb on the right. The units of a bit share one Metal5 plate a side, and the `rhigh` resistors hang off the outer edges of the plates.
+- The varactors in one n-well, and under them one row with both pairs: the cross pair in the middle, the coupling pair outside it and the `rppd` lag resistors at the ends. The drains of a side share one Metal1 bar, and each strap comes down to the gate bar of its varactor and to this drain bar.
+- The enable switches and below them the tails, each pair of devices either side of the middle, cross pair left. The sources of each pair come down from both of its devices to one Metal3 line, which runs on to its enable switch.
 
-The guard ring is a 1 µm p+ ring that follows the octagonal keep-out (layer IND) 2 µm outside it, drawn from its own corner points so that its 45° edges stay on the 5 nm grid. Its Metal1 strap is cut for 1 µm at the top, far from the leads, so that the strap does not form a shorted turn around the coil. The p+ ring itself stays closed, as the guard-ring rule requires. Metal2 straps tie the substrate tap rows of the circuit to the ring's bottom edge.
+A substrate tap strip lies between the kick caps and the bank, between the bits, under the bank, under the pair row and under the tails. The strips reach out to a Metal2 spine on each side, and the spines rise to the bottom edge of the guard ring, which carries the `vss` label.
+
+### Bank
+
+The plate wiring of a unit is mostly its switch's own Metal1, so the switch is drawn for it:
+
+- Each switch keeps the PCell's active area and gates, but the generator draws its contacts and strips. Each comb's strips are contacted only over the part of the fingers next to that comb (2 of the PCell's 6 contacts at 2 µm fingers), so no strips of the two plates run side by side. In Magic's count this takes about 2 fF a unit off each plate. The on resistance grows, because part of the current runs along the silicided diffusion to the contacts. Our extraction holds no resistance, so this has not been measured.
+- Each comb reaches its plate through 6 cuts at every via level, which is about 6 Ω a plate at the 9 Ω a cut of the kit's Magic deck.
+- A turn by 180° about the middle of a unit maps its switch into itself with `ap` and `an` exchanged. An odd finger count is one device with gate straps at both ends of the fingers, joined on both sides. An even count is two such halves, the right one the left one turned.
+- The `band` and `bandb` lines of a bit cross the column on the bit's middle line, `band` on Metal3 and `bandb` on Metal2, and change places at x = 0, so that the turn about the middle of the bit maps each line into itself. The caps, plates and straps are mirrored as the rest of the stage, so both plates of a bit see the same wiring.
+- The units of a bit stand at one pitch, with 0.6 µm between the combs of two units unless the MIM and TopMetal1 spacing rules ask for more, and with 2.1 µm between the two middle units for the lines.
+
+### Pairs
+
+Each device of a pair is one multi-finger device of m × ng fingers, device A left of the middle and B right of it, with no dummies. The mirror gives both tank nodes the same row, but the pair is no longer common-centroid. The gate of each device is contacted at every finger along a poly strap under it, so that no finger sees the resistance of a long strap. The drains reach up to the shared bar, and the sources end in via pads under a Metal2 bar.
+
+The tank nodes cross over in the 4 µm between the two cross devices. Each leaves its drain bar at the inner end on Metal2, runs under the middle on Metal3 and comes down to the far cross gate. The two paths differ only in the height of their Metal3 legs, so each has the same length on every layer.
+
+### Guard ring
+
+The guard ring is a 1 µm p+ ring that follows the octagonal keep-out (layer IND) 2 µm outside it, drawn from its own corner points so that its 45° edges stay on the 5 nm grid. Its Metal1 strap is cut for 1 µm at the top, far from the leads, so that the strap does not form a shorted turn around the coil. The p+ ring itself stays closed, as the guard-ring rule requires.
 
 `make check-guard` runs our guard-ring rule (`layout/guard_ring.py`) on the stage. It passes only where every IND region is enclosed by a closed p+ ring connected to `vss`, outside the keep-out and no more than 10 µm beyond it.
 
-## Tank
+### Wiring capacitance
 
-`valphi/tank.py` predicts the stage's tank from the inductor model (`doc/inductor_model.md`), the MIM bank, the varactor's capacitance table and the parasitics of the biased pairs from the device tables (`doc/tables.md`), with the wiring capacitance of the two tank nodes taken from the extracted netlist. The stage bench (`xschem/lcvco16_stage_tank.sch`, run by `make bench-stage` through `benches/stage_tank.py`) drives the extracted stage with a differential AC current at tt, 27 °C, band 3 and `vtune` = 0.6 V, with the pairs biased from a 100 µA reference and the ring input at rest on `vdd`. Two controlled sources in the testbench take out the cross pair's transconductance at its operating point, so the bench sees the tank with every loss of the biased stage, as the plan defines R_diff.
+`valphi parasitics` reads the tank-node wiring per side and the plate wiring of the bank from `build/extracted/lcvco16_stage.spice`. For `tests/cases/design_point.toml` and for a point nearer what the sizing will write (inductor w 6 µm, d 61 µm; 2.44 µm caps; switch 14 µm in 7 fingers; coupling 14 µm, cross 3 µm and varactor 14 µm at 1 µm fingers), against the stage as drawn before:
 
-| Figure (tt, band 3, mid tuning) | `valphi.tank` | Stage bench, extracted stage |
-|---|---|---|
-| resonance | 20.59 GHz | 20.27 GHz |
-| differential capacitance | 109.9 fF | 114.0 fF |
-| R_diff | 259 Ω | 280 Ω |
-| Q | 3.68 | 4.06 |
-| cross-pair g_m per side | | 4.66 mS |
-| supply current (two tails and the reference) | | 2.89 mA |
+| Figure | design point, before | design point | second point, before | second point | limit |
+|---|---|---|---|---|---|
+| tank-node wiring per side | 69.2 fF | 25.0 fF | 71.4 fF | 27.2 fF | 40 fF |
+| plate wiring, fixed part | 3.2 fF | 1.0 fF | 3.1 fF | 1.0 fF | 3 fF |
+| plate wiring per unit | 9.1 fF | 2.7 fF | 7.2 fF | 2.5 fF | 4 fF |
+| area | 49628 µm² | 46189 µm² | 38692 µm² | 35904 µm² | |
 
-`tests/test_tank.py` holds the prediction within 5% of the bench in resonance, 10% in capacitance and 25% in R_diff and Q. The prediction is low in capacitance by about 4 fF, and its bank switches conduct 14% less than the drawn ones, because the tables are swept in 1 µm fingers and the switches are drawn in 2 µm fingers.
+Of the 22.1 fF on `outp` at the design point, 7.7 fF go to `vss`, 2.9 fF to `outn`, 3.6 fF to the bank plates and 2.4 fF to `vtune`. Another 2.5 fF go to `sc` and 1.9 fF to `sx`, mostly through the pair devices' own strips.
 
-The tank's Q of about 4 at band 3 is set by the bank, not by the inductor (Q of 12.6 at 19.2 GHz, tt). The least significant bit has 38 fF in series with about 67 Ω of switch, so its own Q is about 3. With a cross-pair g_m of 4.66 mS per side against G_se = 2/R_diff = 7.1 mS, the coupling pair (4.66 mS) still clears the ring's threshold of (G_se − g_mx)/cos 22.5° = 2.7 mS at this point, but the margin is thin and the bank switches are the first thing that valphi's sizing must widen.
+### Tank
+
+The stage bench (`xschem/lcvco16_stage_tank.sch`, run by `make bench-stage` through `benches/stage_tank.py`) drives the extracted stage with a differential AC current at tt, 27 °C and `vtune` = 0.6 V. The pairs are biased from a diode-connected reference of the `[reference]` size fed with `[bias] line_current`, `en` is high, the ring input rests on `vdd`, `kp` and `kn` are held at `vss`, and every `bandb`*k* is the complement of `band`*k* at `plate_v`. Two controlled sources in the testbench take out the cross pair's transconductance at its operating point, so the bench sees the tank with every loss of the biased stage. The bench runs band 3 as drawn, and `benches/stage_tank.py --band N` runs another code. valphi's tank is taken with the extracted wiring of the tank nodes and plates and without a next stage's coupling gate, as the bench has none.
+
+| Figure (tt, mid tuning) | band 0 | band 1 | band 3 | band 7 |
+|---|---|---|---|---|
+| resonance, bench | 21.33 GHz | 20.85 GHz | 19.96 GHz | 18.47 GHz |
+| resonance, valphi | 21.45 GHz | 20.98 GHz | 20.09 GHz | 18.61 GHz |
+| differential capacitance, bench | 80.8 fF | 84.5 fF | 92.2 fF | 107.6 fF |
+| differential capacitance, valphi | 80.0 fF | 83.7 fF | 91.1 fF | 106.2 fF |
+| R_diff, bench | 1275 Ω | 1206 Ω | 1091 Ω | 931 Ω |
+| R_diff, valphi | 1485 Ω | 1382 Ω | 1220 Ω | 1007 Ω |
+| Q, bench | 13.8 | 13.3 | 12.6 | 11.6 |
+| cross-pair g_m per side, bench | 1.24 mS | 1.24 mS | 1.24 mS | 1.24 mS |
+
+`tests/test_tank.py` holds the prediction of `valphi.tank` within 5% of the bench in resonance, 10% in capacitance and 25% in R_diff and Q at band 3. The resonance and the capacitance agree within 1.3%. valphi's R_diff is 8% to 16% high, most with every bit off, so part of the stage's loss is not in valphi's tank yet. The sizing's swing at ss, which sits on 0.72 V, would fall by about as much.
 
 ## Sign-off state
 
-From `signoff run signoff/lcvco16.toml` on this machine:
+From `signoff run signoff/lcvco16.toml` on this machine with the sized point:
 
 | Item | Result |
 |---|---|
-| DRC (kit's KLayout deck) | no violation, 6 s to 9 s |
-| LVS (kit's KLayout deck, because of the inductor) | 25 devices and 12 ports match, 5 s to 12 s |
-| pex (our extraction, `doc/extraction.md`) | pass, 216.2 fF of wiring against 221.3 fF in Magic's own run |
-| area | 150.44 µm × 200.44 µm, 30154 µm² |
-| guard-ring rule | pass; the `no_guard_ring` fault is caught |
+| DRC (kit's KLayout deck) | no violation, 8 s |
+| LVS (kit's KLayout deck, because of the inductor) | 30 devices and 17 ports match, 5 s |
+| pex (our extraction, `doc/extraction.md`) | pass, 289.3 fF of wiring in our netlist |
+| area | 47999 µm² |
+| guard-ring rule | pass, and the `no_guard_ring` fault is caught |
+| faults | both caught, 104 s |
 
-The four dummies are shorted devices, so LVS drops them from the count.
+Each pair device is one multi-finger device on each side of its row, and the halves of a bank switch are merged into one device each.
 
 ## Known weak points
 
-- The bank switches limit the tank's Q (see above).
-- The gate pads of every device sit on its left, so the two sides of the stage are not mirror images. The tank-node symmetry check of the ring will measure what that costs.
-- The tail current is 6.5% below its target at tt (see above). valphi will size the reference and the tails from the tables.
+- The schematic holds three bank bits only (see Ports).
+- Our extraction holds no wire resistance, so the plate tracks of the bank and the bank switches' contacts, which sit on half of each finger to keep the plates small, add resistance that neither the bench nor valphi sees.
+- The pair devices are not common-centroid, so gradients across a row reach the pairs' balance.
+- valphi's tank misses 8% to 16% of the stage's loss (see Tank).
 - The p+ ring is a closed loop around the coil with the resistance of salicided active only. Its effect on L and Q belongs in the inductor model and the coupling study of the ring.

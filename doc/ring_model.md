@@ -108,14 +108,14 @@ Each kind of figure that `signoff` does not simulate again is compared once with
 
 The share from rest is about 1.2 to 1.5 times low against the behavioural counts in the cases we ran (2.1% against 2.6% and 3.3% in two draws, 11.5% against 12.9% with no lag), because a mode that leads only just at the onset of limiting can still lose it.
 
-## The hand first pass
+## The sized point
 
-`valphi ring --design design/lcvco16.toml` at band 3 and mid tuning printed:
+`valphi ring --design design/lcvco16.toml --kick 0.01` at each corner's band code and mid tuning, with the wiring of the drawn stage, printed:
 
-| Corner | Tank Q | Discrimination | Forward | Swing | Phase locking | Persisting wrong modes | Share from rest | Start-up | Gate-line step |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.15 | 1.156 | 21.24 GHz | 0.149 V | 0.38 ns | none | 0 | 3.79 ns | 121 mV, +43%, 5.3 ns |
-| ss | 2.35 | 1.150 | does not start | | | | | | 117 mV, +27%, 6.5 ns |
-| ff | 3.95 | 1.158 | 21.45 GHz | 0.425 V | 0.39 ns | 157.5° | 0.40% | 1.23 ns | 127 mV, +58%, 4.8 ns |
+| Corner | Code | Tank Q | Lag | Discrimination | Forward | Swing | Q_eff | Phase locking | Persisting wrong modes | Share from rest | Start-up from noise | With the kick | Gate line |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 11.44 | 70.1 Ω, 10.3° | 1.127 | 19.317 GHz | 0.845 V | 10.62 | 0.713 ns | 157.5° | 2.1e-2 | 1.03 ns | 0.76 ns | 82 mV, 1.2 ns to 1% |
+| ss | 1 | 9.82 | 74.9 Ω, 10.5° | 1.130 | 19.094 GHz | 0.722 V | 9.43 | 0.635 ns | 157.5° | 1.4e-2 | 1.23 ns | 0.87 ns | 87 mV, 1.4 ns to 1% |
+| ff | 2 | 12.84 | 65.0 Ω, 9.9° | 1.122 | 19.170 GHz | 0.934 V | 11.69 | 0.791 ns | 157.5° | 2.6e-2 | 1.00 ns | 0.75 ns | 83 mV, 1.2 ns to 1% |
 
-The first pass fails at ss, as `doc/lcvco16_stage.md` expected from its bank switches. The gate-line figures are for the plan's drain-side enable switch, which the stage will carry once it is redrawn. The present stage has its switch in the tail's source. Even with the drain-side switch the line steps by about a tenth of its voltage and needs 14 ns to 18 ns to settle within 1%, so the tail current is 27% to 58% high during the ring's start. `valphi size` must hold the line (a larger reference or a decoupled line), or the 6 ns window of the `ring` bench sees a tail current that still moves.
+The backward mode persists at every corner, and one noise start in about forty ends in it, so the two-site kick is what makes the start forward. The gate-line figures are for the drain-side enable switch and the 1.5 mA line that `valphi size` chose, which settles within 1% in 1.4 ns where the first pass needed 15 ns. The tails run up to twice their current for the first few hundred picoseconds after enable, which speeds the start.

@@ -1,0 +1,64 @@
+# Sizing lcvco16
+
+`valphi size` (`make size`) writes the design point `design/lcvco16.toml`, from which the schematic, the layout and every bench of `lcvco16` are built. It reads the limits and corners of the specification from `signoff/lcvco16.limits.toml`, the device tables of `design/tables.toml`, and the stage's wiring as last extracted from `design/parasitics.toml`. It prints why each part has its size and a margin table for every target at every corner. A target that no design meets is an error that names it, and the design point is then left as it was.
+
+Every figure below was printed by `valphi size` on this machine with the wiring of the stage drawn from the point itself. `make check-size` sizes afresh and fails where the committed point differs, so no size is edited by hand.
+
+## Order of the sizing
+
+1. Pairs. Both pairs run at L = 0.13 µm in 1 µm fingers, at the g_m/I_D where f_T at ss (85 °C) is 2.5 times 19.2 GHz. That is 5.06 S/A and 81 µA/µm. A pair at f_T/2.5 still switches quasi-statically, which the describing functions of the ring model assume.
+2. Tank. The coil is the one of largest parallel resistance at ss (two turns, w of 6, 8 or 10 µm, s = 2.1 µm, outer diameter at most 120 µm, never below the PCell's least d) whose tank leaves room for a tuning plan. The plan works in side capacitance at every corner at 0 °C, 85 °C and its own temperature. At each condition a code of the bank must span the ring's 19.2 GHz times and over 1.03 with its varactor from `vtune_lo` to `vtune_hi`, and it must still do so with 5 fF more or less of wiring than the extraction gave. The bank unit's switch is as wide as a unit Q of 30 at ss asks, and the varactor is the smallest that lets the plan close with the typical corner's code two codes from either end.
+3. Band codes. Each corner's code is the one whose ring, not bare tank, runs nearest 19.2 GHz at mid tuning. The ring runs 2.1% to 2.6% below the tank's resonance, because the coupling devices' C_gd sees an antiphase gate.
+4. Lag. The lag resistor is the least that holds the discrimination at 1.12 or more at every corner. The start kick sets the start direction, and every ohm of lag costs sin²θ/R of tank loss.
+5. Currents. For each ratio I_x/I_c the coupling tail is the least that swings the ss operating point to 0.72 V (0.6 V and 20% margin). It then grows until the phases lock within 0.9 ns at every corner. The ratio of least total current is kept.
+6. Plates. The off bank switches' plates sit at the highest level that keeps the off switch's gate oxide within 1.65 V at the ff stress point. The plate resistors (`rhigh`, 0.5 µm wide) are as long as keeps their loss, with every bit off, within 2% of the tank's loss at ff, where `rhigh` is lowest. The passes from step 2 repeat until the coil, the bank, the varactor and the tails stop moving.
+7. Bias. Tails and line diode run at L = 0.5 µm in 2 µm fingers near g_m/I_D = 10, and the tails' widths are set from the tables at their real drain voltage. The line current is 15 times `ibias`, through an NMOS and PMOS mirror, so that the tail gate line settles within 1.5 ns after enable. The enable switches drop 40 mV.
+8. Kick. The kick capacitor is the least cmim that steps a tank's differential half by 10 mV when only its `p` side is driven, and the second kick follows the first by a quarter of the forward travel.
+9. Verification. Every corner at its code and mid tuning with the full ring model, and every tuning condition with the full tank model.
+
+## The sized point
+
+| Part | Size |
+|---|---|
+| coil | w = 8 µm, d = 82 µm, two turns |
+| cross pair | two halves of 2 µm, L = 0.13 µm, tail 0.322 mA |
+| coupling pair | two halves of 8 µm, L = 0.13 µm, tail 1.288 mA |
+| lag resistor | rppd 4 µm × 0.81 µm (74.9 Ω at ss) |
+| bank | three bits of 3.24 µm square units, 28 µm of switch a unit, rhigh 0.5 µm × 17 µm, plates off at 1.11 V |
+| varactor | 12 µm / 0.5 µm in 1 µm fingers |
+| kick | cmim 1.34 µm square, second kick 13.0 ps after the first |
+| line | 1.5 mA (mirror ratio 15) |
+| band codes | tt 1, ss 1, ff 2; stress point code 0 at 1.0 V |
+| symmetry threshold | 0.257 fF |
+
+## Margins
+
+`make size` printed (4 passes, 9.6 s):
+
+| Corner | Code | f (GHz) | R_diff (Ω) | Q | Swing (V) | Discrimination | Phase locking (ns) | Start-up with kick (ns) | Share from noise | Lag noise (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 19.317 | 987 | 11.48 | 0.846 | 1.127 | 0.715 | 0.753 | 2.1e-2 | 0.84 |
+| ss | 1 | 19.094 | 837 | 9.84 | 0.722 | 1.130 | 0.637 | 0.871 | 1.4e-2 | 0.78 |
+| ff | 2 | 19.170 | 1100 | 12.90 | 0.936 | 1.122 | 0.793 | 0.744 | 2.6e-2 | 0.85 |
+
+| Target | Limit | Worst | Margin |
+|---|---|---|---|
+| swing | ≥ 0.72 V | 0.722 V | 0.002 V |
+| discrimination | ≥ 1.10 | 1.12 | 0.02 |
+| phase locking | ≤ 0.9 ns | 0.79 ns | 0.11 ns |
+| start-up with the kick at ss | ≤ 3 ns | 0.87 ns | 2.1 ns |
+| wrong-mode share with the kick, over its spread | < 1e-6 | below 1e-16 | |
+| core current | ≤ 30 mA | 16.0 mA | 14 mA |
+| 19.2 GHz inside a code's span | ≥ 3% | 4.11% | 1.11% |
+| largest device stress at ff (stretch) | ≤ 1.65 V | 1.60 V | 0.05 V |
+| wrong-mode share from noise alone (reported) | < 1e-6 | 2.6e-2 | unmet without the kick |
+
+The swing sits on its floor, as step 5 sizes it, so the 20% above the 0.6 V limit is the only margin the swing has.
+
+## What the sizing cannot see yet
+
+- The stage bench on the extracted stage gives 11% less R_diff than valphi's tank (1091 Ω against 1220 Ω at tt, band 3, with the next stage's gate left out as the bench has none). If the ring shows the same, the ss swing falls to about 0.64 V, which still meets the 0.6 V limit but spends the margin. The ring bench will measure it.
+- The series R and L of the tank leads and stage links are not extracted (`extract:lead_rl`). They lower the frequency by about 2%, which the codes can take back, but the typical corner's code (1) leaves one code above it.
+- The kit's PSP model gives the varactor a Q above 1000 at 19.2 GHz, so neither valphi nor the simulations see the well resistance of a real varactor.
+- The pair devices are drawn as one multi-finger device a side, not common-centroid, so their mismatch is not helped by the layout. valphi does not predict the step spread from mismatch yet (DR-12).
+- `make size` takes 9.6 s with the tables cached (the run above, on this machine's 8 cores with little else running), close to the 10 s it must stay within. Each pass calls the ring model at every corner, so a slower machine may take longer.
