@@ -9,9 +9,10 @@ KLAYOUT_PYTHON = $(firstword $(wildcard $(VENV)/bin/python) $(PYTHON_EXE) python
 
 # DESIGN may also come from the environment. A change of it remakes the views.
 DESIGN ?= design/lcvco16.toml
-CELLS := lcvco16_stage
+CELLS := lcvco16_stage lcvco16
+LAID_OUT := lcvco16_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(LAID_OUT:%=build/gds/%.gds)
 
 .PHONY: FORCE all venv size check-size parasitics tables test-table bench-tables model netlist benches layout extract bench-stage check-guard signoff test test-ring study-inductor clean
 
@@ -52,17 +53,21 @@ build/design/lcvco16.tcl: $(DESIGN) xschem/design_tcl.py build/design/source
 	python3 xschem/design_tcl.py $< $@
 
 # xschem wants a folder of its own in HOME, and runs started together must keep their undo buffer in memory.
+# The ring's netlist holds the stage's subcircuit, so it follows the stage's schematic too.
+build/netlist/lcvco16.spice: xschem/lcvco16_stage.sch xschem/lcvco16_stage.sym
+
 build/netlist/%.spice: xschem/%.sch build/design/lcvco16.tcl
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1; source build/design/lcvco16.tcl' \
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+		--tcl 'set undo_type memory; set top_is_subckt 1; source build/design/lcvco16.tcl; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
 		-o $(@D) -N $(@F) $< > build/netlist/$*.xschem.log 2>&1
 	@python3 xschem/check_netlist.py $@ '^.subckt $* '
 
 # TESTBENCHES
 # A testbench finds the cells' symbols in xschem/, and keeps the values of its code block as drawn.
-benches: build/benches/lcvco16_stage_tank.spice
+benches: build/benches/lcvco16_stage_tank.spice build/benches/lcvco16_ring_tb.spice
 
-build/benches/%.spice: xschem/%.sch xschem/lcvco16_stage.sym build/design/lcvco16.tcl
+build/benches/%.spice: xschem/%.sch xschem/lcvco16_stage.sym xschem/lcvco16.sym build/design/lcvco16.tcl
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 		--tcl 'set undo_type memory; source build/design/lcvco16.tcl; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -184,7 +185,7 @@ def test_least_count_and_wiring_pass():
 
 def test_reference_current_just_past_what_the_reference_carries_fails():
     # At VGS = VDS = 1.2 V the 1 um reference carries 100 uA/V2 x 0.8 V squared, which is 64 uA.
-    with pytest.raises(RangeError, match="no VGS from 0.05 to 1.2 V carries ibias 64.01 uA in the reference"):
+    with pytest.raises(RangeError, match="no VGS from 0.05 to 1.2 V carries 64.01 uA in the reference"):
         square_law(ibias=64.01e-6)
     assert square_law(ibias=63.99e-6)["line_v"] == pytest.approx(1.2, abs=1e-4)
 
@@ -213,3 +214,70 @@ def test_supply_just_past_the_drains_headroom_fails():
         low, high = (middle, high) if fails(middle) else (low, middle)
     assert square_law(vdd=high)["drain_v"] == pytest.approx(0.05, abs=2e-3)
     assert fails(high - 1e-4)
+
+
+# MIRROR AND REPLICA SWITCH
+
+MIRROR = {"w": 1e-6, "l": 1e-6, "ng": 1, "pw": 2e-6, "pl": 1e-6, "png": 1, "ratio": 3}
+REPLICA = {"w": 20e-6, "l": 1e-6, "ng": 1}
+
+
+def test_mirror_and_replica_of_a_square_law_case_by_hand():
+    # ibias 4 uA into the 1 um diode, three times that out of the PMOS diode and copied into the line. The copies
+    # are saturated at any drain voltage here, so the line carries exactly 12 uA and sits at 0.4 V + sqrt(12/100) V.
+    result = square_law(mirror=MIRROR, replica=REPLICA)
+    assert result["line_a"] == pytest.approx(12e-6, rel=1e-6)
+    assert result["line_v"] == pytest.approx(0.4 + math.sqrt(0.12), abs=1e-6)
+    assert square_law(mirror=MIRROR)["line_v"] == pytest.approx(result["line_v"], abs=1e-6)
+    assert square_law()["line_a"] == pytest.approx(4e-6, rel=1e-9)
+
+
+def test_mirror_without_its_ratio_fails():
+    with pytest.raises(ConfigError, match="mirror has no ratio"):
+        square_law(mirror={key: value for key, value in MIRROR.items() if key != "ratio"})
+
+
+def test_mirror_copy_just_past_what_the_pmos_diode_carries_fails():
+    # The 2 um PMOS diode carries 200 uA/V2 x (1.15 - 0.4)^2 = 112.5 uA at its largest VSG of vdd - 0.05 V.
+    edge = 112.5e-6 / MIRROR["ratio"]
+    with pytest.raises(RangeError, match="balances the mirror's PMOS diode"):
+        square_law(mirror=MIRROR, ibias=edge * 1.001)
+    wide = {"w": 4e-6, "l": 1e-6, "ng": 1}
+    assert square_law(mirror=MIRROR, ibias=edge * 0.999, reference=wide)["line_a"] == pytest.approx(3 * 0.999 * edge, rel=1e-6)
+
+
+def test_mirror_and_replica_match_an_operating_point_of_kit_devices(tmp_path):
+    # The ring's bias chain at the sizes of the design point: a line 3% above 15 times ibias at tt.
+    mirror = {"w": 10e-6, "l": 0.5e-6, "ng": 5, "pw": 178e-6, "pl": 0.5e-6, "png": 89, "ratio": 15}
+    reference = {"w": 156e-6, "l": 0.5e-6, "ng": 78}
+    replica = {"w": 98e-6, "l": 0.13e-6, "ng": 49}
+    kit = Kit("ihp-sg13g2")
+    kit.write_spiceinit(tmp_path)
+
+    def pmos(name, drain, gate, part):
+        return f"{name} {drain} {gate} vdd vdd sg13_lv_pmos w={part['pw']:g} l={part['pl']:g} ng={part['png']}"
+
+    lines = ["bias chain of lcvco16", f".lib {kit.library} {kit.section('tt')}", ".temp 27", "Vdd vdd 0 1.2",
+             f"Ibias vdd ibias {IBIAS:g}",
+             instance("Xdiode", "ibias", "ibias", "0", mirror),
+             instance("Xcopy", "pbias", "ibias", "0", {"w": mirror["w"] * 15, "l": mirror["l"], "ng": mirror["ng"] * 15}),
+             pmos("Xpdiode", "pbias", "pbias", mirror), pmos("Xpcopy", "nbias", "pbias", mirror),
+             instance("Xreplica", "nbias", "vdd", "nref", replica), "Vsense nref drain 0",
+             instance("Xreference", "drain", "nbias", "0", reference),
+             ".control", "op", "print v(nbias) i(vsense)", ".endc", ".end"]
+    (tmp_path / "chain.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = dict(re.findall(r"^(v\(nbias\)|i\(vsense\))\s*=\s*(\S+)", result.stdout, re.M))
+    assert len(found) == 2, result.stdout[-2000:]
+
+    tables = Tables(ROOT / "design/tables.toml", ROOT / "build/tables")
+    tail = {"w": 130e-6, "l": 0.5e-6, "ng": 65}
+    switch = {"w": 82e-6, "l": 0.13e-6, "ng": 41}
+    pair = {"w": 8e-6, "l": 0.13e-6, "ng": 8, "m": 2}
+    predicted = bias.gate_line(tables, "tt", 27, tail, switch, reference, pair, IBIAS, count=8, replica=replica,
+                               mirror=mirror)
+    assert predicted["line_a"] == pytest.approx(float(found["i(vsense)"]), rel=0.005)
+    assert predicted["line_v"] == pytest.approx(float(found["v(nbias)"]), abs=2e-3)
+    assert predicted["line_a"] == pytest.approx(1.5e-3 * 1.03, rel=0.01)

@@ -9,6 +9,7 @@ from .errors import ConfigError, RangeError
 from .tank import NMOS, fingers
 
 NUDGE = 1e-3  # V; line offset for the drains' slope
+MIRROR_PASSES = 20
 
 
 def device(name, part):
@@ -45,11 +46,86 @@ def at_body(tables, quantity, corner, temp, part, vds, vgs, vsb=0.0):
     return float(numpy.polyval(numpy.polyfit(lines, values, len(lines) - 1), vsb))
 
 
-def gate_line(tables, corner, temp, tail, switch, reference, pair, ibias, vdd=1.2, count=16, wiring=0.0, others=()):
+PMOS = "sg13_lv_pmos"
+
+
+def mirror_output(tables, corner, temp, mirror, ibias, vdd, line):
+    """The current that the ring's mirror feeds into the reference with the line at line volts.
+
+    ibias enters the NMOS diode, whose copy ratio times as wide draws it out of the PMOS diode, and the second PMOS
+    copies that into the line. Each copy is read at its own drain voltage, which the diodes do not share.
+    """
+    for key in ("w", "l", "ng", "pw", "pl", "png", "ratio"):
+        if key not in mirror:
+            raise ConfigError(f"mirror has no {key}")
+    diode = device("mirror", {key: mirror[key] for key in ("w", "l", "ng")})
+    copy = (diode[0] * positive("mirror ratio", mirror["ratio"]), diode[1], diode[2])
+    pmos = device("mirror", {"w": mirror["pw"], "l": mirror["pl"], "ng": mirror["png"]})
+    grid = tables.grid
+    floor, top = float(grid.vds[0]), min(float(grid.vds[-1]), float(grid.vgs[-1]))
+
+    def nmos(part, vds, vgs):
+        return at_body(tables, "id", corner, temp, part, vds, vgs)
+
+    def pmos_id(vds, vgs):
+        return tables.at("id", PMOS, corner, temp, pmos[1], vds, vgs=vgs, width=pmos[0], **fingers(tables, pmos[2]))
+
+    def solve(excess, high, name):
+        if excess(floor) * excess(high) > 0:
+            raise RangeError(f"no voltage from {floor:g} to {high:g} V balances the {name}")
+        return brentq(excess, floor, high, xtol=1e-7)
+
+    gate = solve(lambda voltage: nmos(diode, voltage, voltage) - ibias, top, "mirror's NMOS diode")
+    source_gate = solve(lambda voltage: pmos_id(voltage, voltage) - nmos(copy, vdd - voltage, gate),
+                        min(top, vdd - floor), "mirror's PMOS diode")
+    drop = vdd - line
+    if not floor <= drop <= top:
+        raise RangeError(f"the mirror's PMOS copy would see {drop:.3g} V, outside {floor:g} to {top:g} V")
+    return pmos_id(drop, source_gate)
+
+
+def reference_line(tables, corner, temp, reference, current, replica=None, vdd=1.2):
+    """Line voltage and the reference's drain voltage where the reference carries current.
+
+    With a replica switch (gate on vdd) between the line and the reference's drain, the drain sits below the line
+    by the switch's drop, as a tail's drain sits below its pair.
+    """
+    grid = tables.grid
+    floor, top = float(grid.vds[0]), min(float(grid.vds[-1]), float(grid.vgs[-1]))
+
+    def at(part, vds, vgs, vsb=0.0):
+        return at_body(tables, "id", corner, temp, part, vds, vgs, vsb)
+
+    def drain(line):
+        if replica is None:
+            return line
+
+        def excess(voltage):
+            vds = line - voltage
+            through = at(replica, vds, vdd - voltage, voltage) if vds >= floor else at(replica, floor, vdd - voltage, voltage) * vds / floor
+            return through - at(reference, max(voltage, floor), line)
+
+        if excess(floor) <= 0:
+            return floor
+        return brentq(excess, floor, line, xtol=1e-8)
+
+    def carried(line):
+        return at(reference, max(drain(line), floor), line) - current
+
+    if carried(floor) > 0 or carried(top) < 0:
+        raise RangeError(f"no VGS from {floor:g} to {top:g} V carries {current * 1e6:g} uA in the reference")
+    line = brentq(carried, floor, top, xtol=1e-7)
+    return line, drain(line)
+
+
+def gate_line(tables, corner, temp, tail, switch, reference, pair, ibias, vdd=1.2, count=16, wiring=0.0, others=(),
+              replica=None, mirror=None):
     """The step of the tail gate line when en closes the drain switches of count tails at once, and its recovery.
 
-    The reference is a plain diode-connected NMOS fed with ibias, so the line sits at its VGS before enable and
-    again once it has recovered. A replica switch in the reference branch (switch_w, switch_l) is not modelled.
+    The reference is a diode-connected NMOS, so the line sits at its VGS before enable and again once it has
+    recovered. Without mirror, ibias is the reference's current. With mirror (a [mirror] section of the design),
+    ibias enters the mirror, and the reference carries what the mirror gives at the line's voltage. replica is the
+    switch between the line and the reference's drain, or None where the reference is a plain diode.
     tail, switch, reference and pair are design sections with w, l and ng, and m multiplies w where given. A pair
     is one of the two devices on a switch, with gate and drain on vdd. Every device is read at the tables' own
     finger width, so ng is only checked. others holds more groups of tails on the same line, each a tuple of
@@ -85,12 +161,18 @@ def gate_line(tables, corner, temp, tail, switch, reference, pair, ibias, vdd=1.
         return at_body(tables, quantity, corner, temp, part, vds, vgs, vsb)
 
     # REFERENCE
-    def diode(voltage):
-        return at("id", reference, voltage, voltage) - ibias
-
-    if diode(floor) > 0 or diode(top) < 0:
-        raise RangeError(f"no VGS from {floor:g} to {top:g} V carries ibias {ibias * 1e6:g} uA in the reference")
-    line = brentq(diode, floor, top, xtol=1e-7)
+    if replica is not None:
+        replica = device("replica", replica)
+    supplied = ibias
+    for _ in range(MIRROR_PASSES):
+        line, reference_drain = reference_line(tables, corner, temp, reference, supplied, replica, vdd)
+        if mirror is None:
+            break
+        previous, supplied = supplied, mirror_output(tables, corner, temp, mirror, ibias, vdd, line)
+        if abs(supplied - previous) <= 1e-6 * supplied:
+            break
+    else:
+        raise RangeError(f"the mirror and reference did not agree on the line current in {MIRROR_PASSES} passes")
 
     # SETTLED TAILS
     def source(pair, current):
@@ -137,15 +219,17 @@ def gate_line(tables, corner, temp, tail, switch, reference, pair, ibias, vdd=1.
         slope = (settle(tail, switch, pair, line + NUDGE)[0] - drain) / NUDGE
         capacitance += count * (at("cgg", tail, drain, line) - slope * at("cgd", tail, drain, line))
         settled.append((tail, pair, drain, current, slope))
-    capacitance += at("cgg", reference, line, line) + at("cdd", reference, line, line) - 2 * at("cgd", reference, line, line)
+    reference_vds = max(reference_drain, floor)
+    capacitance += (at("cgg", reference, reference_vds, line) + at("cdd", reference, reference_vds, line)
+                    - 2 * at("cgd", reference, reference_vds, line))
     capacitance += wiring
 
     # STEP AND RECOVERY
     step = charge / capacitance
-    tau = capacitance / (at("gm", reference, line, line) + at("gds", reference, line, line))
+    tau = capacitance / (at("gm", reference, reference_vds, line) + at("gds", reference, reference_vds, line))
     tail, pair, drain, current, slope = settled[0]
     peak = at("id", tail, max(drain + slope * step, floor), line + step)
     settling = tau * math.log(abs(step) / (0.01 * line)) if abs(step) > 0.01 * line else 0.0
     return {"line_v": line, "drain_v": drain, "source_v": source(pair, current), "tail_a": current, "charge_c": charge,
             "line_f": capacitance, "step_v": step, "tau_s": tau, "current_step_pct": 100 * (peak / current - 1),
-            "settling_s": settling, "tails_a": [entry[3] for entry in settled]}
+            "settling_s": settling, "tails_a": [entry[3] for entry in settled], "line_a": supplied}

@@ -70,8 +70,9 @@ def ring_design(arguments):
         summary = start.corner_summary(stage, count, cross, coupling, temperature, kick)
         figures["line"] = bias.gate_line(tables, corner.process, corner.temp, design["tail_coupling"],
                                          design["switch_coupling"], design["reference"], design["coupling"],
-                                         design["bias"]["line_current"], corner.vdd, count=count,
-                                         others=[(design["tail_cross"], design["switch_cross"], design["cross"], count)])
+                                         design["bias"]["ibias"], corner.vdd, count=count,
+                                         others=[(design["tail_cross"], design["switch_cross"], design["cross"], count)],
+                                         replica=design["switch_reference"], mirror=design["mirror"])
         print_corner(name, corner, band, vtune, stage, figures, summary)
 
 
@@ -153,6 +154,22 @@ def parasitics(arguments):
           f"{values['plate_fixed'] * 1e15:.1f} fF and {values['plate_per_unit'] * 1e15:.1f} fF a unit; wrote {arguments.output}")
 
 
+def predict(arguments):
+    from . import predict as model
+
+    figures = model.predict(arguments.corner, arguments.band, arguments.vtune, arguments.design, arguments.limits,
+                            arguments.tables, arguments.cache, arguments.parasitics)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def model_inputs(command, limits):
+    """The limits file, the table grid and the table folder that valphi's models read."""
+    command.add_argument("--limits", default="signoff/lcvco16.limits.toml", help=f"{limits} (default: %(default)s)")
+    command.add_argument("--tables", default="design/tables.toml", help="table grid (default: %(default)s)")
+    command.add_argument("--cache", default="build/tables", help="table folder (default: %(default)s)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="valphi", description="Sizing of LO-path blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -172,9 +189,7 @@ def main(argv=None):
     model.add_argument("--f0", type=float, help="the tank's resonance, Hz")
     model.add_argument("--gmx", type=float, help="cross pair g_m per device, S (default 0)")
     model.add_argument("--design", help="design point of the real stage, such as design/lcvco16.toml")
-    model.add_argument("--limits", default="signoff/lcvco16.limits.toml", help="corners (default: %(default)s)")
-    model.add_argument("--tables", default="design/tables.toml", help="table grid (default: %(default)s)")
-    model.add_argument("--cache", default="build/tables", help="table folder (default: %(default)s)")
+    model_inputs(model, "corners")
     model.add_argument("--corner", action="append", help="a corner of the limits file; every one when left out")
     model.add_argument("--band", type=int, help="band code (default: the design point's for the corner)")
     model.add_argument("--vtune", type=float, help="tuning voltage (default: the middle of the corner's span)")
@@ -183,13 +198,20 @@ def main(argv=None):
     model.set_defaults(action=ring)
 
     sizing = commands.add_parser("size", help="size lcvco16 from the specification and write its design point")
-    sizing.add_argument("--limits", default="signoff/lcvco16.limits.toml", help="specification (default: %(default)s)")
-    sizing.add_argument("--tables", default="design/tables.toml", help="table grid (default: %(default)s)")
-    sizing.add_argument("--cache", default="build/tables", help="table folder (default: %(default)s)")
+    model_inputs(sizing, "specification")
     sizing.add_argument("--output", default="design/lcvco16.toml", help="design point to write (default: %(default)s)")
     sizing.add_argument("--parasitics", default="design/parasitics.toml", help="the stage's wiring (default: %(default)s)")
     sizing.add_argument("--check", help="compare with this design point instead of writing one, and fail where it differs")
     sizing.set_defaults(action=size)
+
+    guess = commands.add_parser("predict", help="frequency, core current and smallest swing of the ring at one point")
+    guess.add_argument("--corner", required=True, help="a corner of the limits file")
+    guess.add_argument("--band", type=int, required=True, help="band code")
+    guess.add_argument("--vtune", type=float, required=True, help="tuning voltage, V")
+    guess.add_argument("--design", default="design/lcvco16.toml", help="design point (default: %(default)s)")
+    model_inputs(guess, "corners")
+    guess.add_argument("--parasitics", help="the stage's wiring, for a ring built from extracted stages (default: none)")
+    guess.set_defaults(action=predict)
 
     wiring = commands.add_parser("parasitics", help="the stage's wiring from our extracted netlist, for valphi size")
     wiring.add_argument("netlist", nargs="?", default="build/extracted/lcvco16_stage.spice")

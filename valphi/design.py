@@ -40,6 +40,7 @@ SCHEMA = {
     "switch_cross": device(),
     "switch_coupling": device(),
     "reference": device(),
+    "switch_reference": device(),
     "mirror": {"w": (float, *WIDTH), "l": (float, *LENGTH), "ng": (int, 1, 400), "pw": (float, *WIDTH),
                "pl": (float, *LENGTH), "png": (int, 1, 400), "ratio": (int, 1, 100)},
     "inductor": {"w": (float, 2e-6, 30e-6), "s": (float, 2.1e-6, 20e-6), "d": (float, 15e-6, 400e-6), "nr_r": (int, 1, 4)},
@@ -48,10 +49,14 @@ SCHEMA = {
              "resistor_w": (float, RHIGH_WIDTH, 10e-6), "resistor_l": (float, RHIGH_LENGTH, 200e-6),
              "plate_v": (float, 0.3, 1.2)},
     "varactor": device(),
-    "kick": {"cap_w": (float, CMIM_LEAST, 20e-6), "cap_l": (float, CMIM_LEAST, 20e-6), "delay": (float, 1e-12, 100e-12)},
+    "kick": {"cap_w": (float, CMIM_LEAST, 20e-6), "cap_l": (float, CMIM_LEAST, 20e-6), "delay": (float, 1e-12, 100e-12),
+             "delay_w": (float, CMIM_LEAST, 20e-6), "delay_l": (float, CMIM_LEAST, 20e-6)},
     "band": {"tt": (int, 0, 63), "ss": (int, 0, 63), "ff": (int, 0, 63)},
     "stress": {"band": (int, 0, 63), "vtune": (float, 0.0, 1.2)},
     "symmetry": {"threshold": (float, 1e-18, 10e-15)},
+    "logic": {"n_w": (float, *WIDTH), "p_w": (float, *WIDTH), "l": (float, *LENGTH)},
+    "plate": {"w": (float, RHIGH_WIDTH, 10e-6), "top_l": (float, RHIGH_LENGTH, 500e-6),
+              "bottom_l": (float, RHIGH_LENGTH, 500e-6)},
 }
 
 

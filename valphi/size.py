@@ -14,7 +14,7 @@ from . import design as design_point
 from . import ring, start
 from .errors import ConfigError, RangeError, ValphiError
 from .inductor import inductor3, minimum_diameter
-from .stage import Corner, corner_condition, corners as read_corners, load, rppd, stage_model
+from .stage import Corner, Surface, corner_condition, corners as read_corners, load, rppd, stage_model
 from .tank import NMOS, Condition, StageParts, fingers, mim
 
 FREQUENCY = 19.2e9
@@ -107,16 +107,18 @@ def first_point():
         "lag": {"w": 2e-6, "l": 1.5e-6},
         "tail_cross": device_part(8e-6, 0.5e-6), "tail_coupling": device_part(16e-6, 0.5e-6),
         "switch_cross": device_part(8e-6, 0.13e-6), "switch_coupling": device_part(16e-6, 0.13e-6),
-        "reference": device_part(16e-6, 0.5e-6),
+        "reference": device_part(16e-6, 0.5e-6), "switch_reference": device_part(16e-6, 0.13e-6),
         "mirror": {"w": 2e-6, "l": 0.5e-6, "ng": 1, "pw": 4e-6, "pl": 0.5e-6, "png": 2, "ratio": 10},
         "inductor": {"w": 8e-6, "s": 2.1e-6, "d": 78e-6, "nr_r": 2},
         "bank": {"bits": 3, "cap_w": 3e-6, "cap_l": 3e-6, "switch_w": 20e-6, "switch_l": 0.13e-6, "switch_ng": 10,
                  "resistor_w": 0.5e-6, "resistor_l": 10e-6, "plate_v": 0.75},
         "varactor": {"w": 8e-6, "l": 0.5e-6, "ng": 8},
-        "kick": {"cap_w": 1.14e-6, "cap_l": 1.14e-6, "delay": 13e-12},
+        "kick": {"cap_w": 1.14e-6, "cap_l": 1.14e-6, "delay": 13e-12, "delay_w": 2e-6, "delay_l": 2e-6},
         "band": {"tt": 3, "ss": 3, "ff": 3},
         "stress": {"band": 0, "vtune": 0.2},
         "symmetry": {"threshold": 0.2e-15},
+        "logic": {"n_w": 1e-6, "p_w": 2e-6, "l": 0.13e-6},
+        "plate": {"w": 0.5e-6, "top_l": 1e-6, "bottom_l": 20e-6},
     })
 
 
@@ -550,9 +552,11 @@ def core(point, tables, corners, target, id_w, shift, ratios):
 
 # TAILS, SWITCHES AND BIAS
 # Tails run at L = 0.5 um in 2 um fingers near g_m/I_D = 10, so that they saturate on the drain voltage the pair
-# and switch leave them. The line diode carries line_current at the same length; the tails' widths are then set
-# from the tables at their real drain voltages so that each carries its current. A mirror of ratio k multiplies
-# ibias into the line, which recovers in C_line over the diode's g_m after enable.
+# and switch leave them. The line diode carries line_current at the same length, through a replica of the
+# coupling tail's switch scaled by the width ratio. A mirror of ratio k multiplies ibias into the line, which
+# recovers in C_line over the diode's g_m after enable. The mirror's copies sit at other drain voltages than
+# their diodes, so the line carries a few percent more or less than k times ibias; the tails' widths are set
+# from the tables at tt, with the line that the mirror really gives, so that each carries its current.
 
 TAIL_LENGTH = 0.5e-6
 TAIL_GM_ID = 10.0
@@ -578,10 +582,20 @@ def size_bias(point, tables, corners):
     values = point.values
     for group in ("cross", "coupling"):
         values[f"tail_{group}"] = device_part(values["bias"][f"tail_{group}"] / id_w, TAIL_LENGTH)
+    mirror_id_w = tables.at("id_w", NMOS, typical.process, typical.temp, TAIL_LENGTH, 0.5, gm_id=TAIL_GM_ID,
+                            **fingers(tables, 2e-6))
+    pmos_id_w = tables.at("id_w", "sg13_lv_pmos", typical.process, typical.temp, TAIL_LENGTH, 0.6, gm_id=MIRROR_GM_ID,
+                          **fingers(tables, 2e-6))
+    nmos = device_part(values["bias"]["ibias"] / mirror_id_w, TAIL_LENGTH)
     line = None
     for ratio in LINE_RATIOS:
         values["bias"]["line_current"] = ratio * values["bias"]["ibias"]
         values["reference"] = device_part(values["bias"]["line_current"] / id_w, TAIL_LENGTH)
+        scale = values["reference"]["w"] / values["tail_coupling"]["w"]
+        values["switch_reference"] = device_part(values["switch_coupling"]["w"] * scale, SWITCH_LENGTH)
+        pmos = device_part(values["bias"]["line_current"] / pmos_id_w, TAIL_LENGTH)
+        values["mirror"] = {"w": nmos["w"], "l": nmos["l"], "ng": nmos["ng"], "pw": pmos["w"], "pl": pmos["l"],
+                            "png": pmos["ng"], "ratio": ratio}
         line = gate_line(point, tables, typical)
         for group, current in zip(("coupling", "cross"), line["tails_a"]):
             part = values[f"tail_{group}"]
@@ -589,27 +603,21 @@ def size_bias(point, tables, corners):
         line = gate_line(point, tables, typical)
         if line["settling_s"] <= LINE_SETTLING:
             break
-    mirror_id_w = tables.at("id_w", NMOS, typical.process, typical.temp, TAIL_LENGTH, 0.5, gm_id=TAIL_GM_ID,
-                            **fingers(tables, 2e-6))
-    pmos_id_w = tables.at("id_w", "sg13_lv_pmos", typical.process, typical.temp, TAIL_LENGTH, 0.6, gm_id=MIRROR_GM_ID,
-                          **fingers(tables, 2e-6))
-    nmos = device_part(values["bias"]["ibias"] / mirror_id_w, TAIL_LENGTH)
-    pmos = device_part(values["bias"]["line_current"] / pmos_id_w, TAIL_LENGTH)
-    values["mirror"] = {"w": nmos["w"], "l": nmos["l"], "ng": nmos["ng"], "pw": pmos["w"], "pl": pmos["l"],
-                        "png": pmos["ng"], "ratio": int(round(values["bias"]["line_current"] / values["bias"]["ibias"]))}
     return line
 
 
 def gate_line(point, tables, corner):
     values = point.values
     return bias_model.gate_line(tables, corner.process, corner.temp, values["tail_coupling"], values["switch_coupling"],
-                                values["reference"], values["coupling"], values["bias"]["line_current"], corner.vdd,
-                                count=STAGES, others=[(values["tail_cross"], values["switch_cross"], values["cross"], STAGES)])
+                                values["reference"], values["coupling"], values["bias"]["ibias"], corner.vdd,
+                                count=STAGES, others=[(values["tail_cross"], values["switch_cross"], values["cross"], STAGES)],
+                                replica=values["switch_reference"], mirror=values["mirror"])
 
 
 def core_current(point):
     bias = point.values["bias"]
-    return STAGES * (bias["tail_cross"] + bias["tail_coupling"]) + bias["ibias"] + 2 * bias["line_current"]
+    return (STAGES * (bias["tail_cross"] + bias["tail_coupling"]) + bias["ibias"] + 2 * bias["line_current"]
+            + PLATE_CURRENT)
 
 
 # KICK, STRESS AND SYMMETRY
@@ -619,8 +627,54 @@ def kick_volts(cap, stage, vdd=1.2):
     return cap * vdd / (stage.c_total + cap) / 2
 
 
-def size_kick(point, stage, target):
-    """The least kick capacitor that steps a tank by the target, and the quarter of the forward travel."""
+EDGE = 10e-12   # the rise of en, as the ring bench drives it
+PMOS = "sg13_lv_pmos"
+
+
+def buffer_delays(tables, corner, logic, extras, load):
+    """From en's 50% point to the 50% point of a two-inverter buffer's rising output, for each extra capacitance
+    on its first node.
+
+    Both nodes are charged in time by the devices' own currents from the tables; the second inverter switches
+    on the first node's ramp, which is what makes an extra capacitance cost more than its own charge time.
+    """
+    n = Surface(tables, NMOS, corner.process, corner.temp, logic["l"], 1e-6)
+    p = Surface(tables, PMOS, corner.process, corner.temp, logic["l"], 2e-6)
+    width_n, width_p, vdd = logic["n_w"], logic["p_w"], corner.vdd
+
+    def value(device, quantity, vds, vgs, width, finger):
+        return tables.at(quantity, device, corner.process, corner.temp, logic["l"], vds, vgs=vgs, width=width, finger=finger)
+
+    drains = value(NMOS, "cdd", vdd / 2, vdd, width_n, 1e-6) + value(PMOS, "cdd", vdd / 2, vdd, width_p, 2e-6)
+    gates = value(NMOS, "cgg", vdd / 2, vdd / 2, width_n, 1e-6) + value(PMOS, "cgg", vdd / 2, vdd / 2, width_p, 2e-6)
+    first = drains + gates + numpy.asarray(extras, float)
+    second = drains + load
+    step = 0.2e-12
+    one = numpy.full(first.shape, vdd)
+    two = numpy.zeros(first.shape)
+    crossed = numpy.full(first.shape, numpy.nan)
+    for index in range(int(300e-12 / step)):
+        if not numpy.isnan(crossed).any():
+            break
+        time = index * step
+        gate = vdd * min(max(time / EDGE, 0.0), 1.0)
+        pull = width_n * n(gate, one, 0.0) - width_p * p(vdd - gate, vdd - one, 0.0)
+        one = one - pull * step / first
+        push = width_p * p(vdd - one, vdd - two, 0.0) - width_n * n(one, two, 0.0)
+        two = two + push * step / second
+        crossed = numpy.where(numpy.isnan(crossed) & (two >= vdd / 2), time, crossed)
+    if numpy.isnan(crossed).any():
+        raise SizingError(f"a kick buffer does not switch within 300 ps at {corner.name}")
+    return crossed - EDGE / 2
+
+
+def size_kick(point, stage, target, tables, corners):
+    """The least kick capacitor that steps a tank by the target, and the quarter of the forward travel.
+
+    Both kick buffers start from en, and the one to stage N/2 carries a MIM on its first node, so the delay
+    between them is that capacitor's charge over the inverter's pull-down current and follows the corners
+    as a ratio. Returns the kick's volts and the delay at every corner.
+    """
     side = 1.14e-6
     while True:
         cap = mim(side, side, 1, "typ")
@@ -628,8 +682,22 @@ def size_kick(point, stage, target):
             break
         side = snapped(side + 0.1e-6)
     travel = ((STAGES // 2) * ring.forward_step(STAGES)) % 360.0
-    point.values["kick"] = {"cap_w": side, "cap_l": side, "delay": snapped(travel / 360.0 / FREQUENCY, 0.1e-12)}
-    return kick_volts(cap, stage)
+    delay = snapped(travel / 360.0 / FREQUENCY, 0.1e-12)
+    logic = point.values["logic"]
+    load = cap + KICK_WIRING
+    sides = numpy.array([snapped(1.14e-6 + 0.05e-6 * index) for index in range(80)])
+    typical = corners["tt"]
+    found = buffer_delays(tables, typical, logic, [0.0] + [mim(value, value, 1, typical.cap) for value in sides], load)
+    extra = found[1:] - found[0]
+    if extra[-1] < delay:
+        raise SizingError(f"no delay MIM up to {sides[-1] * 1e6:.2f} um square delays the second kick by {delay * 1e12:.1f} ps")
+    delay_side = float(sides[numpy.argmax(extra >= delay)])
+    point.values["kick"] = {"cap_w": side, "cap_l": side, "delay": delay, "delay_w": delay_side, "delay_l": delay_side}
+    delays = {}
+    for name, corner in corners.items():
+        pair = buffer_delays(tables, corner, logic, [0.0, mim(delay_side, delay_side, 1, corner.cap)], load)
+        delays[name] = float(pair[1] - pair[0])
+    return kick_volts(cap, stage), delays
 
 
 def stress_point(point, tables, corner, shift):
@@ -672,6 +740,23 @@ def size_plate_resistors(point, tables, corner):
     sheet = RHIGH_SHEET[corner.cap if corner.cap in RHIGH_SHEET else "typ"]
     length = (least - 2 * RHIGH_HEAD / RHIGH_WIDTH) * (RHIGH_WIDTH - RHIGH_NARROWING) / sheet
     bank.update(resistor_w=RHIGH_WIDTH, resistor_l=max(snapped(math.ceil(length / 0.5e-6) * 0.5e-6), 1e-6))
+
+
+PLATE_CURRENT = 20e-6   # through the divider that makes the plates' off level
+KICK_WIRING = 3e-15     # the kick line from its buffer to the stage, besides the kick capacitor
+
+
+def size_plate_divider(point, corner):
+    """rhigh from vdd to the plates' level and on to vss, carrying PLATE_CURRENT at tt."""
+    from .tank import RHIGH_HEAD, RHIGH_NARROWING, RHIGH_SHEET
+
+    level = point.values["bank"]["plate_v"]
+    total = corner.vdd / PLATE_CURRENT
+    lengths = []
+    for resistance in (total * (1 - level / corner.vdd), total * level / corner.vdd):
+        body = max(resistance - 2 * RHIGH_HEAD / RHIGH_WIDTH, 0.0)
+        lengths.append(max(snapped(body * (RHIGH_WIDTH - RHIGH_NARROWING) / RHIGH_SHEET["typ"]), 0.96e-6))
+    point.values["plate"] = {"w": RHIGH_WIDTH, "top_l": lengths[0], "bottom_l": lengths[1]}
 
 
 def plate_voltage(side, target, vdd, threshold=0.3):
@@ -737,7 +822,7 @@ m = {{ v[section].m }}
 [lag]                  # rppd in each coupling gate
 w = {{ v.lag.w | n }}
 l = {{ v.lag.l | n }}
-{% for section in ["tail_cross", "tail_coupling", "switch_cross", "switch_coupling", "reference"] %}
+{% for section in ["tail_cross", "tail_coupling", "switch_cross", "switch_coupling", "reference", "switch_reference"] %}
 [{{ section }}]
 w = {{ v[section].w | n }}
 l = {{ v[section].l | n }}
@@ -778,6 +863,8 @@ ng = {{ v.varactor.ng }}
 cap_w = {{ v.kick.cap_w | n }}
 cap_l = {{ v.kick.cap_l | n }}
 delay = {{ v.kick.delay | n }}       # the kick into stage 4 after the one into stage 0
+delay_w = {{ v.kick.delay_w | n }}     # the MIM that delays the buffer to stage 4
+delay_l = {{ v.kick.delay_l | n }}
 
 [band]                 # code of each corner's ring bench
 {% for name, code in v.band.items() %}{{ name }} = {{ code }}
@@ -788,6 +875,16 @@ vtune = {{ v.stress.vtune | n }}
 
 [symmetry]             # tank-node capacitance spread that moves a step by 1 degree at the worst corner
 threshold = {{ v.symmetry.threshold | n }}
+
+[logic]                # inverters of the band complements and the kick edges
+n_w = {{ v.logic.n_w | n }}
+p_w = {{ v.logic.p_w | n }}
+l = {{ v.logic.l | n }}
+
+[plate]                # rhigh divider from vdd to the plates' off level and on to vss
+w = {{ v.plate.w | n }}
+top_l = {{ v.plate.top_l | n }}
+bottom_l = {{ v.plate.bottom_l | n }}
 """
 
 
@@ -845,7 +942,8 @@ def size(limits_path, tables, parasitics, iterations=6):
 
     size_switches(point, tables, corners["ss"])
     line = size_bias(point, tables, corners)
-    volts = size_kick(point, shift_at(point, tables, corners["tt"], shift)[0], target)
+    size_plate_divider(point, corners["tt"])
+    volts, kick_delays = size_kick(point, shift_at(point, tables, corners["tt"], shift)[0], target, tables, corners)
     worst = stress_point(point, tables, corners["ff"], shift)
     point.values["stress"] = {"band": worst[1], "vtune": worst[2]}
     rows, kick = verify(point, tables, corners, target, shift, volts)
@@ -865,6 +963,7 @@ def size(limits_path, tables, parasitics, iterations=6):
     point.values["symmetry"] = {"threshold": c_node * math.radians(1.0) / q_eff}
     design_point.checked(point.values, "the sized design point")
     choice = {"gm_id": gm_id, "id_w": id_w, "ratio": ratio, "line": line, "stress": worst, "shift": shift, "passes": passes,
+              "kick_delays": kick_delays,
               "reach": reach_figures(point, tables, corners, target, shift), "kick": kick,
               "current": core_current(point)}
     return point, rows, choice, target
@@ -910,8 +1009,10 @@ def report(point, rows, choice, target, seconds):
     out.append(f"size: coil w {coil['w'] * 1e6:g} um, d {coil['d'] * 1e6:g} um; bank units {values['bank']['cap_w'] * 1e6:.2f} um "
                f"square, switch {values['bank']['switch_w'] * 1e6:g} um a unit, plates off at {values['bank']['plate_v']:g} V; "
                f"varactor {values['varactor']['w'] * 1e6:g} um; lag {values['lag']['w'] * 1e6:g} x {values['lag']['l'] * 1e6:g} um")
+    delays = ", ".join(f"{name} {value * 1e12:.1f}" for name, value in choice["kick_delays"].items())
     out.append(f"size: kick {values['kick']['cap_w'] * 1e6:.2f} um square into stages 0 and {STAGES // 2}, "
-               f"{values['kick']['delay'] * 1e12:.1f} ps apart; stress point band {values['stress']['band']} at "
+               f"{values['kick']['delay'] * 1e12:.1f} ps apart through {values['kick']['delay_w'] * 1e6:.2f} um of MIM "
+               f"({delays} ps); stress point band {values['stress']['band']} at "
                f"{values['stress']['vtune']:g} V; symmetry threshold {values['symmetry']['threshold'] * 1e15:.3f} fF")
     out.append(f"{'corner':<8s}{'band':>5s}{'f (GHz)':>9s}{'R_diff':>8s}{'Q':>6s}{'swing':>7s}{'discr':>7s}{'lock ns':>9s}"
                f"{'start ns':>9s}{'noise share':>12s}{'R noise dB':>11s}")

@@ -49,6 +49,11 @@ w = 16e-6
 l = 0.5e-6
 ng = 8
 
+[switch_reference]
+w = 16e-6
+l = 0.13e-6
+ng = 8
+
 [mirror]
 w = 2e-6
 l = 0.5e-6
@@ -84,6 +89,8 @@ ng = 8
 cap_w = 1.2e-6
 cap_l = 1.2e-6
 delay = 13e-12
+delay_w = 2e-6
+delay_l = 2e-6
 
 [band]
 tt = 4
@@ -96,3 +103,13 @@ vtune = 0.2
 
 [symmetry]
 threshold = 0.16e-15
+
+[logic]
+n_w = 1e-6
+p_w = 2e-6
+l = 0.13e-6
+
+[plate]
+w = 0.5e-6
+top_l = 1.6e-6
+bottom_l = 20e-6

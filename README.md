@@ -2,7 +2,7 @@
 
 valphi sizes the LO-path phase-shifting blocks of a 24 GHz phased-array receiver on IHP SG13G2. It sweeps gm/ID, fT and intrinsic-gain tables of `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice 45 and sizes real blocks that are drawn, extracted and signed off here. The first block is `lcvco16`, an eight-stage differential LC ring VCO near 19.2 GHz whose sixteen tank nodes give the sixteen LO phases.
 
-So far the repository holds valphi's device tables (`doc/tables.md`), the lumped model of the kit's tank inductor (`doc/inductor_model.md`), valphi's tank model, valphi's ring model (`doc/ring_model.md`), valphi's sizing of the ring (`doc/size.md`), and the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, `doc/lcvco16_stage.md`) drawn from the sized design point, with our own extraction of it (`doc/extraction.md`). The ring, its benches and the rest of valphi follow.
+So far the repository holds valphi's device tables (`doc/tables.md`), the lumped model of the kit's tank inductor (`doc/inductor_model.md`), valphi's tank model, valphi's ring model (`doc/ring_model.md`), valphi's sizing of the ring (`doc/size.md`), the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, `doc/lcvco16_stage.md`) drawn from the sized design point, with our own extraction of it (`doc/extraction.md`), and the schematic of the ring `lcvco16` with its `ring` bench (`doc/lcvco16.md`). The ring's layout, its tune and noise benches and the hand-over views follow.
 
 ## Set-up
 
@@ -34,6 +34,7 @@ Single views have targets of their own:
 | `make bench-tables` | the table build from nothing, with its time |
 | `make study-inductor` | the inductor LVS study (about 6 minutes) |
 | `make test-ring` | valphi's ring tests alone (about a minute) |
+| `signoff sim signoff/lcvco16.toml ring --schematic --corner tt` | one corner of the ring bench on the schematic (10 to 15 minutes on one core) |
 
 ## Tools
 
@@ -49,6 +50,8 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT`. The Makefile sets `PDK=ih
 
 `valphi ring --stages 8 --rdiff 543 --q 10 --f0 19.2e9` prints the forward threshold and frequency offset of a ring of ideal transconductors, and `valphi ring --design design/lcvco16.toml` prints the discrimination, every mode's large-signal figures, the wrong modes that persist, the share of noise starts from rest that end in them, the phase-locking time constant, the start-up time and the tail gate line at each corner.
 
+`valphi predict --corner tt --band 1 --vtune 0.6` prints the frequency, core current and smallest differential swing of the ring as drawn, from the models that sized it, and `--parasitics design/parasitics.toml` adds the stage's extracted wiring.
+
 `signoff run signoff/lcvco16.toml` judges what is built. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending` with its reason. That list also names every part of the specification that is not built yet, and no release is made while it holds a row.
 
 ## Layout
@@ -59,6 +62,7 @@ The IHP SG13G2 kit must be installed under `PDK_ROOT`. The Makefile sets `PDK=ih
 | `design/` | the design point that `valphi size` writes, the wiring it sizes with, and the grid of the device tables |
 | `xschem/` | schematics and symbols |
 | `layout/` | KLayout Python generators and the guard-ring rule |
+| `benches/` | post scripts of the benches |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `doc/` | design notes, the review table and the inductor study |
 | `tests/` | tests; `cases/` holds inputs written here, `fixtures/` files from elsewhere, `faults/` the fault patches |

@@ -84,7 +84,7 @@ A 5 mV kick that comes early fails at ss, where the forward mode grows slowly an
 
 ## Tail gate line at enable
 
-`valphi/bias.py` predicts the step of the shared tail gate line when `en` closes all sixteen drain switches at once. The tails' drains rise from 0 V to their settled V_DS and return the integral of C_gd over that rise to the line. The line, held only by the diode-connected reference, steps by that charge over its capacitance and recovers with one pole at that capacitance over the reference's g_m + g_ds. The reference's replica switch is not modelled.
+`valphi/bias.py` predicts the step of the shared tail gate line when `en` closes all sixteen drain switches at once. The tails' drains rise from 0 V to their settled V_DS and return the integral of C_gd over that rise to the line. The line, held only by the diode-connected reference, steps by that charge over its capacitance and recovers with one pole at that capacitance over the reference's g_m + g_ds. The reference carries what the ring's mirror gives at the line's voltage, each copy of the mirror read at its own drain voltage, and its drain sits below the line by the drop of its replica switch.
 
 ## Comparisons
 

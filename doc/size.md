@@ -12,7 +12,7 @@ Every figure below was printed by `valphi size` on this machine with the wiring 
 4. Lag. The lag resistor is the least that holds the discrimination at 1.12 or more at every corner. The start kick sets the start direction, and every ohm of lag costs sin²θ/R of tank loss.
 5. Currents. For each ratio I_x/I_c the coupling tail is the least that swings the ss operating point to 0.72 V (0.6 V and 20% margin). It then grows until the phases lock within 0.9 ns at every corner. The ratio of least total current is kept.
 6. Plates. The off bank switches' plates sit at the highest level that keeps the off switch's gate oxide within 1.65 V at the ff stress point. The plate resistors (`rhigh`, 0.5 µm wide) are as long as keeps their loss, with every bit off, within 2% of the tank's loss at ff, where `rhigh` is lowest. The passes from step 2 repeat until the coil, the bank, the varactor and the tails stop moving.
-7. Bias. Tails and line diode run at L = 0.5 µm in 2 µm fingers near g_m/I_D = 10, and the tails' widths are set from the tables at their real drain voltage. The line current is 15 times `ibias`, through an NMOS and PMOS mirror, so that the tail gate line settles within 1.5 ns after enable. The enable switches drop 40 mV.
+7. Bias. Tails and line diode run at L = 0.5 µm in 2 µm fingers near g_m/I_D = 10. The line current is 15 times `ibias`, through an NMOS and PMOS mirror, so that the tail gate line settles within 1.5 ns after enable. The enable switches drop 40 mV, and the line diode takes its current through a replica of the coupling tail's switch scaled by the width ratio. The mirror's copies sit at other drain voltages than their diodes, so the line carries 3% more than 15 times `ibias` at tt. The tails' widths are set from the tables at their real drain voltages with the line that the mirror gives at tt.
 8. Kick. The kick capacitor is the least cmim that steps a tank's differential half by 10 mV when only its `p` side is driven, and the second kick follows the first by a quarter of the forward travel.
 9. Verification. Every corner at its code and mid tuning with the full ring model, and every tuning condition with the full tank model.
 

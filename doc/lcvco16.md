@@ -1,0 +1,269 @@
+# lcvco16
+
+`lcvco16` is the eight-stage differential LC ring VCO near 19.2 GHz whose sixteen tank nodes are the sixteen LO phases. Eight `lcvco16_stage` cells (`doc/lcvco16_stage.md`) form a ring with a crossed closure. Around them sit the mirror that makes the tails' gate line, the divider that makes the plates' off level with the inverters that make the band complements at that level, and the two-site start kick. Every size comes from the design point that `valphi size` writes (`design/lcvco16.toml`, `doc/size.md`), which xschem reads through `build/design/lcvco16.tcl`. `make netlist` writes the schematic `xschem/lcvco16.sch` to `build/netlist/lcvco16.spice` as the subcircuit `lcvco16`, followed by the stage's subcircuit.
+
+## Circuit
+
+| Block | Devices | Size (sized point) | From | Connection |
+|---|---|---|---|---|
+| stages | X0 to X7, `lcvco16_stage` | see `doc/lcvco16_stage.md` | | stage *k* takes `inp`/`inn` from stage *k*−1's `outp`/`outn`, stage 0 takes them from stage 7's `outn`/`outp` |
+| input diode | MN0, `sg13_lv_nmos` | 10 µm / 0.5 µm, 5 fingers | `[mirror] w, l, ng` | drain and gate on `ibias` |
+| line mirror | MN1, `sg13_lv_nmos` | 150 µm / 0.5 µm, 75 fingers | `[mirror] w, ng` times `ratio` (15) | gate on `ibias`, drain on `pbias` |
+| PMOS mirror | MP0, MP1, `sg13_lv_pmos` | 178 µm / 0.5 µm, 89 fingers | `[mirror] pw, pl, png` | MP0 diode on `pbias`, MP1 from `vdd` to `nbias`, wells on `vdd` |
+| reference | MREF, `sg13_lv_nmos` | 156 µm / 0.5 µm, 78 fingers | `[reference]` | gate on `nbias`, drain on `nref` |
+| replica switch | MSR, `sg13_lv_nmos` | 98 µm / 0.13 µm, 49 fingers | `[switch_reference]` | from `nbias` to `nref`, gate on `vdd` |
+| plate divider | RT, RB, `rhigh` | 0.5 µm × 1.41 µm and 0.5 µm × 18.66 µm | `[plate]` | RT from `vdd` to `vplate`, RB from `vplate` to `vss` |
+| band complements | MPB*k*, MNB*k* (*k* = 0 to 2) | PMOS 2 µm, NMOS 1 µm, L = 0.13 µm | `[logic]` | inverter from `band`*k* to `bandb`*k*, PMOS source on `vplate`, well on `vdd` |
+| kick buffers | MPK1 to MPK4, MNK1 to MNK4 | PMOS 2 µm, NMOS 1 µm, L = 0.13 µm | `[logic]` | on `vdd`, two buffers of two inverters each, `en` to `kick0b` to `kick0` and `en` to `kick4b` to `kick4` |
+| kick delay | CKD, `cap_cmim` | 1.79 µm × 1.79 µm | `[kick] delay_w, delay_l` | from `kick4b` to `vss` |
+
+`kick0` drives `kp` of stage 0 and `kick4` drives `kp` of stage 4. Every other `kp`, and every `kn`, is tied to `vss`. Every stage shares `nbias`, `en`, `vtune`, `band0` to `band2` and `bandb0` to `bandb2`.
+
+The schematic names the stage's symbol as `lcvco16_stage.sym`, which xschem finds because `make netlist` adds `xschem/` to `XSCHEM_LIBRARY_PATH`. The expressions for MN1 (`[mirror] w` and `ng` times `ratio`) are evaluated by xschem, so the netlist holds numbers.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd` | inout | 1.2 V supply, coil centre taps |
+| `vss` | inout | ground and substrate |
+| `ibias` | in | bias current into the pin, 100 µA (`[bias] ibias`) |
+| `en` | in | enable, high runs the ring, its rising edge fires the kick. It carries about 1.0 pF of gate, mostly the stages' enable switches |
+| `vtune` | in | varactor control of every stage |
+| `band0` to `band2` | in | bank code, 1.2 V logic, high joins the plates of a bit |
+| `ph0` to `ph15` | out | tank nodes, `ph`*i* lags `ph0` by *i* × 22.5° in the forward mode |
+
+The ports are in the order `vdd vss ibias en vtune band0 band1 band2 ph0 ... ph15`, in the symbol and in the subcircuit.
+
+## Phase map
+
+In the forward mode each stage lags the one before it by 202.5°, so the `outp` of stage *k* lags `ph0` by *k* × 202.5° modulo 360°. The pins are assigned so that `ph`*i* lags `ph0` by *i* × 22.5°.
+
+| Stage | `inp` | `inn` | `outp` | `outn` | Lag of `outp` |
+|---|---|---|---|---|---|
+| 0 | `ph7` | `ph15` | `ph0` | `ph8` | 0° |
+| 1 | `ph0` | `ph8` | `ph9` | `ph1` | 202.5° |
+| 2 | `ph9` | `ph1` | `ph2` | `ph10` | 45° |
+| 3 | `ph2` | `ph10` | `ph11` | `ph3` | 247.5° |
+| 4 | `ph11` | `ph3` | `ph4` | `ph12` | 90° |
+| 5 | `ph4` | `ph12` | `ph13` | `ph5` | 292.5° |
+| 6 | `ph13` | `ph5` | `ph6` | `ph14` | 135° |
+| 7 | `ph6` | `ph14` | `ph15` | `ph7` | 337.5° |
+
+## Operation
+
+The tails of all eight stages hang on one gate line:
+
+- `ibias` flows into the diode MN0, and MN1 copies it 15 times (`[mirror] ratio`, 1.5 mA, `[bias] line_current`) out of the PMOS diode MP0.
+- MP1 mirrors that current into MREF, whose gate is `nbias`, the line to the sixteen tails.
+- MREF takes its current through MSR, a copy of the coupling tail's enable switch scaled by 156/130 and held on, so its drain sits below its gate by a switch drop as a tail's drain sits below its pair.
+- Each stage's tails mirror MREF in the ratio of their widths, 32 µm and 130 µm against 156 µm.
+
+The mirror is never switched off, and the stages' enable switches sit on the tails' drain side, so `nbias` stays biased while `en` is low. A start does not wait for the line to charge. The line is only disturbed by the tails' drains as they are switched.
+
+With `band`*k* high, its inverter holds `bandb`*k* at `vss`, and the on switch of bit *k* has both plates at 0 V. With `band`*k* low, the PMOS pulls `bandb`*k* to `vplate`, which holds both plates of the off bit at the plates' level (`[bank] plate_v`, 1.11 V) through the stage's `rhigh` resistors. The PMOS takes its source from `vplate`, so its high level is the plates' level, and its well is on `vdd`. The divider carries about 20 µA. Nothing else draws DC current from `vplate`, so its level is the divider's.
+
+While `en` is low, the enable switches open every tail's path, the tanks rest at `vdd` through their coils, and `kick0` and `kick4` are low. When `en` rises, the tails of every stage conduct at once. A ring that starts from noise alone can end in the backward mode (`doc/ring_model.md`), so the same edge kicks two tanks. Two equal buffers of two inverters are driven from `en` side by side. `kick0` steps `outp` of stage 0 through its kick cap, and `kick4` steps `outp` of stage 4 through its own. The MIM CKD loads the middle node of the second buffer and sets the difference between the two edges, which is aimed at 13 ps (`[kick] delay`, a quarter of the forward travel, since 4 × 202.5° is 90° modulo 360°). At that delay the two kicks add in the forward mode and cancel in the backward one. The ring model keeps the forward lead at 2.4 times or more while the delay lies between half and one and a half times the aim (6.5 ps to 19.5 ps). `valphi size` chose CKD from a time-domain model of the buffers on the kit's tables (`doc/size.md`). A difference of two equal buffers, rather than a chain, keeps the inverters' own delay and its spread over corners out of the kick's timing.
+
+## Start-up
+
+`en` must stay low for at least 2 ns before it rises again. The tanks fall from their swing of about 0.45 V a side to the thermal level of about 0.16 mV (√(kT/C) on the 169 fF of a side) in eight time constants of 2Q/ω, which is 2 ns at the 0.25 ns of a tank Q of 13, and this is longer than the 1.4 ns that the tail gate line needs to recover.
+
+## Figures
+
+Every run below used ngspice 45 with the kit's models, the kit's `.spiceinit` with `set num_threads=1`, and `models/inductor3.spice` with the corner's `rsh_tm2` and `rho_sub` from `signoff/lcvco16.limits.toml`. The testbench fed `ibias` with 100 µA from `vdd`, so the supply current includes it. Runs marked "extracted" replace xschem's stage subcircuit with `build/extracted/lcvco16_stage.spice`, as `benches/stage_tank.py` does. The others use the netlist as drawn, whose stage has no wiring.
+
+Operating point of `build/netlist/lcvco16.spice` at tt, 27 °C, `vdd` = 1.2 V, `vtune` = 0.6 V, band code 1, against `valphi predict --corner tt --band 1 --vtune 0.6` and the tail currents of its bias model:
+
+| Figure | `en` high | `en` low | valphi |
+|---|---|---|---|
+| supply current | 16.10 mA | 3.21 mA | 16.12 mA |
+| `nbias` | 0.4567 V | 0.4567 V | |
+| `nref` | 0.4190 V | | |
+| `vplate` | 1.1107 V | 1.1107 V | 1.11 V |
+| `bandb0`, `bandb1`, `bandb2` | 0 V, 1.1107 V, 1.1107 V | same | |
+| cross tail, each stage | 0.3186 mA | 0 | 0.3188 mA |
+| coupling tail, each stage | 1.2936 mA | 0 | 1.2944 mA |
+| MN1, MREF | 1.5396 mA, 1.5475 mA | same | MREF 1.5474 mA |
+
+The line runs 3% above the 1.5 mA of `[bias] line_current`, because MN1 and MP1 see larger drain voltages than their diodes (0.52 V against 0.46 V, and 0.74 V against 0.68 V). valphi's bias model reads each copy of the mirror at its own drain voltage and MREF at the drain that MSR leaves it, and `valphi size` sets the tails' widths with that line. The cross tail carries 1% less than its 0.322 mA because its width is a whole number of 2 µm fingers.
+
+Kick delay, the whole ring with `en` rising from 0 to 1.2 V in 10 ps at 0.1 ns, 250 ps at 0.2 ps maximum step, each corner at its band code and `vtune` = 0.6 V (ss at 85 °C with `mos_ss`, `res_wcs`, `cap_wcs`, ff at 0 °C with `mos_ff`, `res_bcs`, `cap_bcs`), from the 50% point of `kick0` to that of `kick4` (`tests/test_kick.py`):
+
+| Figure | tt | ss | ff | aim |
+|---|---|---|---|---|
+| `kick0` to `kick4`, as drawn | 13.24 ps | 18.51 ps | 8.97 ps | 13 ps (6.5 ps to 19.5 ps) |
+| valphi's buffer model | 13.2 ps | 19.2 ps | 9.6 ps | |
+
+The test holds the drawn delay inside the window and within 35% of valphi's figure at each corner.
+
+A stop of the ring with the extracted stage put in by hand, at tt with the design point before the replica switch and before the tails were resized for the mirror, had `en` high from 0.1 ns to 2.1 ns and 5 ns in all. The tanks decayed with a time constant of 180 ps and reached 0.2 mV 1.54 ns after `en` fell. `nbias` dropped to 0.389 V as `en` fell and was back within 1% of 0.455 V 1.5 ns later. The same run started forward at 19.57 GHz, against 21.48 GHz for the ring as drawn, which carries none of the 25 fF a side of tank-node wiring.
+
+## Ring bench
+
+The ring bench runs the whole ring from its testbench `xschem/lcvco16_ring_tb.sch`, which `make benches` netlists to `build/benches/lcvco16_ring_tb.spice`. Its post script `benches/ring.py` turns the waveforms that the deck writes into the figures of the specification. It is the `ring` bench of `signoff/lcvco16.toml`.
+
+The testbench feeds `vdd` from the corner's supply and drives 100 µA from `vdd` into `ibias`, so the supply current includes the bias branch. `en` rises at 0.1 ns in 10 ps, `vtune` sits at the middle of `vtune_lo` and `vtune_hi`, and each phase output carries `cload`. No corner name reaches a deck, so the deck picks the corner's band code from the design point's `[band]` table by the coil's sheet resistance (`rsh_tm2` above 12.75 mΩ/sq is ss, below 9.25 mΩ/sq is ff, tt between). The post script checks the code that ran against `[band]` for the corner that signoff names, so a new corner cannot pass with a wrong code.
+
+Each tank node carries a current source of held Gaussian samples (`trrandom`) for the tank's own thermal noise, with a 1 ps hold and σ = √(2kT·G/Δt) for G = 2/900 Ω a side and T = 300 K, which is 4.29 µA. The hold leaves the spectrum flat within 0.2% at 19.2 GHz. The temperature is fixed because `.param` cannot read the simulation's temperature, and at 85 °C the tank's own noise current is 9% above the sources'. The sources run in a corner's main window, its noise starts and its recovery run. A sample's main window and the stress points run with them off (`noise_on` = 0) and with the backward pulses moved past the run's end. The sources' steps and the pulses' edges are breakpoints, and they cost a third of a run's time points (see *Run time*). A sample's start is set by its mismatch and the kick, and the eight noise starts at each corner are the bench's test of noise.
+
+A pair of identical NMOS diodes at `vdd`/2 carries exactly equal currents at a corner and unequal ones in a mismatch sample, so the deck tells the two apart after an operating point. Every run writes its outputs on a 1 ps grid. A corner's main window steps at most 0.5 ps. A sample's window and the stress, start and recovery runs step at most 1 ps, which keeps the whole `signoff run` inside the CI budget (see *Run time*).
+
+| Run | At a corner | In a sample | Written to |
+|---|---|---|---|
+| operating point of the matched pair | yes | yes | `ring_op.txt` |
+| main window, then band and `vtune` step to `[stress]` at 6 ns | 8 ns | 6 ns at 1 ps, no noise | `ring_main.txt` (`en`, `vtune`, `band0` to `band2`, `ph0` to `ph15`, supply current), `ring_nets.txt` (every device net) |
+| stress points from rest, `[stress] band` at `vtune_lo`, then at `vtune_hi`, no noise | 4 ns each | no | `ring_stress1_nets.txt`, `ring_stress2_nets.txt` |
+| eight noise starts from rest | 1.5 ns each | no | `ring_start1.txt` to `ring_start8.txt` |
+| recovery from the backward mode | 6.1 ns | no | `ring_recovery.txt` |
+
+- signoff refuses a deck that holds `setseed`, because a row's samples draw the mismatch. Each noise start therefore begins with `reset`, which restores the operating point from rest and reseeds the random stream, and then draws and discards *k* × 200000 numbers for start *k*, more than one start uses. Without the `reset` a new transient took its operating point from the end of the last one, so the post script fails a start whose outputs do not begin within 1 mV of the main run's operating point.
+- The recovery run drives 2 mA pulses into the sixteen outputs in the backward order at 19.2 GHz for 20 periods from 0.3 ns, with `en` already high. The post script requires the backward mode over the ten periods before `en` falls at 2.1 ns. `en` then stays low for the 2 ns of the start-up rule above, rises at 4.1 ns, and the ring must end forward at 6.1 ns.
+- After the band step of the main run, the switch gate of a bit that turns off pulls both of its plates below ground, and the plates recover through their `rhigh` resistors for tens of nanoseconds. The two stress points are therefore run from rest, and the step stays in the main run for its own transient.
+- ngspice cannot pick vectors by pattern, and an extracted cell names its inner nets after their place. At the end of the deck, `benches/ring.py --nets` lists every drain, gate and source net of every MOS device under `x1` from the netlist that the run used (`cells.spice`) and writes the `wrdata` commands that the deck then sources. A cell inside the ring that is neither a MOS device, a known passive nor a subcircuit of the netlist fails the run, so no device is missed.
+
+| Figure | Definition |
+|---|---|
+| `forward` | 1 where the lags of `ph0` to `ph15` behind `ph0` rise in pin order from 0 to below 360° and every output swings 50 mV or more. Printed for the main window, each noise start and the recovery run |
+| `order_margin_deg` | smallest of the sixteen steps in pin order, the step from `ph15` back to `ph0` + 360° included |
+| `step_err_deg` | largest deviation of those steps from 22.5° |
+| `t90_ns` | from the 50% point of `en` until every output's envelope (half its peak-to-peak over one period) stays above 90% of its mean over 5 ns to 6 ns |
+| `swing_min_vpk` | smallest fitted amplitude of `ph`*k* − `ph`*k*+8 |
+| `idd_ma` | mean supply current over the fit's periods |
+| `f_ghz` | fitted frequency |
+| `vgs_max_v`, `vds_max_v` | largest gate voltage against either end of the channel, and largest drain-source voltage, over every MOS device of the ring, over the main run and both stress points |
+| `pred_err_f_pct`, `pred_err_idd_pct`, `pred_err_swing_pct` | 100 · \|predicted − simulated\| / simulated, with `valphi.predict.predict` at the corner, band code and `vtune` of the window |
+
+Phases, frequency, swing and current come from a least-squares fit of one frequency to all sixteen outputs over the last ten periods before 6 ns. The gate is taken against both ends of the channel because netlists order drain and source as they please, and each extreme is refined by a parabola through the samples next to it. The post script fails the run, with a one-line reason and no figures, for a missing, empty or truncated file, a file that ends before its run's stop time, a value that is not finite, an envelope that moves more than 2% over the last nanosecond of the window, a recovery run that was not backward before `en` fell, a start away from rest, a stress point whose device voltages still move more than 5 mV between its last two half nanoseconds or that ran at another band code or tuning voltage, a window at another band code than the design point's, a matched pair that disagrees with signoff's seed, and a missing or failing `valphi.predict`. Where a step moves more than 0.5° between the fit that ends at 5 ns and the one that ends at 6 ns, the phases have not settled. The script then prints neither `step_err_deg` nor `order_margin_deg` and says why in its log, and signoff fails `phase_step` for the missing figure. The other figures stand, because the order, the envelope, the swing, the current and the device voltages do not rest on settled steps.
+
+## Results on the schematic
+
+Runs: the three corner runs of the `ring` bench in `signoff run signoff/lcvco16.toml` on 2026-12-20 (`build/signoff/lcvco16/spec/ring/tt`, `ss` and `ff`), with the design point and testbench of this commit. Until the ring is laid out, `signoff run` runs the schematic, as `signoff sim signoff/lcvco16.toml ring --schematic --corner C` does. The same deck with 2 ns noise starts and noise in its stress points, run earlier the same day with `signoff sim`, gave the same figures to the table's digits but for `vgs_max_v` (1.440 V at tt and 1.504 V at ff). ngspice runs the netlist as drawn, whose stages carry no wiring, so the ring runs about 1 GHz above the 19.2 GHz that the sizing aims at with the extracted stage's wiring.
+
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| `forward`, main window, eight starts and recovery | 1 in all ten | 1 in all ten | 1 in all ten | at least 1 |
+| `order_margin_deg` | 22.21 | 22.11 | not given | |
+| `step_err_deg` | 0.316 | 0.389 | not given | at most 2 |
+| `t90_ns` | 0.534 | 0.791 | 0.460 | at most 5 |
+| `swing_min_vpk` | 0.932 V | 0.802 V | 1.029 V | at least 0.6 V |
+| `idd_ma` | 16.51 | 15.66 | 17.60 | at most 30 |
+| `f_ghz` | 20.357 | 20.280 | 19.866 | |
+| `vgs_max_v` | 1.436 | 1.424 | 1.502 | at most 1.65 (stretch) |
+| `vds_max_v` | 1.409 | 1.424 | 1.389 | at most 2.0 (stretch) |
+| `pred_err_f_pct` | 2.55 | 1.71 | 3.72 | at most 10 |
+| `pred_err_idd_pct` | 2.36 | 2.28 | 1.82 | at most 10 |
+| `pred_err_swing_pct` | 7.10 | **10.83** | 2.46 | at most 10 |
+
+At ff a phase step moved 1.90° between the fit that ends at 5 ns and the one that ends at 6 ns, so the post script gave neither `step_err_deg` nor `order_margin_deg`, and `phase_step` is not met there (see *Phase settling at ff*). `accuracy_swing` misses at ss. Both stand in `signoff/pending` with these figures. Every other row is met at all three corners.
+
+The same `signoff run` ran the 40 mismatch samples at tt, still at a 0.5 ps step in their window (a sample's window now steps 1 ps, see *Run time*). All 40 were forward, with the smallest step at least 21.13°. `step_err_deg` ran from 0.32° to 1.37°, mean 0.783° and standard deviation 0.260°, so mean plus three sigma is 1.563° against the 4° of `phase_step_mc`, the figure signoff printed. `t90_ns` ran from 0.524 ns to 0.557 ns, `swing_min_vpk` from 0.910 V to 0.946 V and `idd_ma` from 15.99 mA to 16.97 mA. No sample failed the phase settling test.
+
+The device voltages by device, read from the same runs' `ring_nets.txt`, `ring_stress1_nets.txt` and `ring_stress2_nets.txt` with `stress_by_device` of `benches/ring.py`:
+
+- The largest gate voltage at tt and ff is on a varactor at the stress point at `vtune_lo` (1.436 V and 1.502 V). valphi put its worst point at code 0 and `vtune_hi` with 1.60 V (`[stress]`); that run gave 1.437 V at ff, on an off bank switch.
+- At ss, and second at tt and ff, come the NMOS devices of the kick buffer that drives `kick0` (1.41 V to 1.42 V, gate and drain alike). The tank's swing reaches that buffer's output through the kick capacitor and lifts it above `vdd`.
+- The band step at 6 ns gives at most 1.37 V.
+
+valphi's stress model holds the varactor, bank switch and pair devices, not the kick buffers.
+
+The tail gate line `x1.nbias`, read from `ring_nets.txt` of the same runs, rose 90.1, 94.9 and 90.2 mV above its level before `en` within 17 ps of the edge and was back within 1% of that level for good 1.19, 1.41 and 1.12 ns after the edge's 50% point (tt, ss, ff), against valphi's 82.9, 87.2 and 83.5 mV and 1.1, 1.3 and 1.1 ns (`valphi ring --design design/lcvco16.toml --parasitics design/parasitics.toml`).
+
+### valphi predict against the schematic ring
+
+`valphi predict --corner C --band B --vtune 0.6` with each corner's code (1, 1, 2). The bench's post script makes the same call and prints the errors above.
+
+| Figure | tt: valphi | tt: ring | ss: valphi | ss: ring | ff: valphi | ff: ring |
+|---|---|---|---|---|---|---|
+| frequency | 20.876 GHz | 20.357 GHz | 20.628 GHz | 20.280 GHz | 20.604 GHz | 19.866 GHz |
+| core current | 16.12 mA | 16.51 mA | 15.30 mA | 15.66 mA | 17.28 mA | 17.60 mA |
+| smallest swing | 0.865 V | 0.932 V | 0.715 V | 0.802 V | 1.004 V | 1.029 V |
+
+valphi predicts the frequency 2% to 4% high and the current 2% low at every corner. It predicts the swing low by 7% at tt and 11% at ss, but by only 2.5% at ff. About 2.5 points of the swing error come from the current: the tails carry more while the ring oscillates (16.51 mA against 16.10 mA at rest at tt) and valphi's balance holds the tails at their rest current. The rest is not found. It is largest where the tank loss is highest (ss), which points at the loss model, as does `valphi:tank_loss`.
+
+## Comparisons
+
+**Sine fit against crossings.** `doc/studies/ring_measures.py build/signoff/ring_tt/spec/ring/tt` reruns the tt corner run's deck to 3 ns at a 0.05 ps step and output grid, and reads each output's lag behind `ph0` from its upward crossings of its own mean over the last ten periods. Run on 2026-12-20 on the tt run above:
+
+| Reading at 3 ns | Frequency | Step error by the fit | Step error by crossings |
+|---|---|---|---|
+| 0.05 ps run | 20.3588 GHz | 0.543° | 0.734° |
+| bench's main window (0.5 ps step, 1 ps grid) | 20.3551 GHz | 0.535° | 0.728° |
+
+The fit and the crossings differ by 0.321° at most on one output, at the 0.05 ps step. The crossings see the second harmonic, which the fit of one frequency leaves out, so the bench keeps the fit. The bench's step moves a fitted lag by 0.077° at most and a crossing by 0.124° at most. At 3 ns the phases are still settling (0.316° at 6 ns).
+
+**`t90_ns` by hand.** The same study prints the extrema of the slowest output. In the tt run that is `ph5`, whose peaks over 5 ns to 6 ns lie between 1.6034 V and 1.6047 V and whose troughs lie between 0.6242 V and 0.6261 V. Its final half swing is (1.604 − 0.625)/2 = 0.4895 V, and 90% of it is 0.4406 V. Half the peak-to-peak of consecutive extrema is 0.4368 V for the trough at 617 ps and the peak at 646 ps (centred at 631 ps) and 0.4722 V for that peak and the trough at 666 ps (centred at 656 ps). A straight line between them reaches 0.4406 V at 634 ps, which is 0.529 ns after the 50% point of `en` at 0.105 ns. The script gave 0.534 ns.
+
+**`swing_min_vpk` by hand.** The smallest tank is `ph4` − `ph12`. Its peaks over the last four periods of the window lie between 0.9252 V and 0.9266 V, and its troughs between −0.9277 V and −0.9273 V, so 0.927 V by hand. The fit gave 0.9315 V. The fit is the fundamental, which lies 0.5% above the peak of the wave with its harmonics.
+
+**`vgs_max_v` by hand.** The worst device at tt is a varactor at the stress point at `vtune_lo` (0.2 V), whose gate is a tank node and whose channel ends are both `vtune`. The highest tank node sample in `ring_stress1_nets.txt` of the tt run is 1.6358 V, and 1.6358 V − 0.2 V = 1.4358 V against the figure's 1.4363 V, which the script takes from a parabola through the samples around the peak. At ff the same reading gives 1.7022 V − 0.2 V = 1.5022 V against 1.5024 V.
+
+**`idd_ma` against the operating point.** The operating point with `en` high gives 16.10 mA (see *Figures*), and the window's mean is 16.51 mA at tt. The 2.5% between them is the tails' rise while the ring oscillates, which is also in the swing error above.
+
+**`pred_err_*` by hand.** At tt, |20.876 − 20.357| / 20.357 = 2.55%, |16.12 − 16.51| / 16.51 = 2.36% and |0.8654 − 0.9315| / 0.9315 = 7.10%, as the bench printed.
+
+## Phase settling at ff
+
+The ff corner run fails the bench's phase settling test, while tt and ss pass it. `doc/studies/ring_long.py` reruns a corner run's deck without its band step for a longer time, and prints the sine fit every 2 ns:
+
+    .venv/bin/python doc/studies/ring_long.py build/signoff/ring_ff/spec/ring/ff build/studies/ff40 40
+
+| Run, 0.5 ps maximum step | 4 ns | 6 ns | 10 ns | 20 ns | 28 ns | 40 ns |
+|---|---|---|---|---|---|---|
+| ff, as sized | 1.36° | 1.64° | 2.27° | 4.15° | 5.26° | 5.08° |
+| ff, as sized, Gear integration (`--gear`, 20 ns) | 1.33° | 1.53° | 2.14° | 3.43° | | |
+| ff, plate resistors ten times shorter (20 ns) | 1.06° | 1.10° | 1.06° | 1.10° | | |
+| ff, plate resistors ten times longer (20 ns) | 1.03° | 1.07° | 0.90° | 0.86° | | |
+| tt, as sized | 0.42° | 0.32° | 0.28° | 0.31° | 0.30° | 0.29° |
+| ss, as sized | 0.43° | 0.39° | 0.38° | 0.41° | 0.40° | 0.40° |
+
+The figure is the step error from a fit over ten periods ending at the time given. For the resistor runs, the copy of the run's `cells.spice` had its six bank `rhigh` lengths set to 1.7 µm and 170 µm in place of 17 µm (folders `build/studies/ff_rlow` and `build/studies/ff_rhigh`).
+
+- At ff the step error grows from 1.4° to about 5° over 28 ns and then stays between 4.9° and 5.3°. The ring stays forward (the smallest step is 17.2° at worst), its frequency moves from 19.866 GHz to 19.894 GHz, and its smallest swing drops from 1.03 V to 1.00 V.
+- The deviation of `ph`*i* and `ph`*i*+8 is the same, so each stage moves as one, and the pattern is one cycle around the eight stages. It turns around the ring by about one stage every 5 ns.
+- Gear integration shows the same growth, a little slower, so it is not the trapezoidal rule.
+- The growth goes away when the bank's plate resistors alone are made ten times shorter or ten times longer. The off plates of a stage follow its swing through those resistors with a delay of nanoseconds (after the main run's band step they take tens of nanoseconds to settle), so a stage's capacitance follows its swing late. The runs above fit a slow mode of the ring, amplitude and phase moving around it, that this late feedback undamps at ff, where the tank loss is lowest. That reading rests on these runs only, and no model of it exists yet.
+- valphi's ring model has no plate dynamics, and its phase-locking time constant (0.79 ns at ff) says the phases settle. A ten times shorter resistor costs ten times the plates' share of the tank loss (`PLATE_LOSS`, 2% at ff, in `valphi size`), which is too much. A ten times longer one costs area and slows a band step to hundreds of nanoseconds, and the 20 ns run above cannot show a mode as slow as the plates then are. The fix is a model of this mode in valphi and a sizing rule from it, and it stands in `signoff/pending` as `ring:plate_slow_mode`.
+
+## Run time
+
+**Where a run's time goes.** One mismatch sample's deck (`tt_sample_1` of an earlier `signoff run`, the 6 ns main window alone), run in several forms four at a time on separate cores of this machine, each on one thread:
+
+| Form of the 6 ns window | Time points | Time |
+|---|---|---|
+| noise sources and backward pulses as in the corner's window, 0.5 ps maximum step | 18363 | 120 s |
+| the same, `reltol` = 2e-3 and `trtol` = 14 | 18363 | 117 s |
+| the same at a 1 ps maximum step | 13264 | 95 s |
+| the same, 4 ns | 14363 | 96 s |
+| pulses, no noise sources | 16403 | 112 s |
+| noise sources, no pulses | 30004 | 167 s |
+| noise held 4 ps in place of 1 ps, pulses | 20763 | 144 s |
+| neither, 0.5 ps maximum step | 12013 | 83 s |
+
+The step is set by the maximum step and by the breakpoints at the noise sources' 1 ps steps and the pulses' edges, not by the truncation error: the tolerances move nothing. A longer hold costs more points, not fewer. The same sample with and without the sources gave `step_err_deg` 0.350 and 0.320, `t90_ns` 0.510 and 0.524, and the same frequency, swing and current within 0.1%. One sample's window alone took 84 s on a quiet machine and 120 s with three others running.
+
+The sample's whole deck as the bench now runs it (no noise sources or pulses, operating point and device nets included) took 49.6 s at a 1 ps maximum step and 86.4 s at 0.5 ps, each on one core with two other runs on the machine. The post script gave:
+
+| Figure | 0.5 ps | 1 ps |
+|---|---|---|
+| `step_err_deg` | 0.320 | 0.302 |
+| `order_margin_deg` | 22.200 | 22.198 |
+| `t90_ns` | 0.524 | 0.528 |
+| `swing_min_vpk` | 0.9464 V | 0.9454 V |
+| `f_ghz` | 20.3399 | 20.3283 |
+| `vgs_max_v` | 1.409 V | 1.407 V |
+
+The 1 ps step moves the step error by 0.02° against the 4° of `phase_step_mc`, and the frequency by 0.06%, so a sample's window runs at 1 ps. The corners' windows, which the 2° of `phase_step` holds, stay at 0.5 ps.
+
+**One run of the bench.** A corner run (8 ns window, two 4 ns stress points, eight 1.5 ns starts, the 6.1 ns recovery) took 15.9 minutes at tt and at ss, side by side on two cores while signoff's DRC ran beside them, in the whole run below. The first corner runs of the day, with 2 ns starts and all three corners side by side with four other runs, took 857 s to 900 s. A sample's run takes 86.4 s at a 0.5 ps step and 49.6 s at 1 ps (above).
+
+**The whole run.** `taskset -c 0,1 signoff run signoff/lcvco16.toml` on 2026-12-20, with nothing else running on the machine and the samples' windows still at 0.5 ps, took 3008 s (50.1 minutes). signoff ran the stage's DRC, LVS and extraction (926 s, 915 s and 901 s) beside the simulations on the same two cores, the `spec` check took 2851 s (three corner runs and 40 samples of about 90 s each), and the two faults 156 s. The samples' windows at 1 ps save 37 s of one core each, 40 × 37 s over two cores or about 12 minutes, which by estimate puts the whole run near 38 minutes, inside the plan's 45 minutes. That estimate is not yet a measurement. The extracted ring will run slower than the schematic, so the extraction's issue must measure it again.
+
+## Known weak points
+
+- At ff the phases do not settle (*Phase settling at ff*), so `phase_step` is unmet there on the schematic. The plate resistors need a sizing rule from a model of the slow mode (`ring:plate_slow_mode`).
+- valphi predicts the swing 7% to 11% low at tt and ss (`accuracy_swing` misses at ss on the schematic).
+- The kick buffers see 1.41 V to 1.42 V from the tank's swing, and valphi's stress model leaves them out.
+- The kick's timing is measured on the netlist as drawn. The ring has no layout yet, and the wiring of `kick4b` adds to CKD, so the delay will grow after extraction unless CKD is sized with the extracted wiring.
+- `signoff sim ... --schematic` and the rows on the schematic run the stage as drawn, with no wiring, so they run 1 GHz above the sized frequency. The stop run above, with the extracted stage put in by hand, ran at 19.57 GHz. `valphi predict` without `--parasitics` is the prediction for the ring as drawn. The extracted ring needs `--parasitics`: without it, valphi was 11.8% above that stop run's frequency.
+- The ring bench's 6 ns window is too short to see the ff mode above, which needs about 20 ns to show its size. Only the settling test catches it.
