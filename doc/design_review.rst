@@ -61,7 +61,7 @@ Findings of the first review
      - major
      - At 60 s per extracted ``ring`` run and a band-code search inside every run, CI on 2 cores passes 60 minutes.
      - A 6 ns run at the design point's band code, and a 48-minute budget that is measured once the ring is extracted. Over 45 minutes is a fault to fix without dropping samples or corners.
-     - Partly covered here: on the schematic a corner run of the ``ring`` bench took 15.9 minutes and a sample's run 86 s at a 0.5 ps step, and the whole ``signoff run`` took 50.1 minutes on 2 cores. A sample's window now steps 1 ps (50 s, its step error within 0.02° of the 0.5 ps run), and the corners' noise starts are 1.5 ns, which by estimate puts the whole run near 38 minutes (``doc/lcvco16.md``, *Run time*). The extracted run time (ring layout and extraction).
+     - Partly covered here: on the schematic a corner run of the ``ring`` bench took 15.9 minutes and a sample's run 86 s at a 0.5 ps step, and the whole ``signoff run`` took 50.1 minutes on 2 cores. A sample's window now steps 1 ps (50 s, its step error within 0.02° of the 0.5 ps run), and the corners' noise starts are 1.5 ns. With them ``.ci/run`` took 51.0 minutes and its ``signoff run`` about 46.3, past the 45-minute line, which stands in ``signoff/pending`` as ``ci:run_time`` (``doc/lcvco16.md``, *Run time*). The extracted run time (ring layout and extraction).
    * - DR-9
      - minor
      - A ``tune`` run that settles backward reports a frequency below the tank resonance as a band edge.
@@ -145,7 +145,7 @@ The third review read the plan after the feasibility estimate, by arithmetic onl
    * - RV3-4
      - Stepping ``vtune`` inside the 6 ns window breaks the settling test, and the budget rows summed to 52 min, past the 45-minute line.
      - The stress point follows the window, and the budget is closed by measurement before the extracted ring gates CI.
-     - Covered here on the schematic: the ``ring`` bench takes every figure of its 6 ns window first, then steps to the stress point, and runs its settled stress points from rest. Its run time on the schematic and the whole run's on 2 cores are in ``doc/lcvco16.md`` (50.1 minutes with the samples at 0.5 ps, an estimated 38 minutes with them at 1 ps). The extracted run time (ring layout and extraction).
+     - Covered here on the schematic: the ``ring`` bench takes every figure of its 6 ns window first, then steps to the stress point, and runs its settled stress points from rest. Its run time on the schematic and the whole run's on 2 cores are in ``doc/lcvco16.md`` (50.1 minutes with the samples at 0.5 ps, about 46.3 minutes with them at 1 ps). The extracted run time (ring layout and extraction).
    * - RV3-5
      - A 0.5 fF symmetry threshold gives about 3° of step error on a 208 fF tank at a Q_eff of 23.
      - The threshold is C_node·(1°)/Q_eff at the worst corner, computed by valphi.

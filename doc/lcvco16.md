@@ -257,7 +257,9 @@ The 1 ps step moves the step error by 0.02° against the 4° of `phase_step_mc`,
 
 **One run of the bench.** A corner run (8 ns window, two 4 ns stress points, eight 1.5 ns starts, the 6.1 ns recovery) took 15.9 minutes at tt and at ss, side by side on two cores while signoff's DRC ran beside them, in the whole run below. The first corner runs of the day, with 2 ns starts and all three corners side by side with four other runs, took 857 s to 900 s. A sample's run takes 86.4 s at a 0.5 ps step and 49.6 s at 1 ps (above).
 
-**The whole run.** `taskset -c 0,1 signoff run signoff/lcvco16.toml` on 2026-12-20, with nothing else running on the machine and the samples' windows still at 0.5 ps, took 3008 s (50.1 minutes). signoff ran the stage's DRC, LVS and extraction (926 s, 915 s and 901 s) beside the simulations on the same two cores, the `spec` check took 2851 s (three corner runs and 40 samples of about 90 s each), and the two faults 156 s. The samples' windows at 1 ps save 37 s of one core each, 40 × 37 s over two cores or about 12 minutes, which by estimate puts the whole run near 38 minutes, inside the plan's 45 minutes. That estimate is not yet a measurement. The extracted ring will run slower than the schematic, so the extraction's issue must measure it again.
+**The whole run.** `taskset -c 0,1 signoff run signoff/lcvco16.toml` on 2026-12-20, with nothing else running on the machine and the samples' windows still at 0.5 ps, took 3008 s (50.1 minutes). signoff ran the stage's DRC, LVS and extraction (926 s, 915 s and 901 s) beside the simulations on the same two cores, the `spec` check took 2851 s (three corner runs and 40 samples of about 90 s each), and the two faults 156 s. The samples' windows then moved to 1 ps. `.ci/run` of that commit, on a clean clone with an empty HOME under `taskset -c 0,1` on 2026-12-20, took 3058 s (51.0 minutes) in all. Its `signoff run` took about 46.3 minutes: the `spec` check 2485 s, the stage's DRC, LVS and extraction 901 s, 896 s and 878 s beside it on the same two cores, and the faults 164 s. The views, the sizing check and the tests took the first 6.7 minutes.
+
+The 1 ps windows saved about 4 minutes (50.1 against 46.3) of the 12 that their own time promised. The corner runs hold the cores longest: tt and ss took 15 minutes side by side while DRC, LVS and extraction shared the cores, and ff held one core after them while the samples ran on the other. The whole run is 1.3 minutes past the plan's 45-minute line, which the plan treats as a fault to fix, so it stands in `signoff/pending` as `ci:run_time`. The extracted ring will run slower than the schematic, so the extraction's issue must measure it again.
 
 ## Known weak points
 
