@@ -6,7 +6,7 @@ import numpy
 from scipy.optimize import brentq
 
 from .errors import ConfigError, RangeError
-from .tank import NMOS, fingers
+from .tank import NMOS, PMOS, fingers
 
 NUDGE = 1e-3  # V; line offset for the drains' slope
 MIRROR_PASSES = 20
@@ -44,9 +44,6 @@ def at_body(tables, quantity, corner, temp, part, vds, vgs, vsb=0.0):
             return tables.at(quantity, NMOS, corner, temp, length, vds, vgs=vgs, vsb=line, width=width, **extra)
     values = [tables.at(quantity, NMOS, corner, temp, length, vds, vgs=vgs, vsb=line, width=width, **extra) for line in lines]
     return float(numpy.polyval(numpy.polyfit(lines, values, len(lines) - 1), vsb))
-
-
-PMOS = "sg13_lv_pmos"
 
 
 def mirror_output(tables, corner, temp, mirror, ibias, vdd, line):

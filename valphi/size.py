@@ -15,7 +15,7 @@ from . import ring, start
 from .errors import ConfigError, RangeError, ValphiError
 from .inductor import inductor3, minimum_diameter
 from .stage import Corner, Surface, corner_condition, corners as read_corners, load, rppd, stage_model
-from .tank import NMOS, Condition, StageParts, fingers, mim
+from .tank import NMOS, PMOS, Condition, StageParts, fingers, mim
 
 FREQUENCY = 19.2e9
 STAGES = 8
@@ -628,7 +628,6 @@ def kick_volts(cap, stage, vdd=1.2):
 
 
 EDGE = 10e-12   # the rise of en, as the ring bench drives it
-PMOS = "sg13_lv_pmos"
 
 
 def buffer_delays(tables, corner, logic, extras, load):
