@@ -65,7 +65,8 @@ build/netlist/%.spice: xschem/%.sch build/design/lcvco16.tcl
 
 # TESTBENCHES
 # A testbench finds the cells' symbols in xschem/, and keeps the values of its code block as drawn.
-benches: build/benches/lcvco16_stage_tank.spice build/benches/lcvco16_ring_tb.spice
+benches: build/benches/lcvco16_stage_tank.spice build/benches/lcvco16_ring_tb.spice build/benches/lcvco16_start_tb.spice \
+	build/benches/lcvco16_stress_tb.spice
 
 build/benches/%.spice: xschem/%.sch xschem/lcvco16_stage.sym xschem/lcvco16.sym build/design/lcvco16.tcl
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -119,12 +120,15 @@ model: venv
 	$(PYTHON) -m valphi.inductor --output models/inductor3.spice
 
 # TESTS
-test: venv
-	$(PYTHON) -m pytest -q
+# The tests read the tables, the netlists and the extracted stage with its bench, which are made first. pytest
+# runs a worker on each core that taskset leaves to the run, as nproc counts them (-n auto counts every core).
+# An idle worker steals queued tests from a busy one, because a few behavioural runs take ten seconds each.
+test: venv tables $(NETLISTS) build/extracted/lcvco16_stage.spice build/benches/lcvco16_stage_tank.spice
+	$(PYTHON) -m pytest -q -n $$(nproc) --dist worksteal
 
 # The ring model's tests alone, which the ring_phase_360 fault runs on a patched copy.
 test-ring: venv
-	$(PYTHON) -m pytest -q tests/test_ring.py
+	$(PYTHON) -m pytest -q -n $$(nproc) --dist worksteal tests/test_ring.py
 
 # The study behind doc/inductor_lvs.md takes about 6 minutes on one thread.
 study-inductor:

@@ -19,22 +19,8 @@ PHASE_SETTLED_DEG = 0.5      # largest change of a phase step over the last nano
 NANOSECOND = 1e-9
 SLACK = 1e-12                # a file may end this much before its run's stop time
 MATCHED = 1e-9               # relative current spread of the matched pair at a corner
-REST_V = 1e-3                # a run from rest starts its outputs this close to the main run's operating point
-
-# TIMING OF THE DECK
+REST_V = 1e-3                # a run from rest starts its outputs this close to the operating point
 WINDOW_END = 6e-9
-STRESS_END = 8e-9
-START_END = 1.5e-9
-RECOVERY_END = 6.1e-9
-STRESS_RUN_END = 4e-9
-STARTS = 8
-STRESS_SETTLED_V = 0.005     # change of any device voltage between the last two half nanoseconds
-
-MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-PASSIVE_CELLS = {"rsil", "rppd", "rhigh", "cap_cmim", "cap_rfcmim", "inductor2", "inductor3", "dantenna", "dpantenna",
-                 "ntap1", "ptap1"}
-TOP_CELL = "lcvco16"
-TOP_INSTANCE = "x1"
 
 
 class BenchError(Exception):
@@ -43,94 +29,6 @@ class BenchError(Exception):
 
 class NotOscillating(BenchError):
     pass
-
-
-# NETLIST
-
-def subcircuits(path, seen=None):
-    """Ports and element lines of every subcircuit in a netlist and the files it includes. As in ngspice, the
-    first definition of a name is the one that counts."""
-    path = Path(path)
-    seen = {} if seen is None else seen
-    if not path.is_file():
-        raise BenchError(f"netlist {path} is missing")
-    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
-    current = None
-    for line in text.splitlines():
-        if line.lower().startswith(".include"):
-            target = Path(line.split(maxsplit=1)[1].strip().strip("'\""))
-            subcircuits(target if target.is_absolute() else path.parent / target, seen)
-            continue
-        words = line.lower().split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt":
-            name = words[1]
-            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
-            current = None if name in seen else name
-            if current:
-                seen[current] = (ports, [])
-        elif words[0] == ".ends":
-            current = None
-        elif current and not words[0].startswith("."):
-            seen[current][1].append(words)
-    return seen
-
-
-def devices(cells, top=TOP_CELL, instance=TOP_INSTANCE):
-    """Every MOS device under the top cell's instance as (name, drain, gate, source, bulk), with the nets named as
-    ngspice names their vectors. The top cell's ports carry the names of the testbench's nets."""
-    if top not in cells:
-        raise BenchError(f"the netlist holds no subcircuit {top}")
-    found = []
-
-    def walk(cell, path, nets):
-        ports, elements = cells[cell]
-        for words in elements:
-            name = f"{path}.{words[0]}"
-            nodes = [word for word in words[1:] if "=" not in word]
-            if words[0][0] == "m":
-                if len(nodes) < 5:
-                    raise BenchError(f"{name} has no model after its four terminals")
-                model, nodes = nodes[4], nodes[:4]
-            elif words[0][0] == "x":
-                model, nodes = nodes[-1], nodes[:-1]
-            else:
-                continue
-
-            def net(node):
-                return nets.get(node, "0" if node in ("0", "gnd") else f"{path}.{node}")
-
-            if model in MOS_MODELS or words[0][0] == "m":
-                if len(nodes) != 4:
-                    raise BenchError(f"{name} has {len(nodes)} terminals, not four")
-                found.append((name, *map(net, nodes)))
-            elif model in cells:
-                inner = cells[model][0]
-                if len(inner) != len(nodes):
-                    raise BenchError(f"{name} connects {len(nodes)} nets to the {len(inner)} ports of {model}")
-                walk(model, name, dict(zip(inner, map(net, nodes))))
-            elif model not in PASSIVE_CELLS:
-                raise BenchError(f"{name} is a {model}, whose devices the netlist does not hold")
-
-    walk(top, instance, {port: port for port in cells[top][0]})
-    if not found:
-        raise BenchError(f"{top} holds no MOS device")
-    return found
-
-
-def device_nets(found):
-    return sorted({net for device in found for net in device[1:] if net != "0"})
-
-
-def write_save_script(netlist, plot, stress_plots, output):
-    """ngspice commands that write every device net of the main run, and of each stress run where there are any."""
-    names = " ".join(f"v({net})" for net in device_nets(devices(subcircuits(netlist))))
-    lines = [f"* device nets of {TOP_INSTANCE}", ".control", "set numdgt=6", f"setplot {plot}", f"wrdata ring_nets.txt {names}"]
-    stress_plots = [name for name in stress_plots if name != "none"]
-    for index, name in enumerate(stress_plots, 1):
-        lines += [f"setplot {name}", f"wrdata ring_stress{index}_nets.txt {names}"]
-    Path(output).write_text("\n".join(lines + [".endc", ""]))
 
 
 # FILES
@@ -290,64 +188,6 @@ def rising_edge(time, wave):
     return time[index - 1] + (high / 2 - wave[index - 1]) * (time[index] - time[index - 1]) / (wave[index] - wave[index - 1])
 
 
-def falling_edge(time, wave, after):
-    high = wave.max()
-    below = numpy.nonzero((time > after) & (wave < high / 2))[0]
-    if not below.size:
-        raise BenchError("en has no falling edge")
-    return time[below[0]]
-
-
-# DEVICE STRESS
-
-def peak(wave):
-    """Largest magnitude, with the sampled extreme refined by a parabola through its neighbours."""
-    index = int(numpy.argmax(numpy.abs(wave)))
-    sign = 1.0 if wave[index] >= 0 else -1.0
-    top = sign * wave[index]
-    if 0 < index < len(wave) - 1:
-        before, after = sign * wave[index - 1], sign * wave[index + 1]
-        curvature = before - 2 * top + after
-        if curvature < 0:
-            shift = 0.5 * (before - after) / curvature
-            if abs(shift) <= 1:
-                top -= 0.25 * (before - after) * shift
-    return top
-
-
-def stress(found, nets, pick=slice(None)):
-    """Largest gate voltage against either end of the channel, and largest drain-source voltage, over every device.
-    The netlists order drain and source as they please, so the gate is taken against both."""
-    zero = numpy.zeros_like(nets["time"][pick])
-
-    def node(net):
-        return zero if net == "0" else nets[net][pick]
-
-    gate = channel = 0.0
-    for _, drain, gate_net, source, _ in found:
-        vd, vg, vs = node(drain), node(gate_net), node(source)
-        gate = max(gate, peak(vg - vs), peak(vg - vd))
-        channel = max(channel, peak(vd - vs))
-    return gate, channel
-
-
-def stress_settling(found, nets, end):
-    """Largest change of any device's peak voltages between the last two half nanoseconds before end."""
-    time = nets["time"]
-    early = stress_by_device(found, nets, (time >= end - NANOSECOND) & (time < end - NANOSECOND / 2))
-    late = stress_by_device(found, nets, time >= end - NANOSECOND / 2)
-    return float(numpy.abs(late - early).max())
-
-
-def stress_by_device(found, nets, pick):
-    zero = numpy.zeros(int(pick.sum()))
-    rows = []
-    for _, drain, gate_net, source, _ in found:
-        vd, vg, vs = (zero if net == "0" else nets[net][pick] for net in (drain, gate_net, source))
-        rows.append((numpy.abs(vg - vs).max(), numpy.abs(vg - vd).max(), numpy.abs(vd - vs).max()))
-    return numpy.array(rows)
-
-
 # RUN
 
 def band_code(columns, pick, vdd):
@@ -411,17 +251,27 @@ def op_currents(path):
     return currents
 
 
-def analyse(folder, corner_name, seed, netlist, tuning=(None, None)):
-    folder = Path(folder)
-    corner = is_corner(folder, seed)
-    figures = []
+def window_code(columns, pick, corner_name):
+    """The band code that a run held over the picked times, checked against the design point's code for the corner."""
+    design_path, design = design_point()
+    band = band_code(columns, pick, columns["en"].max())
+    expected = design.get("band", {}).get(corner_name)
+    if expected is None:
+        raise BenchError(f"the design point {design_path} has no band code for corner {corner_name}")
+    if band != expected:
+        raise BenchError(f"the run held band code {band}, but the design point's code at {corner_name} is {expected}")
+    return band, design_path
 
-    # MAIN WINDOW
+
+def analyse(folder, corner_name, seed):
+    folder = Path(folder)
+    is_corner(folder, seed)
     names = phase_names()
-    main = table(folder / "ring_main.txt", ["en", "vtune", "band0", "band1", "band2", *names, "vdd#branch"],
-                 STRESS_END if corner else WINDOW_END)
+    main = table(folder / "ring_main.txt", ["en", "vtune", "band0", "band1", "band2", *names, "vdd#branch"], WINDOW_END)
     time = main["time"]
     waves = [main[name] for name in names]
+
+    # PHASES
     frequency, amplitude, phase = sine_fit(time, waves, WINDOW_END)
     period = 1 / frequency
     forward, margin, step_error = order(phase)
@@ -436,68 +286,30 @@ def analyse(folder, corner_name, seed, netlist, tuning=(None, None)):
             print(f"ring: a phase step moves {moved:.2f} deg over the last nanosecond of the window, more than "
                   f"{PHASE_SETTLED_DEG:g} deg, so the phases have not settled and step_err_deg and order_margin_deg "
                   "are not given", file=sys.stderr)
+
+    # ENVELOPE, SWING AND CURRENT
     window = (time >= WINDOW_END - PERIODS * period) & (time <= WINDOW_END)
-    swings = tank_swings(main, frequency, window)
+    swing = min(tank_swings(main, frequency, window))
     idd = -main["vdd#branch"][window].mean() * 1e3
-    vdd = main["en"].max()
-    en_time = rising_edge(time, main["en"])
-    t90 = start_time(time, waves, period, en_time, WINDOW_END)
-    figures.append(("forward", forward))
-
-    # SETTING OF THE WINDOW
-    design_path, design = design_point()
-    band = band_code(main, window, vdd)
-    vtune = float(main["vtune"][window].mean())
-    expected = design.get("band", {}).get(corner_name)
-    if expected is None:
-        raise BenchError(f"the design point {design_path} has no band code for corner {corner_name}")
-    if band != expected:
-        raise BenchError(f"the window ran band code {band}, but the design point's code at {corner_name} is {expected}")
-
-    # NOISE STARTS AND RECOVERY
-    if corner:
-        rest = numpy.array([main[name][0] for name in names])
-        for start in range(1, STARTS + 1):
-            columns = table(folder / f"ring_start{start}.txt", ["en", *names], START_END)
-            from_rest(columns, rest, f"ring_start{start}.txt")
-            figures.append(("forward", forward_at(columns, START_END)))
-        figures.append(("forward", recovery(folder / "ring_recovery.txt", rest)))
-
-    # DEVICE STRESS
-    found = devices(subcircuits(netlist))
-    nets = table(folder / "ring_nets.txt", device_nets(found), STRESS_END if corner else WINDOW_END)
-    vgs, vds = stress(found, nets)
-    if corner:
-        if None in tuning:
-            raise BenchError("the corner's vtune_lo and vtune_hi are unknown: set SIGNOFF_VTUNE_LO and SIGNOFF_VTUNE_HI "
-                             "or give --vtune-lo and --vtune-hi")
-        wanted = design.get("stress", {})
-        for index, end in enumerate(tuning, 1):
-            name = f"ring_stress{index}_nets.txt"
-            settled = table(folder / name, [*device_nets(found), "band0", "band1", "band2", "vtune"], STRESS_RUN_END)
-            pick = settled["time"] >= STRESS_RUN_END - NANOSECOND
-            stress_band = band_code(settled, pick, vdd)
-            stress_vtune = float(settled["vtune"][pick].mean())
-            if stress_band != wanted.get("band") or abs(stress_vtune - end) > 1e-3:
-                raise BenchError(f"{name} ran band code {stress_band} at {stress_vtune:.3g} V, not the design point's "
-                                 f"[stress] band {wanted.get('band')} at {end:g} V")
-            moved = stress_settling(found, settled, STRESS_RUN_END)
-            if moved > STRESS_SETTLED_V:
-                raise BenchError(f"a device voltage still moves {1e3 * moved:.1f} mV between the last two half "
-                                 f"nanoseconds of {name}, so that stress point has not settled")
-            vgs, vds = (max(pair) for pair in zip((vgs, vds), stress(found, settled)))
+    t90 = start_time(time, waves, period, rising_edge(time, main["en"]), WINDOW_END)
 
     # PREDICTION
+    band, design_path = window_code(main, window, corner_name)
+    vtune = float(main["vtune"][window].mean())
     predicted = prediction(corner_name, band, vtune, design_path)
-    swing = min(swings)
     simulated = {"f_ghz": frequency / 1e9, "idd_ma": idd, "swing_min_vpk": swing}
     errors = {key: 100 * abs(predicted[key] - value) / value for key, value in simulated.items()}
 
+    figures = [("forward", forward)]
     if phases_settled:
         figures += [("order_margin_deg", margin), ("step_err_deg", step_error)]
-    figures += [("t90_ns", t90 * 1e9), ("swing_min_vpk", swing), ("idd_ma", idd), ("f_ghz", frequency / 1e9), ("vgs_max_v", vgs),
-                ("vds_max_v", vds), ("pred_err_f_pct", errors["f_ghz"]), ("pred_err_idd_pct", errors["idd_ma"]),
+    figures += [("t90_ns", t90 * 1e9), ("swing_min_vpk", swing), ("idd_ma", idd), ("f_ghz", frequency / 1e9),
+                ("pred_err_f_pct", errors["f_ghz"]), ("pred_err_idd_pct", errors["idd_ma"]),
                 ("pred_err_swing_pct", errors["swing_min_vpk"])]
+    return finite(figures)
+
+
+def finite(figures):
     for name, value in figures:
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
@@ -520,59 +332,26 @@ def sine_fit_at(time, wave, frequency, pick):
     return float(numpy.hypot(fitted[1], fitted[2]))
 
 
-def from_rest(columns, rest, name):
-    start = numpy.array([columns[phase][0] for phase in phase_names()])
-    worst = int(numpy.argmax(numpy.abs(start - rest)))
-    if abs(start[worst] - rest[worst]) > REST_V:
-        raise BenchError(f"{name} does not start from rest: ph{worst} starts at {start[worst]:.4f} V, where the main "
-                         f"run's operating point has {rest[worst]:.4f} V")
-
-
-def recovery(path, rest):
-    """1 where the recovery run ends forward. It must have been backward before en fell, or it proves nothing."""
-    columns = table(path, ["en", *phase_names()], RECOVERY_END)
-    from_rest(columns, rest, path.name)
-    time, en = columns["time"], columns["en"]
-    switched_off = falling_edge(time, en, rising_edge(time, en))
-    waves = [columns[name] for name in phase_names()]
-    _, amplitude, phase = sine_fit(time, waves, switched_off)
-    backward = order(phase, [0, *range(PHASES - 1, 0, -1)])[0] and amplitude.min() >= RUNNING_V
-    if not backward:
-        raise BenchError("the recovery run was not in the backward mode before en fell, so it shows no recovery")
-    return forward_at(columns, RECOVERY_END)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ring.py")
-    parser.add_argument("--nets", metavar="NETLIST", help="write the commands that save every device net, and stop")
-    parser.add_argument("--plot", help="the plot that holds the main window (with --nets)")
-    parser.add_argument("--stress-plot", action="append", default=[],
-                        help="the plot of a stress run, or none; once for each run (with --nets)")
-    parser.add_argument("--output", help="the command file to write (with --nets)")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="tt, ss or ff")
     parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"), help="the mismatch sample, empty at a corner")
-    parser.add_argument("--netlist", help="the cells' netlist (default: cells.spice in the run's folder)")
-    parser.add_argument("--vtune-lo", type=float, default=os.environ.get("SIGNOFF_VTUNE_LO"), help="the corner's vtune_lo")
-    parser.add_argument("--vtune-hi", type=float, default=os.environ.get("SIGNOFF_VTUNE_HI"), help="the corner's vtune_hi")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.nets:
-            if not arguments.plot or not arguments.output:
-                raise BenchError("--nets needs --plot and --output")
-            write_save_script(arguments.nets, arguments.plot, arguments.stress_plot, arguments.output)
-            return 0
         if not arguments.dir or not arguments.corner:
             raise BenchError("the run's folder and corner are unknown: set SIGNOFF_DIR and SIGNOFF_CORNER or give --dir and --corner")
-        folder = Path(arguments.dir)
-        tuning = tuple(None if value is None else float(value) for value in (arguments.vtune_lo, arguments.vtune_hi))
-        figures = analyse(folder, arguments.corner, arguments.seed, arguments.netlist or folder / "cells.spice", tuning)
+        figures = analyse(arguments.dir, arguments.corner, arguments.seed)
     except BenchError as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
+    report(figures)
+    return 0
+
+
+def report(figures):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

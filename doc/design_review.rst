@@ -150,3 +150,38 @@ The third review read the plan after the feasibility estimate, by arithmetic onl
      - A 0.5 fF symmetry threshold gives about 3° of step error on a 208 fF tank at a Q_eff of 23.
      - The threshold is C_node·(1°)/Q_eff at the worst corner, computed by valphi.
      - Partly covered here: ``valphi size`` writes the threshold, 0.257 fF at the worst corner's Q_eff. The check is not built yet (``extract:tank_symmetry``).
+
+Cases of the fourth review
+--------------------------
+
+The fourth review read the plan against the measured run time of the schematic ring and the layout that the ring will need. It simulated nothing, and it estimated the wire capacitance of the kick route. Its fix for RV4-1 changed the names of three locked figures and no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - RV4-1
+     - critical
+     - With every row on one ``ring`` deck, a corner run costs several core-minutes even at the best rates measured (main window, eight noise starts, recovery and two stress points), and a ``[[fault]]`` entry reruns the whole deck at every corner. Three half-tail entries then cost over an hour on 2 cores, and once the extracted ring runs slower a corner run nears signoff's 30-minute time-out.
+     - The rows move to three decks: ``ring`` (the 6 ns window, for the corners and the samples), ``start`` (eight starts from rest with thermal noise and the recovery) and ``stress`` (the settled stress points). A fault entry then reruns only the window. Each run has a budget on the extracted ring, the extracted ring's cost a time point is measured before the half-tail entries are added, and a run over a third of the time-out is a fault.
+     - Covered here on the schematic: the ``ring``, ``start`` and ``stress`` benches carry the rows as split, and one run of each took at most 36.5 s, 12.6 s, 80.2 s and 35.0 s of one quiet core (corner window, sample, start, stress) against targets of 72 s, 20 s, 138 s and 48 s, at steps that an accuracy study against 0.05 ps runs chose (``doc/lcvco16.md``, *Run time*). The extracted ring's cost a time point and the half-tail entries come with the ring layout and extraction.
+   * - RV4-2
+     - critical
+     - Stage 4 lies farthest from stage 0 in the floorplan. A long route on one kick output, driven by the buffer's PMOS, adds tens of picoseconds to that kick, far outside the window in which the two kicks favour the forward mode, and the drawn delays already sit 1 ps from the window's edge at ss.
+     - Each buffer with its delay MIM is placed beside its own kick capacitor, both are fed from one branch of ``en`` over equal routes, the kick edge keeps a time constant below 1/ω, and the delay MIM centres the corners in the window geometrically.
+     - Not built yet: the kick's delay and amplitude on the extracted ring at every corner and in the samples, and ``start_mode`` and ``start_mode_mc`` on the extracted ring (ring layout and extraction). ``tests/test_kick.py`` holds the drawn delays (13.2, 18.5 and 9.0 ps) inside the window on the schematic.
+   * - RV4-3
+     - major
+     - The corner budget of the step error assumed that the schematic ring leaves nothing. At ff, with the slow mode damped, the schematic still leaves about 1.1°, so the layout shares of asymmetry, coil coupling and drift together overrun the 2° limit even where both of our own checks pass.
+     - The budget is set per corner from the measured schematic residual. The ff residual is traced first and removed where it can be, and what remains sets the symmetry threshold and the coupling allowance at the worst corner.
+     - Not built yet: the trace of the ff residual comes with the slow-mode issue, the threshold with ``valphi size`` after it, and ``phase_step`` on the extracted ring with the ring layout and extraction.
+   * - RV4-4
+     - major
+     - The slow-mode rule had no feasible point. Inside a fixed 2% plate share of the tank loss at ff, ten times shorter plate resistors cost about ten times that share, and ten times longer ones still moved a step by 0.21° between 6 ns and 20 ns.
+     - valphi trades the plates' share of the tank loss against tail current, and may choose another plate bias where its model shows that this damps the slow modes at less cost. The 0.2° settling rule stands.
+     - Not built yet: the slow-mode model, its sizing rule with its margin table and 40 ns runs at every corner (the slow-mode issue). The ``ring`` bench still prints no ``step_err_deg`` at ff for today's design point (``ring:plate_slow_mode``).

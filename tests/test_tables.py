@@ -412,6 +412,14 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 
 # SWEEPS
 
+# A test that sweeps runs from its own folder, because spicelib writes sweep.exe.log in the working folder and
+# not in the sweep's. Parallel workers would otherwise share one log in the checkout.
+@pytest.fixture
+def own_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+
+
+@pytest.mark.usefixtures("own_folder")
 def test_failing_ngspice_writes_no_table(tmp_path, monkeypatch):
     monkeypatch.setattr(tables.Ngspice, "spice_exe", ["false"])
     table_set = tables.TableSet(tables.Grid(CONFIG), tmp_path / "cache", tmp_path / "runs")
@@ -420,6 +428,7 @@ def test_failing_ngspice_writes_no_table(tmp_path, monkeypatch):
     assert not list((tmp_path / "cache").rglob("*.csv"))
 
 
+@pytest.mark.usefixtures("own_folder")
 def test_ngspice_that_cannot_start_is_a_simulation_error(tmp_path, monkeypatch):
     program = tmp_path / "ngspice"
     program.write_text("#!/bin/sh\n")
@@ -439,6 +448,7 @@ def test_workers_below_one_fail_and_write_nothing(tmp_path, jobs):
     assert not (tmp_path / "cache").exists() and not (tmp_path / "runs").exists()
 
 
+@pytest.mark.usefixtures("own_folder")
 def test_table_that_cannot_be_written_stops_the_build(tmp_path, monkeypatch):
     shutil.copytree(CASES / "tables", tmp_path / "cache")
     table_set = tables.TableSet(tables.Grid(CONFIG), tmp_path / "cache", tmp_path / "runs")
@@ -453,6 +463,7 @@ def test_table_that_cannot_be_written_stops_the_build(tmp_path, monkeypatch):
         table_set.build(jobs=1, progress=False)
 
 
+@pytest.mark.usefixtures("own_folder")
 def test_sweep_resumes_and_rebuilds_only_what_is_missing(tmp_path):
     shutil.copytree(CASES / "tables", tmp_path / "cache")
     grid = tables.Grid(CONFIG)

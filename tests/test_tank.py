@@ -76,12 +76,12 @@ def test_wiring_refuses_a_netlist_without_the_nodes_and_a_garbled_value(tmp_path
 # STAGE TANK AGAINST THE BENCH ON THE EXTRACTED STAGE
 
 @pytest.fixture(scope="module")
-def extracted_bench():
+def extracted_bench(tmp_path_factory):
     targets = ["tables", "build/extracted/lcvco16_stage.spice", "build/benches/lcvco16_stage_tank.spice"]
     result = subprocess.run(["make", "-s", *targets], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = bench.run(ROOT / "build/benches/lcvco16_stage_tank.spice", ROOT / "build/extracted/lcvco16_stage.spice",
-                        ROOT / "build/benches/stage_tank_test")
+                        tmp_path_factory.mktemp("stage_tank"))
     return figures
 
 

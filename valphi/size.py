@@ -865,10 +865,10 @@ delay = {{ v.kick.delay | n }}       # the kick into stage 4 after the one into 
 delay_w = {{ v.kick.delay_w | n }}     # the MIM that delays the buffer to stage 4
 delay_l = {{ v.kick.delay_l | n }}
 
-[band]                 # code of each corner's ring bench
+[band]                 # code of each corner's ring and start benches
 {% for name, code in v.band.items() %}{{ name }} = {{ code }}
 {% endfor %}
-[stress]               # the ring bench's stress point
+[stress]               # the stress bench's worst point
 band = {{ v.stress.band }}
 vtune = {{ v.stress.vtune | n }}
 

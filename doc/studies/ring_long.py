@@ -1,10 +1,10 @@
-"""Long runs of the ring bench's deck without its band step, for the phase settling of doc/lcvco16.md.
+"""Long runs of the ring bench's deck, for the phase settling of doc/lcvco16.md.
 
     .venv/bin/python doc/studies/ring_long.py RUN_FOLDER OUT_FOLDER STOP_NS [--gear] [--vtune V]
 
 RUN_FOLDER is one corner run of `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0`
-(its run.sp and cells.spice). The study keeps that deck's netlist and parameters, moves the band step out of the
-run, runs one transient to STOP_NS at 0.5 ps maximum step, and prints every two nanoseconds the step error, the
+(its run.sp and cells.spice). The study keeps that deck's netlist and parameters, runs one transient to STOP_NS at
+0.5 ps maximum step, and prints every two nanoseconds the step error, the
 smallest step and the spread of the tank swings, each from the bench's own sine fit over ten periods.
 """
 import argparse
@@ -29,8 +29,7 @@ def write_deck(run, folder, stop_ns, gear, vtune):
     head, rest = deck.split("\n.control\n", 1)
     tail = rest.split("\n.endc\n", 1)[1]
     names = " ".join(f"v({name})" for name in ["en", *ring.phase_names()])
-    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=9", "option interp",
-               "alterparam t_step=1u"]
+    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=9", "option interp"]
     if vtune is not None:
         control.append(f"alterparam vtune_set={vtune}")
     control.append("reset")

@@ -1,0 +1,137 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from ring import (PHASES, RUNNING_V, BenchError, finite, forward_at, order, phase_names, report, rising_edge, sine_fit,
+                  table, window_code)
+
+STARTS = 8
+START_END = 1.5e-9
+RECOVERY_END = 6.1e-9
+REST_V = 1e-3                # a run from rest starts its outputs this close to the operating point
+DRAWN_V = 10e-6              # least departure from rest that shows a thermal draw before en rises
+SAME_V = 1e-6                # two starts closer than this before en rises drew the same state
+EDGE_GUARD = 10e-12          # the drawn state is read this long before the middle of the en edge
+
+COLUMNS = ["en", "vtune", "band0", "band1", "band2", *phase_names()]
+
+
+# FILES
+
+def rest_state(path):
+    """The tank nodes at the operating point, from the one line of values that the deck writes after op."""
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing from {path.parent}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise BenchError(f"{path.name} is truncated")
+    names = [word.lower() for word in lines[0].split()]
+    values = lines[1].split()
+    if len(values) != len(names):
+        raise BenchError(f"{path.name} is truncated")
+    found = dict(zip(names, values))
+    try:
+        rest = numpy.array([float(found[f"v({name})"]) for name in phase_names()])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path.name} does not hold the operating point of ph0 to ph15") from None
+    if not numpy.isfinite(rest).all():
+        raise BenchError(f"{path.name} holds values that are not finite")
+    return rest
+
+
+# STARTS
+
+def from_rest(columns, rest, name):
+    start = numpy.array([columns[phase][0] for phase in phase_names()])
+    worst = int(numpy.argmax(numpy.abs(start - rest)))
+    if abs(start[worst] - rest[worst]) > REST_V:
+        raise BenchError(f"{name} does not start from rest: ph{worst} starts at {start[worst]:.4f} V, where the "
+                         f"operating point has {rest[worst]:.4f} V")
+
+
+def drawn_state(columns, rest, name):
+    """The tank nodes just before en rises, less the rest state. A start without its thermal draw proves nothing."""
+    time = columns["time"]
+    edge = rising_edge(time, columns["en"])
+    before = numpy.nonzero(time < edge - EDGE_GUARD)[0]
+    if not before.size:
+        raise BenchError(f"{name} has no time point before en rises")
+    state = numpy.array([columns[phase][before[-1]] for phase in phase_names()]) - rest
+    if numpy.abs(state).max() < DRAWN_V:
+        raise BenchError(f"{name} holds its tank nodes within {DRAWN_V * 1e6:g} uV of rest before en rises, "
+                         "so it took no thermal draw")
+    return state
+
+
+def starts(folder, rest, corner_name):
+    figures, states = [], []
+    for index in range(1, STARTS + 1):
+        name = f"start{index}.txt"
+        columns = table(folder / name, COLUMNS, START_END)
+        from_rest(columns, rest, name)
+        window_code(columns, columns["time"] >= START_END / 2, corner_name)
+        state = drawn_state(columns, rest, name)
+        for other, earlier in enumerate(states, 1):
+            if numpy.abs(state - earlier).max() < SAME_V:
+                raise BenchError(f"{name} drew the same thermal state as start{other}.txt, so the starts are not independent")
+        states.append(state)
+        figures.append(("forward", forward_at(columns, START_END)))
+    return figures
+
+
+# RECOVERY
+
+def falling_edge(time, wave, after):
+    high = wave.max()
+    below = numpy.nonzero((time > after) & (wave < high / 2))[0]
+    if not below.size:
+        raise BenchError("en has no falling edge")
+    return time[below[0]]
+
+
+def recovery(path, rest):
+    """1 where the recovery run ends forward. It must have been backward before en fell, or it proves nothing."""
+    columns = table(path, ["en", *phase_names()], RECOVERY_END)
+    from_rest(columns, rest, path.name)
+    time, en = columns["time"], columns["en"]
+    switched_off = falling_edge(time, en, rising_edge(time, en))
+    waves = [columns[name] for name in phase_names()]
+    _, amplitude, phase = sine_fit(time, waves, switched_off)
+    backward = order(phase, [0, *range(PHASES - 1, 0, -1)])[0] and amplitude.min() >= RUNNING_V
+    if not backward:
+        raise BenchError("the recovery run was not in the backward mode before en fell, so it shows no recovery")
+    return forward_at(columns, RECOVERY_END)
+
+
+def analyse(folder, corner_name, seed):
+    if seed:
+        raise BenchError(f"the start bench runs at the corners only, but signoff ran sample {seed}")
+    folder = Path(folder)
+    rest = rest_state(folder / "start_op.txt")
+    figures = starts(folder, rest, corner_name)
+    figures.append(("forward", recovery(folder / "start_recovery.txt", rest)))
+    return finite(figures)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="start.py")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="tt, ss or ff")
+    parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"), help="the mismatch sample, empty at a corner")
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.dir or not arguments.corner:
+            raise BenchError("the run's folder and corner are unknown: set SIGNOFF_DIR and SIGNOFF_CORNER or give --dir and --corner")
+        figures = analyse(arguments.dir, arguments.corner, arguments.seed)
+    except BenchError as error:
+        print(f"start: {error}", file=sys.stderr)
+        return 1
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

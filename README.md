@@ -2,7 +2,7 @@
 
 valphi sizes the LO-path phase-shifting blocks of a 24 GHz phased-array receiver on IHP SG13G2. It sweeps gm/ID, fT and intrinsic-gain tables of `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice 45 and sizes real blocks that are drawn, extracted and signed off here. The first block is `lcvco16`, an eight-stage differential LC ring VCO near 19.2 GHz whose sixteen tank nodes give the sixteen LO phases.
 
-So far the repository holds valphi's device tables (`doc/tables.md`), the lumped model of the kit's tank inductor (`doc/inductor_model.md`), valphi's tank model, valphi's ring model (`doc/ring_model.md`), valphi's sizing of the ring (`doc/size.md`), the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, `doc/lcvco16_stage.md`) drawn from the sized design point, with our own extraction of it (`doc/extraction.md`), and the schematic of the ring `lcvco16` with its `ring` bench (`doc/lcvco16.md`). The ring's layout, its tune and noise benches and the hand-over views follow.
+So far the repository holds valphi's device tables (`doc/tables.md`), the lumped model of the kit's tank inductor (`doc/inductor_model.md`), valphi's tank model, valphi's ring model (`doc/ring_model.md`), valphi's sizing of the ring (`doc/size.md`), the ring's stage cell `lcvco16_stage` (one stage with its tank, bank, varactors and guard ring, `doc/lcvco16_stage.md`) drawn from the sized design point, with our own extraction of it (`doc/extraction.md`), and the schematic of the ring `lcvco16` with its `ring`, `start` and `stress` benches (`doc/lcvco16.md`). The ring's layout, its tune and noise benches and the hand-over views follow.
 
 ## Set-up
 
@@ -33,8 +33,10 @@ Single views have targets of their own:
 | `make bench-stage` | the stage's tank at tt, band 3, mid tuning |
 | `make bench-tables` | the table build from nothing, with its time |
 | `make study-inductor` | the inductor LVS study (about 6 minutes) |
-| `make test-ring` | valphi's ring tests alone (about a minute) |
-| `signoff sim signoff/lcvco16.toml ring --schematic --corner tt` | one corner of the ring bench on the schematic (10 to 15 minutes on one core) |
+| `make test-ring` | valphi's ring tests alone (about half a minute on 2 cores) |
+| `signoff sim signoff/lcvco16.toml ring --schematic --corner tt` | one corner of the `ring` bench on the schematic (under a minute on one core) |
+| `signoff sim signoff/lcvco16.toml start --schematic --corner tt` | the eight starts from rest and the recovery run at one corner |
+| `signoff sim signoff/lcvco16.toml stress --schematic --corner tt` | the two stress points at one corner |
 
 ## Tools
 

@@ -99,42 +99,68 @@ The test holds the drawn delay inside the window and within 35% of valphi's figu
 
 A stop of the ring with the extracted stage put in by hand, at tt with the design point before the replica switch and before the tails were resized for the mirror, had `en` high from 0.1 ns to 2.1 ns and 5 ns in all. The tanks decayed with a time constant of 180 ps and reached 0.2 mV 1.54 ns after `en` fell. `nbias` dropped to 0.389 V as `en` fell and was back within 1% of 0.455 V 1.5 ns later. The same run started forward at 19.57 GHz, against 21.48 GHz for the ring as drawn, which carries none of the 25 fF a side of tank-node wiring.
 
-## Ring bench
+## Benches
 
-The ring bench runs the whole ring from its testbench `xschem/lcvco16_ring_tb.sch`, which `make benches` netlists to `build/benches/lcvco16_ring_tb.spice`. Its post script `benches/ring.py` turns the waveforms that the deck writes into the figures of the specification. It is the `ring` bench of `signoff/lcvco16.toml`.
+Three benches run the whole ring, each from its own testbench, and each is a `[[bench]]` of `signoff/lcvco16.toml`. `make benches` netlists the testbenches to `build/benches/`, and each bench's post script turns what its deck writes into figures of the specification.
 
-The testbench feeds `vdd` from the corner's supply and drives 100 µA from `vdd` into `ibias`, so the supply current includes the bias branch. `en` rises at 0.1 ns in 10 ps, `vtune` sits at the middle of `vtune_lo` and `vtune_hi`, and each phase output carries `cload`. No corner name reaches a deck, so the deck picks the corner's band code from the design point's `[band]` table by the coil's sheet resistance (`rsh_tm2` above 12.75 mΩ/sq is ss, below 9.25 mΩ/sq is ff, tt between). The post script checks the code that ran against `[band]` for the corner that signoff names, so a new corner cannot pass with a wrong code.
+| Bench | Testbench | Post script | Runs at | Rows |
+|---|---|---|---|---|
+| `ring` | `xschem/lcvco16_ring_tb.sch` | `benches/ring.py` | the corners and the 40 mismatch samples | `phase_step`, `phase_step_mc`, `start_mode_mc`, `start_time`, `start_time_mc`, `swing`, `core_current`, the three accuracy rows |
+| `start` | `xschem/lcvco16_start_tb.sch` | `benches/start.py` | the corners | `start_mode` |
+| `stress` | `xschem/lcvco16_stress_tb.sch` | `benches/stress.py` | the corners | `stress_vgs`, `stress_vds` |
 
-Each tank node carries a current source of held Gaussian samples (`trrandom`) for the tank's own thermal noise, with a 1 ps hold and σ = √(2kT·G/Δt) for G = 2/900 Ω a side and T = 300 K, which is 4.29 µA. The hold leaves the spectrum flat within 0.2% at 19.2 GHz. The temperature is fixed because `.param` cannot read the simulation's temperature, and at 85 °C the tank's own noise current is 9% above the sources'. The sources run in a corner's main window, its noise starts and its recovery run. A sample's main window and the stress points run with them off (`noise_on` = 0) and with the backward pulses moved past the run's end. The sources' steps and the pulses' edges are breakpoints, and they cost a third of a run's time points (see *Run time*). A sample's start is set by its mismatch and the kick, and the eight noise starts at each corner are the bench's test of noise.
+Every testbench feeds `vdd` from the corner's supply and drives 100 µA from `vdd` into `ibias`, so the supply current includes the bias branch. `en` rises at 0.1 ns in 10 ps, and each phase output carries `cload`. No corner name reaches a deck, so the `ring` and `start` decks pick the corner's band code from the design point's `[band]` table by the coil's sheet resistance (`rsh_tm2` above 12.75 mΩ/sq is ss, below 9.25 mΩ/sq is ff, tt between), with `vtune` at the middle of `vtune_lo` and `vtune_hi`. Their post scripts check the code that ran against `[band]` for the corner that signoff names, so a new corner cannot pass with a wrong code. Every run starts from rest with the kick, writes the points that ngspice computed (no output grid), and steps at most the step that the accuracy study under *Run time* chose.
 
-A pair of identical NMOS diodes at `vdd`/2 carries exactly equal currents at a corner and unequal ones in a mismatch sample, so the deck tells the two apart after an operating point. Every run writes its outputs on a 1 ps grid. A corner's main window steps at most 0.5 ps. A sample's window and the stress, start and recovery runs step at most 1 ps, which keeps the whole `signoff run` inside the CI budget (see *Run time*).
+### ring
 
-| Run | At a corner | In a sample | Written to |
-|---|---|---|---|
-| operating point of the matched pair | yes | yes | `ring_op.txt` |
-| main window, then band and `vtune` step to `[stress]` at 6 ns | 8 ns | 6 ns at 1 ps, no noise | `ring_main.txt` (`en`, `vtune`, `band0` to `band2`, `ph0` to `ph15`, supply current), `ring_nets.txt` (every device net) |
-| stress points from rest, `[stress] band` at `vtune_lo`, then at `vtune_hi`, no noise | 4 ns each | no | `ring_stress1_nets.txt`, `ring_stress2_nets.txt` |
-| eight noise starts from rest | 1.5 ns each | no | `ring_start1.txt` to `ring_start8.txt` |
-| recovery from the backward mode | 6.1 ns | no | `ring_recovery.txt` |
-
-- signoff refuses a deck that holds `setseed`, because a row's samples draw the mismatch. Each noise start therefore begins with `reset`, which restores the operating point from rest and reseeds the random stream, and then draws and discards *k* × 200000 numbers for start *k*, more than one start uses. Without the `reset` a new transient took its operating point from the end of the last one, so the post script fails a start whose outputs do not begin within 1 mV of the main run's operating point.
-- The recovery run drives 2 mA pulses into the sixteen outputs in the backward order at 19.2 GHz for 20 periods from 0.3 ns, with `en` already high. The post script requires the backward mode over the ten periods before `en` falls at 2.1 ns. `en` then stays low for the 2 ns of the start-up rule above, rises at 4.1 ns, and the ring must end forward at 6.1 ns.
-- After the band step of the main run, the switch gate of a bit that turns off pulls both of its plates below ground, and the plates recover through their `rhigh` resistors for tens of nanoseconds. The two stress points are therefore run from rest, and the step stays in the main run for its own transient.
-- ngspice cannot pick vectors by pattern, and an extracted cell names its inner nets after their place. At the end of the deck, `benches/ring.py --nets` lists every drain, gate and source net of every MOS device under `x1` from the netlist that the run used (`cells.spice`) and writes the `wrdata` commands that the deck then sources. A cell inside the ring that is neither a MOS device, a known passive nor a subcircuit of the netlist fails the run, so no device is missed.
+One transient of 6 ns from rest, after an operating point. A pair of identical NMOS diodes at `vdd`/2 carries exactly equal currents at a corner and unequal ones in a mismatch sample, so the deck tells the two apart after the operating point and steps at most 1 ps at a corner and 2.5 ps in a sample. The window carries no noise source: a sample's start is set by its mismatch and the kick, and the `start` bench holds the noise starts.
 
 | Figure | Definition |
 |---|---|
-| `forward` | 1 where the lags of `ph0` to `ph15` behind `ph0` rise in pin order from 0 to below 360° and every output swings 50 mV or more. Printed for the main window, each noise start and the recovery run |
+| `forward` | 1 where the lags of `ph0` to `ph15` behind `ph0` rise in pin order from 0 to below 360° and every output swings 50 mV or more |
 | `order_margin_deg` | smallest of the sixteen steps in pin order, the step from `ph15` back to `ph0` + 360° included |
 | `step_err_deg` | largest deviation of those steps from 22.5° |
 | `t90_ns` | from the 50% point of `en` until every output's envelope (half its peak-to-peak over one period) stays above 90% of its mean over 5 ns to 6 ns |
 | `swing_min_vpk` | smallest fitted amplitude of `ph`*k* − `ph`*k*+8 |
 | `idd_ma` | mean supply current over the fit's periods |
 | `f_ghz` | fitted frequency |
-| `vgs_max_v`, `vds_max_v` | largest gate voltage against either end of the channel, and largest drain-source voltage, over every MOS device of the ring, over the main run and both stress points |
 | `pred_err_f_pct`, `pred_err_idd_pct`, `pred_err_swing_pct` | 100 · \|predicted − simulated\| / simulated, with `valphi.predict.predict` at the corner, band code and `vtune` of the window |
 
-Phases, frequency, swing and current come from a least-squares fit of one frequency to all sixteen outputs over the last ten periods before 6 ns. The gate is taken against both ends of the channel because netlists order drain and source as they please, and each extreme is refined by a parabola through the samples next to it. The post script fails the run, with a one-line reason and no figures, for a missing, empty or truncated file, a file that ends before its run's stop time, a value that is not finite, an envelope that moves more than 2% over the last nanosecond of the window, a recovery run that was not backward before `en` fell, a start away from rest, a stress point whose device voltages still move more than 5 mV between its last two half nanoseconds or that ran at another band code or tuning voltage, a window at another band code than the design point's, a matched pair that disagrees with signoff's seed, and a missing or failing `valphi.predict`. Where a step moves more than 0.5° between the fit that ends at 5 ns and the one that ends at 6 ns, the phases have not settled. The script then prints neither `step_err_deg` nor `order_margin_deg` and says why in its log, and signoff fails `phase_step` for the missing figure. The other figures stand, because the order, the envelope, the swing, the current and the device voltages do not rest on settled steps.
+Phases, frequency, swing and current come from a least-squares fit of one frequency to all sixteen outputs over the last ten periods before 6 ns. Where a step moves more than 0.5° between the fit that ends at 5 ns and the one that ends at 6 ns, the phases have not settled. The script then prints neither `step_err_deg` nor `order_margin_deg` and says why in its log, and signoff fails `phase_step` for the missing figure. The other figures stand, because the order, the envelope, the swing and the current do not rest on settled steps.
+
+### start
+
+At each corner, eight starts from rest with independent thermal states, then one recovery from the backward mode, each at a 2.5 ps step. `forward` is printed for each of the nine runs, with the definition above over the last ten periods of the run.
+
+| Run | Length | Written to |
+|---|---|---|
+| operating point (the rest state) | | `start_op.txt` |
+| start *k* from rest, *k* = 1 to 8 | 1.5 ns | `start1.txt` to `start8.txt` |
+| recovery from the backward mode | 6.1 ns | `start_recovery.txt` |
+
+- The thermal noise is a random thermal state of the tanks at the enable edge, not seeded noise sources. Each tank node takes two triangular charge impulses 13 ps apart (a quarter period) that end 23 ps before `en` rises, with charges of σ = √(kT·C) at 300 K and C = 166 fF, the capacitance of a tank side behind valphi's thermal amplitude at tt (158 µV). Every tank then holds a random state of kT on average, the state of a tank that has rested with `en` low. The 256 normal draws of the eight starts are taken from one fixed seed (`rndseed` = 11) before the first `reset`, which would reseed the stream.
+- The state costs 6 breakpoints a start. Seeded sources held each 1 ps cost a breakpoint every picosecond and about twice the time points of a run without them (see *Run time*), and the state at the edge decides the start in the same way: after the edge every mode grows from what the tanks hold, and noise injected later is amplified less. The old deck's noise starts (sources held 1 ps for the whole start) were forward at every corner, as these are.
+- Each start begins with `reset`, which restores the operating point from rest. The post script fails a start whose outputs do not begin within 1 mV of that operating point, a start whose tank nodes lie within 10 µV of rest 10 ps before `en` rises (no draw taken), and two starts whose states before the edge lie within 1 µV of each other.
+- The recovery run drives 2 mA pulses into the sixteen outputs in the backward order at 19.2 GHz for 20 periods from 0.3 ns, with `en` already high. The post script requires the backward mode over the ten periods before `en` falls at 2.1 ns. `en` then stays low for the 2 ns of the start-up rule above, rises at 4.1 ns, and the ring must end forward at 6.1 ns. In the eight starts the pulses sit after the run's end, because their edges cut the time step even at zero current.
+
+### stress
+
+At each corner, two runs of 4 ns from rest at a 1.5 ps step at the band code that `valphi size` names as worst for device stress (`[stress] band`), the first at `vtune_lo` and the second at `vtune_hi`. After a band step the off plates take tens of nanoseconds to return to their level, so each point starts from rest at its own setting.
+
+| Figure | Definition |
+|---|---|
+| `vgs_max_v` | largest gate voltage against either end of the channel, over every MOS device of the ring and both runs |
+| `vds_max_v` | largest drain-source voltage, over every MOS device of the ring and both runs |
+
+ngspice cannot pick vectors by pattern, and an extracted cell names its inner nets after their place. At the end of the deck, `benches/stress.py --nets` lists every drain, gate and source net of every MOS device under `x1` from the netlist that the run used (`cells.spice`) and writes the `wrdata` commands that the deck then sources (`stress1_nets.txt`, `stress2_nets.txt`). A cell inside the ring that is neither a MOS device, a known passive nor a subcircuit of the netlist fails the run, so no device is missed. The gate is taken against both ends of the channel because netlists order drain and source as they please, and each extreme is refined by a parabola through the samples next to it.
+
+### Failures
+
+Each post script fails the run, with a one-line reason and no figures, for a missing, empty or truncated file, a file that ends before its run's stop time, a line that does not parse and a value that is not finite. Besides:
+
+- `ring` fails an envelope that moves more than 2% over the last nanosecond of the window, a window at another band code than the design point's, a matched pair that disagrees with signoff's seed, and a missing or failing `valphi.predict`.
+- `start` fails a start away from rest, a start without its draw, two starts with the same draw, a recovery run that was not backward before `en` fell, a run at another band code, and a mismatch sample.
+- `stress` fails a run whose device voltages still move more than 5 mV between its last two half nanoseconds, a run at another band code or more than 1 mV from its end of the tuning range, unknown `vtune_lo` or `vtune_hi`, and a mismatch sample.
 
 ## Results on the schematic
 
@@ -183,28 +209,30 @@ valphi predicts the frequency 2% to 4% high and the current 2% low at every corn
 
 ## Comparisons
 
-**Sine fit against crossings.** `doc/studies/ring_measures.py build/signoff/ring_tt/spec/ring/tt` reruns the tt corner run's deck to 3 ns at a 0.05 ps step and output grid, and reads each output's lag behind `ph0` from its upward crossings of its own mean over the last ten periods. Run on 2026-12-20 on the tt run above:
+The comparisons below read the tt run of `signoff sim signoff/lcvco16.toml ring --schematic --samples 4` on 2026-12-20 (copied to `build/studies/steps_source`), whose figures were 20.345 GHz, `step_err_deg` 0.332, `t90_ns` 0.535, `swing_min_vpk` 0.9327 V and `idd_ma` 16.479, and the stress points of the same day's accuracy study at the bench's 1.5 ps step (`build/studies/steps/stress/C/1.5p`).
+
+**Sine fit against crossings.** `doc/studies/ring_measures.py build/studies/steps_source/lcvco16.sim.ring/spec/ring/tt` reruns that run's deck to 3 ns at a 0.05 ps step and output grid, and reads each output's lag behind `ph0` from its upward crossings of its own mean over the last ten periods:
 
 | Reading at 3 ns | Frequency | Step error by the fit | Step error by crossings |
 |---|---|---|---|
-| 0.05 ps run | 20.3588 GHz | 0.543° | 0.734° |
-| bench's main window (0.5 ps step, 1 ps grid) | 20.3551 GHz | 0.535° | 0.728° |
+| 0.05 ps run | 20.3588 GHz | 0.586° | 0.775° |
+| bench's window (1 ps step) | 20.3437 GHz | 0.555° | 0.735° |
 
-The fit and the crossings differ by 0.321° at most on one output, at the 0.05 ps step. The crossings see the second harmonic, which the fit of one frequency leaves out, so the bench keeps the fit. The bench's step moves a fitted lag by 0.077° at most and a crossing by 0.124° at most. At 3 ns the phases are still settling (0.316° at 6 ns).
+The fit and the crossings differ by 0.330° at most on one output, at the 0.05 ps step. The crossings see the second harmonic, which the fit of one frequency leaves out, so the bench keeps the fit. The bench's step moves a fitted lag by 0.068° at most and a crossing by 0.109° at most. At 3 ns the phases are still settling (0.332° at 6 ns).
 
-**`t90_ns` by hand.** The same study prints the extrema of the slowest output. In the tt run that is `ph5`, whose peaks over 5 ns to 6 ns lie between 1.6034 V and 1.6047 V and whose troughs lie between 0.6242 V and 0.6261 V. Its final half swing is (1.604 − 0.625)/2 = 0.4895 V, and 90% of it is 0.4406 V. Half the peak-to-peak of consecutive extrema is 0.4368 V for the trough at 617 ps and the peak at 646 ps (centred at 631 ps) and 0.4722 V for that peak and the trough at 666 ps (centred at 656 ps). A straight line between them reaches 0.4406 V at 634 ps, which is 0.529 ns after the 50% point of `en` at 0.105 ns. The script gave 0.534 ns.
+**`t90_ns` by hand.** The same study prints the extrema of the slowest output, `ph5`, whose peaks over 5 ns to 6 ns lie between 1.6015 V and 1.6029 V and whose troughs lie between 0.6238 V and 0.6261 V. Its final half swing is (1.6022 − 0.6250)/2 = 0.4886 V, and 90% of it is 0.4398 V. Half the peak-to-peak of consecutive extrema is 0.4326 V for the trough at 618 ps and the peak at 646 ps (centred at 632 ps) and 0.4692 V for that peak and the trough at 666 ps (centred at 656 ps). A straight line between them reaches 0.4398 V at 637 ps, which is 0.532 ns after the 50% point of `en` at 0.105 ns. The script gave 0.535 ns.
 
-**`swing_min_vpk` by hand.** The smallest tank is `ph4` − `ph12`. Its peaks over the last four periods of the window lie between 0.9252 V and 0.9266 V, and its troughs between −0.9277 V and −0.9273 V, so 0.927 V by hand. The fit gave 0.9315 V. The fit is the fundamental, which lies 0.5% above the peak of the wave with its harmonics.
+**`swing_min_vpk` by hand.** The smallest tank is `ph4` − `ph12`. Its peaks over the last four periods of the window lie between 0.9267 V and 0.9278 V, and its troughs between −0.9293 V and −0.9289 V, so 0.928 V by hand. The fit gave 0.9327 V. The fit is the fundamental, which lies 0.5% above the peak of the wave with its harmonics.
 
-**`vgs_max_v` by hand.** The worst device at tt is a varactor at the stress point at `vtune_lo` (0.2 V), whose gate is a tank node and whose channel ends are both `vtune`. The highest tank node sample in `ring_stress1_nets.txt` of the tt run is 1.6358 V, and 1.6358 V − 0.2 V = 1.4358 V against the figure's 1.4363 V, which the script takes from a parabola through the samples around the peak. At ff the same reading gives 1.7022 V − 0.2 V = 1.5022 V against 1.5024 V.
+**`vgs_max_v` by hand.** The worst device at tt and ff is a varactor at the stress point at `vtune_lo` (0.2 V), whose gate is a tank node and whose channel ends are both `vtune`. The highest tank node sample in `stress1_nets.txt` is 1.6321 V at tt and 1.6973 V at ff, so 1.4321 V and 1.4973 V by hand, against the figures' 1.4337 V and 1.4973 V, which the script takes from a parabola through the samples around the peak. At `vtune_hi` the worst device at tt is the NMOS of the kick buffer that drives `kick0` (1.408 V from drain to source), and at ff an off bank switch (1.438 V from gate to drain).
 
-**`idd_ma` against the operating point.** The operating point with `en` high gives 16.10 mA (see *Figures*), and the window's mean is 16.51 mA at tt. The 2.5% between them is the tails' rise while the ring oscillates, which is also in the swing error above.
+**`idd_ma` against the operating point.** The operating point with `en` high gives 16.10 mA (see *Figures*), and the window's mean is 16.48 mA at tt. The 2.4% between them is the tails' rise while the ring oscillates, which is also in the swing error above.
 
-**`pred_err_*` by hand.** At tt, |20.876 − 20.357| / 20.357 = 2.55%, |16.12 − 16.51| / 16.51 = 2.36% and |0.8654 − 0.9315| / 0.9315 = 7.10%, as the bench printed.
+**`pred_err_*` by hand.** At tt, |20.876 − 20.345| / 20.345 = 2.61%, |16.12 − 16.479| / 16.479 = 2.18% and |0.8654 − 0.9327| / 0.9327 = 7.22%, as the bench printed (2.609, 2.180 and 7.221).
 
 ## Phase settling at ff
 
-The ff corner run fails the bench's phase settling test, while tt and ss pass it. `doc/studies/ring_long.py` reruns a corner run's deck without its band step for a longer time, and prints the sine fit every 2 ns:
+The ff corner run fails the bench's phase settling test, while tt and ss pass it. `doc/studies/ring_long.py` reruns a corner run's deck for a longer time, and prints the sine fit every 2 ns. The runs below were made on 2026-12-20 from the former all-in-one deck, whose window carried the noise sources, with its band step moved out of the run:
 
     .venv/bin/python doc/studies/ring_long.py build/signoff/ring_ff/spec/ring/ff build/studies/ff40 40
 
@@ -227,39 +255,48 @@ The figure is the step error from a fit over ten periods ending at the time give
 
 ## Run time
 
-**Where a run's time goes.** One mismatch sample's deck (`tt_sample_1` of an earlier `signoff run`, the 6 ns main window alone), run in several forms four at a time on separate cores of this machine, each on one thread:
+The rows are split over three decks so that no run carries more than its rows need, and so that a `[[fault]]` entry with `fails = "spec:ROW"`, which reruns its row's bench at every corner, reruns only the 6 ns window of `ring` for rows 2 to 5. Thermal noise is in the `start` runs only, and there as a state at the enable edge (see *start*).
 
-| Form of the 6 ns window | Time points | Time |
-|---|---|---|
-| noise sources and backward pulses as in the corner's window, 0.5 ps maximum step | 18363 | 120 s |
-| the same, `reltol` = 2e-3 and `trtol` = 14 | 18363 | 117 s |
-| the same at a 1 ps maximum step | 13264 | 95 s |
-| the same, 4 ns | 14363 | 96 s |
-| pulses, no noise sources | 16403 | 112 s |
-| noise sources, no pulses | 30004 | 167 s |
-| noise held 4 ps in place of 1 ps, pulses | 20763 | 144 s |
-| neither, 0.5 ps maximum step | 12013 | 83 s |
+**Where a run's time goes.** `rusage all` after one sample's 6 ns window at a 1 ps step (tt, sample 1, quiet core) gave 34.2 s of analysis, of which 28.5 s was the loading of the devices, 2.3 s the factoring and 0.75 s the solving of the matrix, for 6014 time points and 22544 Newton iterations (3.75 a point). The run was bound by its maximum step, with no rejected point, so the tolerances move nothing and the time follows the number of points. KLU in place of Sparse 1.3 gave the same time. Each breakpoint of a source (a noise sample held 1 ps, a pulse edge) adds about one time point, which is why the former corner windows with noise sources cost about twice a plain one.
 
-The step is set by the maximum step and by the breakpoints at the noise sources' 1 ps steps and the pulses' edges, not by the truncation error: the tolerances move nothing. A longer hold costs more points, not fewer. The same sample with and without the sources gave `step_err_deg` 0.350 and 0.320, `t90_ns` 0.510 and 0.524, and the same frequency, swing and current within 0.1%. One sample's window alone took 84 s on a quiet machine and 120 s with three others running.
+**Accuracy of the steps.** `doc/studies/bench_steps.py` reran every run of `signoff sim` for the three benches (`ring` at the three corners and four tt samples, `start` and `stress` at the three corners) at several maximum steps, six runs at a time on one thread each, and read each run with the bench's own post script:
 
-The sample's whole deck as the bench now runs it (no noise sources or pulses, operating point and device nets included) took 49.6 s at a 1 ps maximum step and 86.4 s at 0.5 ps, each on one core with two other runs on the machine. The post script gave:
+    signoff sim signoff/lcvco16.toml ring --schematic --samples 4
+    signoff sim signoff/lcvco16.toml start --schematic --samples 0
+    signoff sim signoff/lcvco16.toml stress --schematic --samples 0
+    .venv/bin/python doc/studies/bench_steps.py accuracy build/studies/steps_source build/studies/steps --jobs 6
 
-| Figure | 0.5 ps | 1 ps |
-|---|---|---|
-| `step_err_deg` | 0.320 | 0.302 |
-| `order_margin_deg` | 22.200 | 22.198 |
-| `t90_ns` | 0.524 | 0.528 |
-| `swing_min_vpk` | 0.9464 V | 0.9454 V |
-| `f_ghz` | 20.3399 | 20.3283 |
-| `vgs_max_v` | 1.409 V | 1.407 V |
+(`build/studies/steps_source` is a copy of `build/signoff` after the three `signoff sim` runs.) The references are 0.05 ps for the ring's phases and frequency, and for every other figure the step that the benches used before the split (0.5 ps in a corner's window, 1 ps in a sample's window, in the starts and in the stress points). We stated these tolerances before the runs. A phase figure may move by 5% of its row's limit, which is 0.1° at a corner and 0.2° in a sample. The frequency may move 0.1%, swing and current 0.5%, `t90_ns` 5%, the stress figures 10 mV, and `forward` not at all.
 
-The 1 ps step moves the step error by 0.02° against the 4° of `phase_step_mc`, and the frequency by 0.06%, so a sample's window runs at 1 ps. The corners' windows, which the 2° of `phase_step` holds, stay at 0.5 ps.
+| Figure | Tolerance | `ring` corners, 1 ps | `ring` samples, 2.5 ps | `start`, 2.5 ps | `stress`, 1.5 ps |
+|---|---|---|---|---|---|
+| `step_err_deg` | 0.1° (corner), 0.2° (sample) | 0.027° (ss) | 0.044° (sample 4) | | |
+| `order_margin_deg` | as above | 0.027° (ss) | 0.075° (sample 1) | | |
+| `f_ghz` | 0.1% | 0.091% (ss) | 0.53% (sample 4), no sample row | | |
+| `swing_min_vpk` | 0.5% | 0.13% (ss) | 1.15% (sample 3), no sample row | | |
+| `idd_ma` | 0.5% | 0.31% (ff) | 0.031% (sample 2) | | |
+| `t90_ns` | 5% | 0.32% (ff) | 3.5% (sample 2) | | |
+| `forward` | equal | equal in 3 of 3 | equal in 4 of 4 | equal in 27 of 27 | |
+| `vgs_max_v` | 10 mV | | | | 6.1 mV (ff) |
+| `vds_max_v` | 10 mV | | | | 1.2 mV (ss) |
 
-**One run of the bench.** A corner run (8 ns window, two 4 ns stress points, eight 1.5 ns starts, the 6.1 ns recovery) took 15.9 minutes at tt and at ss, side by side on two cores while signoff's DRC ran beside them, in the whole run below. The first corner runs of the day, with 2 ns starts and all three corners side by side with four other runs, took 857 s to 900 s. A sample's run takes 86.4 s at a 0.5 ps step and 49.6 s at 1 ps (above).
+Each entry is the largest change over the runs, with the run where it occurred. At ff the 0.05 ps reference gave no phase figures (the slow mode of *Phase settling at ff*), so the frequency there was read from its fit without the post script's tests, and the 1 ps run lay 0.052% from it.
 
-**The whole run.** `taskset -c 0,1 signoff run signoff/lcvco16.toml` on 2026-12-20, with nothing else running on the machine and the samples' windows still at 0.5 ps, took 3008 s (50.1 minutes). signoff ran the stage's DRC, LVS and extraction (926 s, 915 s and 901 s) beside the simulations on the same two cores, the `spec` check took 2851 s (three corner runs and 40 samples of about 90 s each), and the two faults 156 s. The samples' windows then moved to 1 ps. `.ci/run` of that commit, on a clean clone with an empty HOME under `taskset -c 0,1` on 2026-12-20, took 3058 s (51.0 minutes) in all. Its `signoff run` took about 46.3 minutes: the `spec` check 2485 s, the stage's DRC, LVS and extraction 901 s, 896 s and 878 s beside it on the same two cores, and the faults 164 s. The views, the sizing check and the tests took the first 6.7 minutes.
+- A sample's window at 2.5 ps moves its frequency by 0.53% and its swing by up to 1.15%, past the corners' tolerances. We take the step all the same, because no row judges a sample's frequency, swing or current (`phase_step_mc`, `start_mode_mc` and `start_time_mc` read `step_err_deg`, `forward` and `t90_ns`, which stay inside). The step lowers the frequency by about 0.6 times the (ωh)²/12 that the trapezoidal rule takes from an ideal LC tank (0.85% at 2.5 ps and 0.14% at 1 ps, against 0.53% and 0.075% measured), and raises the swing.
+- The `start` runs drew the same thermal states at both steps, so their `forward` figures compare one by one. All 27 were 1 at both steps.
+- A 2 ps step in the stress points was tried and not taken: it moved `vgs_max_v` at ff by 13.1 mV.
+- At ff the window's envelope moves 2.07% over its last nanosecond at 0.05 ps, 1.99% at 0.5 ps and 1.89% at 1 ps, against the post script's 2%. The slow mode shows in the amplitude too, so `t90_ns` at ff is given at the bench's step and would not be at 0.05 ps. The phase settling figure at ff was 2.41°, 2.42° and 2.33° at the three steps, so `step_err_deg` is withheld at every step, as it must be for today's design point. tt and ss moved at most 0.17° and 0.11% (`ring:plate_slow_mode`).
 
-The 1 ps windows saved about 4 minutes (50.1 against 46.3) of the 12 that their own time promised. The corner runs hold the cores longest: tt and ss took 15 minutes side by side while DRC, LVS and extraction shared the cores, and ff held one core after them while the samples ran on the other. The whole run is 1.3 minutes past the plan's 45-minute line, which the plan treats as a fault to fix, so it stands in `signoff/pending` as `ci:run_time`. The extracted ring will run slower than the schematic, so the extraction's issue must measure it again.
+**One run of each bench.** `doc/studies/bench_steps.py timing build/studies/steps_source build/studies/steps --core 2` reran each run of the study at the bench's own step, one at a time on one core, on 2026-12-20 with no other simulation on the machine (a test run used two other cores). The time is ngspice's own CPU time, operating point and file writing included. The targets are the schematic's, which leave the extracted ring 1.3 times as much.
+
+| Run | Step | Time | Target |
+|---|---|---|---|
+| `ring`, a corner | 1 ps | 25.9 s (ff), 27.0 s (ss), 36.5 s (tt) | 72 s |
+| `ring`, a sample | 2.5 ps | 11.7 s to 12.6 s (tt, samples 1 to 4) | 20 s |
+| `start`, a corner | 2.5 ps | 70.2 s (tt), 76.6 s (ss), 80.2 s (ff) | 138 s |
+| `stress`, a corner | 1.5 ps | 29.0 s (tt), 35.0 s (ss), 33.6 s (ff) | 48 s |
+
+Before the split, a corner's run of the one deck took 15.9 minutes and a sample's 50 s on a loaded machine.
 
 ## Known weak points
 
@@ -268,4 +305,4 @@ The 1 ps windows saved about 4 minutes (50.1 against 46.3) of the 12 that their 
 - The kick buffers see 1.41 V to 1.42 V from the tank's swing, and valphi's stress model leaves them out.
 - The kick's timing is measured on the netlist as drawn. The ring has no layout yet, and the wiring of `kick4b` adds to CKD, so the delay will grow after extraction unless CKD is sized with the extracted wiring.
 - `signoff sim ... --schematic` and the rows on the schematic run the stage as drawn, with no wiring, so they run 1 GHz above the sized frequency. The stop run above, with the extracted stage put in by hand, ran at 19.57 GHz. `valphi predict` without `--parasitics` is the prediction for the ring as drawn. The extracted ring needs `--parasitics`: without it, valphi was 11.8% above that stop run's frequency.
-- The ring bench's 6 ns window is too short to see the ff mode above, which needs about 20 ns to show its size. Only the settling test catches it.
+- The ring bench's 6 ns window is too short to see the ff mode above, which needs about 20 ns to show its size. Only the settling test catches it. At ff the mode also moves the envelope by 1.89% over the window's last nanosecond at the bench's 1 ps step and by 2.07% at 0.05 ps, against the 2% of the envelope test, so `t90_ns` at ff rests on the step (see *Run time*).
