@@ -19,7 +19,6 @@ PHASE_SETTLED_DEG = 0.5      # largest change of a phase step over the last nano
 NANOSECOND = 1e-9
 SLACK = 1e-12                # a file may end this much before its run's stop time
 MATCHED = 1e-9               # relative current spread of the matched pair at a corner
-REST_V = 1e-3                # a run from rest starts its outputs this close to the operating point
 WINDOW_END = 6e-9
 
 
@@ -231,21 +230,26 @@ def is_corner(folder, seed):
     return corner
 
 
-def op_currents(path):
+def operating_point(path, names, what):
+    """Values by name from the one line that wrdata writes after an operating point; what names them in a failure."""
     if not path.is_file():
         raise BenchError(f"{path.name} is missing from {path.parent}")
     lines = path.read_text().splitlines()
     if len(lines) < 2:
         raise BenchError(f"{path.name} is truncated")
-    names = [canonical(word) for word in lines[0].split()]
+    header = [canonical(word) for word in lines[0].split()]
     values = lines[1].split()
-    if len(values) != len(names):
+    if len(values) != len(header):
         raise BenchError(f"{path.name} is truncated")
-    found = dict(zip(names, values))
+    found = dict(zip(header, values))
     try:
-        currents = [float(found["vmatcha#branch"]), float(found["vmatchb#branch"])]
+        return [float(found[name]) for name in names]
     except (KeyError, ValueError):
-        raise BenchError(f"{path.name} holds no currents of the matched pair") from None
+        raise BenchError(f"{path.name} does not hold {what}") from None
+
+
+def op_currents(path):
+    currents = operating_point(path, ["vmatcha#branch", "vmatchb#branch"], "the currents of the matched pair")
     if not all(map(math.isfinite, currents)) or currents[0] == 0:
         raise BenchError(f"{path.name} holds matched-pair currents that are zero or not finite")
     return currents
@@ -290,7 +294,7 @@ def analyse(folder, corner_name, seed):
     # ENVELOPE, SWING AND CURRENT
     window = (time >= WINDOW_END - PERIODS * period) & (time <= WINDOW_END)
     swing = min(tank_swings(main, frequency, window))
-    idd = -main["vdd#branch"][window].mean() * 1e3
+    idd = -time_mean(time[window], main["vdd#branch"][window]) * 1e3
     t90 = start_time(time, waves, period, rising_edge(time, main["en"]), WINDOW_END)
 
     # PREDICTION
@@ -316,6 +320,11 @@ def finite(figures):
     return figures
 
 
+def time_mean(time, wave):
+    """Mean over time, which the runs' own time points, denser where ngspice cut its step, would bias."""
+    return float(numpy.trapezoid(wave, time) / (time[-1] - time[0]))
+
+
 def tank_swings(columns, frequency, pick):
     """Peak differential swing of each tank, ph(k) against ph(k + 8), from a sine of the ring's frequency."""
     names = phase_names()
@@ -332,26 +341,40 @@ def sine_fit_at(time, wave, frequency, pick):
     return float(numpy.hypot(fitted[1], fitted[2]))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="ring.py")
+def options(name):
+    """The options of a post script: the run's folder, corner and seed, from signoff's environment by default."""
+    parser = argparse.ArgumentParser(prog=f"{name}.py")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="tt, ss or ff")
     parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"), help="the mismatch sample, empty at a corner")
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def command(name, work):
+    """Prints the figures that work returns, or its failure on one line with exit code 1."""
     try:
-        if not arguments.dir or not arguments.corner:
-            raise BenchError("the run's folder and corner are unknown: set SIGNOFF_DIR and SIGNOFF_CORNER or give --dir and --corner")
-        figures = analyse(arguments.dir, arguments.corner, arguments.seed)
+        figures = work()
     except BenchError as error:
-        print(f"ring: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    report(figures)
+    for figure, value in figures:
+        print(f"{figure} = {value:.6g}")
     return 0
 
 
-def report(figures):
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+def corner_run(name, analyse, argv):
+    arguments = options(name).parse_args(argv)
+
+    def work():
+        if not arguments.dir or not arguments.corner:
+            raise BenchError("the run's folder and corner are unknown: set SIGNOFF_DIR and SIGNOFF_CORNER or give --dir and --corner")
+        return analyse(arguments.dir, arguments.corner, arguments.seed)
+
+    return command(name, work)
+
+
+def main(argv=None):
+    return corner_run("ring", analyse, argv)
 
 
 if __name__ == "__main__":

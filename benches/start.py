@@ -1,12 +1,10 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy
 
-from ring import (PHASES, RUNNING_V, BenchError, finite, forward_at, order, phase_names, report, rising_edge, sine_fit,
-                  table, window_code)
+from ring import (PHASES, RUNNING_V, BenchError, corner_run, finite, forward_at, operating_point, order, phase_names,
+                  rising_edge, sine_fit, table, window_code)
 
 STARTS = 8
 START_END = 1.5e-9
@@ -23,20 +21,7 @@ COLUMNS = ["en", "vtune", "band0", "band1", "band2", *phase_names()]
 
 def rest_state(path):
     """The tank nodes at the operating point, from the one line of values that the deck writes after op."""
-    if not path.is_file():
-        raise BenchError(f"{path.name} is missing from {path.parent}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise BenchError(f"{path.name} is truncated")
-    names = [word.lower() for word in lines[0].split()]
-    values = lines[1].split()
-    if len(values) != len(names):
-        raise BenchError(f"{path.name} is truncated")
-    found = dict(zip(names, values))
-    try:
-        rest = numpy.array([float(found[f"v({name})"]) for name in phase_names()])
-    except (KeyError, ValueError):
-        raise BenchError(f"{path.name} does not hold the operating point of ph0 to ph15") from None
+    rest = numpy.array(operating_point(path, phase_names(), "the operating point of ph0 to ph15"))
     if not numpy.isfinite(rest).all():
         raise BenchError(f"{path.name} holds values that are not finite")
     return rest
@@ -117,20 +102,7 @@ def analyse(folder, corner_name, seed):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="start.py")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="tt, ss or ff")
-    parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"), help="the mismatch sample, empty at a corner")
-    arguments = parser.parse_args(argv)
-    try:
-        if not arguments.dir or not arguments.corner:
-            raise BenchError("the run's folder and corner are unknown: set SIGNOFF_DIR and SIGNOFF_CORNER or give --dir and --corner")
-        figures = analyse(arguments.dir, arguments.corner, arguments.seed)
-    except BenchError as error:
-        print(f"start: {error}", file=sys.stderr)
-        return 1
-    report(figures)
-    return 0
+    return corner_run("start", analyse, argv)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from ring import NANOSECOND, BenchError, band_code, design_point, finite, report, table
+from ring import NANOSECOND, BenchError, band_code, command, design_point, finite, table
 
 RUN_END = 4e-9
 SETTLED_V = 0.005            # change of any device voltage between the last two half nanoseconds
@@ -192,31 +192,29 @@ def analyse(folder, seed, netlist, tuning):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="stress.py")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
+    parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"), help="the mismatch sample, empty at a corner")
     parser.add_argument("--nets", metavar="NETLIST", help="write the commands that save every device net, and stop")
     parser.add_argument("--plot", action="append", default=[], help="the plot of a stress run, once for each run (with --nets)")
     parser.add_argument("--output", help="the command file to write (with --nets)")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
-    parser.add_argument("--seed", default=os.environ.get("SIGNOFF_SEED"), help="the mismatch sample, empty at a corner")
     parser.add_argument("--netlist", help="the cells' netlist (default: cells.spice in the run's folder)")
     parser.add_argument("--vtune-lo", type=float, default=os.environ.get("SIGNOFF_VTUNE_LO"), help="the corner's vtune_lo")
     parser.add_argument("--vtune-hi", type=float, default=os.environ.get("SIGNOFF_VTUNE_HI"), help="the corner's vtune_hi")
     arguments = parser.parse_args(argv)
-    try:
+
+    def work():
         if arguments.nets:
             if len(arguments.plot) != 2 or not arguments.output:
                 raise BenchError("--nets needs two --plot and --output")
             write_save_script(arguments.nets, arguments.plot, arguments.output)
-            return 0
+            return []
         if not arguments.dir:
             raise BenchError("the run's folder is unknown: set SIGNOFF_DIR or give --dir")
         folder = Path(arguments.dir)
         tuning = tuple(None if value is None else float(value) for value in (arguments.vtune_lo, arguments.vtune_hi))
-        figures = analyse(folder, arguments.seed, arguments.netlist or folder / "cells.spice", tuning)
-    except BenchError as error:
-        print(f"stress: {error}", file=sys.stderr)
-        return 1
-    report(figures)
-    return 0
+        return analyse(folder, arguments.seed, arguments.netlist or folder / "cells.spice", tuning)
+
+    return command("stress", work)
 
 
 if __name__ == "__main__":

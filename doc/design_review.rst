@@ -1,7 +1,7 @@
 Review of the lcvco16 plan
 ==========================
 
-Each finding of the design review of the lcvco16 plan (DR-1 to DR-12), and each case of its second and third reviews, has one row below, with the test or run that will show its fix. A finding is covered here when that test runs in this repository now. Otherwise the row names the later part, in the plan's order of work, that brings the test:
+Each finding of the design review of the lcvco16 plan (DR-1 to DR-12), and each case of its second, third and fourth reviews, has one row below, with the test or run that will show its fix. A finding is covered here when that test runs in this repository now. Otherwise the row names the later part, in the plan's order of work, that brings the test:
 
 - valphi tables
 - inductor model, tank and our extraction
@@ -26,7 +26,7 @@ Findings of the first review
      - critical
      - With ``en`` gating the shared tail mirror, 100 µA must charge sixteen tail gates, which takes about 2 ns at L = 0.13 µm and 12 ns at 0.5 µm, so start-up fails before the ring grows.
      - The reference and the gate line stay biased, and ``en`` drives a series switch in every tail source. valphi models the switch turn-on and the charge shared on the gate line.
-     - Covered here for the model: ``tests/test_bias.py`` holds valphi's gate-line step (121 mV) and recovery (5.28 ns) against an ngspice transient of the reference, line and sixteen tails with their drain switches (133 mV peak, 5.27 ns). ``valphi size`` then fed the line 1.5 mA, which the model settles within 1% in 1.4 ns. The ``ring`` bench on the schematic (``signoff sim signoff/lcvco16.toml ring --schematic --corner C``, results in ``doc/lcvco16.md``) gave ``t90_ns`` of 0.53, 0.79 and 0.46 ns at tt, ss and ff, and its device nets show the line step 90, 95 and 90 mV at enable and settle within 1% 1.2, 1.4 and 1.1 ns after it, against valphi's 83, 87 and 84 mV and 1.1, 1.3 and 1.1 ns. The row on the extracted ring comes with the ring layout and extraction.
+     - Covered here for the model: ``tests/test_bias.py`` holds valphi's gate-line step (121 mV) and recovery (5.28 ns) against an ngspice transient of the reference, line and sixteen tails with their drain switches (133 mV peak, 5.27 ns). ``valphi size`` then fed the line 1.5 mA, which the model settles within 1% in 1.4 ns. The ``ring`` bench on the schematic (results in ``doc/lcvco16.md``) gave ``t90_ns`` of 0.54, 0.80 and 0.46 ns at tt, ss and ff, and the device nets of the ``stress`` bench's first run show the line step 90, 95 and 90 mV at enable and settle within 1% 1.2, 1.4 and 1.1 ns after it, against valphi's 83, 87 and 84 mV and 1.1, 1.3 and 1.1 ns. The row on the extracted ring comes with the ring layout and extraction.
    * - DR-2
      - critical
      - A differential conductance was mixed with per-device g_m, so the hand case (N = 8, Q = 10, R_diff = 543 Ω) gave a threshold of 1.99 mS instead of 3.99 mS.
@@ -36,7 +36,7 @@ Findings of the first review
      - major
      - With the cross pair stronger than the tank loss, the linear model gives a negative Q_eff and a phase sensitivity far from the large-signal one.
      - The linear model is used only for start-up and mode selection, and frequency, swing and mismatch sensitivity come from the large-signal balance.
-     - Partly covered here: the large-signal balance is held against a behavioural ring transient (0.1% in swing, 0.04% in frequency), which is held against ngspice. ``valphi predict`` against the schematic ring (the ``ring`` bench at tt, ss and ff, ``doc/lcvco16.md``) is within 1.7% to 3.7% in frequency and 1.8% to 2.4% in current, and 7.1%, 10.8% and 2.5% low in swing, so ``accuracy_swing`` misses at ss on the schematic and stands in ``signoff/pending``. ``accuracy_f`` and ``accuracy_swing`` on the extracted ring (ring layout and extraction).
+     - Partly covered here: the large-signal balance is held against a behavioural ring transient (0.1% in swing, 0.04% in frequency), which is held against ngspice. ``valphi predict`` against the schematic ring (the ``ring`` bench at tt, ss and ff, ``doc/lcvco16.md``) is within 1.8% to 3.7% in frequency and 1.9% to 2.2% in current, and 7.2%, 11.0% and 2.2% low in swing, so ``accuracy_swing`` misses at ss on the schematic and stands in ``signoff/pending``. ``accuracy_f`` and ``accuracy_swing`` on the extracted ring (ring layout and extraction).
    * - DR-4
      - critical
      - A source capacitor does nothing (shared source) or gives a lead that favours the backward mode (split sources), and C_gd alone was credited with only 1.04 to 1.05.
@@ -61,7 +61,7 @@ Findings of the first review
      - major
      - At 60 s per extracted ``ring`` run and a band-code search inside every run, CI on 2 cores passes 60 minutes.
      - A 6 ns run at the design point's band code, and a 48-minute budget that is measured once the ring is extracted. Over 45 minutes is a fault to fix without dropping samples or corners.
-     - Partly covered here: on the schematic a corner run of the ``ring`` bench took 15.9 minutes and a sample's run 86 s at a 0.5 ps step, and the whole ``signoff run`` took 50.1 minutes on 2 cores. A sample's window now steps 1 ps (50 s, its step error within 0.02° of the 0.5 ps run), and the corners' noise starts are 1.5 ns. With them ``.ci/run`` took 51.0 minutes and its ``signoff run`` about 46.3, past the 45-minute line, which stands in ``signoff/pending`` as ``ci:run_time`` (``doc/lcvco16.md``, *Run time*). The extracted run time (ring layout and extraction).
+     - Partly covered here: the ``ring`` bench runs 6 ns at the design point's band code, with no search. Its rows share the run with no other run since the split of RV4-1, and on the schematic a corner's window took at most 36.5 s and a sample's 12.6 s of one quiet core. ``.ci/run`` took 19.6 minutes on 2 cores, and its projection for the extracted ring with the ``tune`` and ``noise`` benches and the half-tail entries is about 29 minutes (``doc/lcvco16.md``, *Run time*). The extracted run time (ring layout and extraction).
    * - DR-9
      - minor
      - A ``tune`` run that settles backward reports a frequency below the tank resonance as a band edge.
@@ -103,7 +103,7 @@ All five cases held for the plan. The runs and figures are in ``doc/review_cases
    * - 2
      - A lag element alone leaves a few percent of noise starts backward (2.5% at 1.10), and the backward mode is stable at full swing. One fixed noise draw hides it.
      - A start circuit sets the direction when ``en`` rises. The start rows run at least eight noise seeds per corner and one start from a 10 mV backward residual.
-     - Covered here on the schematic: the ring carries the two-site start kick, and the ``ring`` bench prints ``forward`` for its main window, eight noise starts from rest and one recovery from a forced backward mode at each corner. All thirty were forward at tt, ss and ff. valphi's share from rest is held against 1000 behavioural noise starts (``doc/ring_model.md``). The rows on the extracted ring come with the ring layout and extraction.
+     - Covered here on the schematic: the ring carries the two-site start kick. The ``ring`` bench prints ``forward`` for its window, and the ``start`` bench for eight starts from rest with independent thermal states and one recovery from a forced backward mode at each corner. All thirty were forward at tt, ss and ff, and so were the 40 samples' windows. valphi's share from rest is held against 1000 behavioural noise starts (``doc/ring_model.md``). The rows on the extracted ring come with the ring layout and extraction.
    * - 3
      - Coupling of about k = 0.002 between coils at 200 µm pitch moves a step by up to 2.7° at Q_eff = 17 when stage 7 sits next to stage 0.
      - Mutual inductances between all tank coils from the drawn turns go into the extracted ring and valphi's step prediction, and the floorplan is chosen from them.
@@ -115,7 +115,7 @@ All five cases held for the plan. The runs and figures are in ``doc/review_cases
    * - 5
      - At 1.4 V differential peak the varactor sees 1.70 V at ``vtune_lo`` but only 1.30 V at mid tuning, where the ``ring`` bench runs.
      - ``vgs_max_v`` is the worst of runs at ``vtune_lo`` and ``vtune_hi`` at every corner, and valphi's stress prediction uses ``vtune_lo`` for the varactor.
-     - Covered here on the schematic: the ``ring`` bench runs two stress points from rest at the design point's stress band code, one at ``vtune_lo`` and one at ``vtune_hi``, after its window, and ``vgs_max_v`` is the worst of both and the window. It gave 1.44, 1.42 and 1.50 V at tt, ss and ff (the largest at ff and ``vtune_lo``).
+     - Covered here on the schematic: the ``stress`` bench runs two stress points from rest at the design point's stress band code, one at ``vtune_lo`` and one at ``vtune_hi``, and ``vgs_max_v`` is the worst of both. It gave 1.43, 1.42 and 1.50 V at tt, ss and ff (the largest at ff and ``vtune_lo``).
 
 Cases of the third review
 -------------------------
@@ -133,19 +133,19 @@ The third review read the plan after the feasibility estimate, by arithmetic onl
    * - RV3-1
      - The backward mode persists wherever g_mc·cos θ·cos(22.5° + θ) + g_mx > G_se, and with a third less tank loss at ff it survives there at any lag.
      - The start is specified from rest. I_x/I_c and the lag are sized together for all-mode discrimination, a wrong-mode share from rest below one in a million and a phase-locking time constant of at most 0.9 ns at every corner, with a start circuit where sizing cannot reach the share.
-     - Covered here for the model: ``valphi ring`` prints which wrong modes persist at each corner, and ``tests/test_ring.py`` holds a persisting backward mode against a behavioural transient. The start study in ``doc/ring_model.md`` searches lag and ratio for the share and models the two-site start kick with its spread. On the schematic ring, the ``ring`` bench's eight noise starts and its recovery run were forward at every corner. At ff the schematic ring's phases do not settle within the window: a slow mode that valphi's locking model does not hold grows to about 5° of step error in 28 ns and goes away when the bank's plate resistors are ten times shorter or longer (``doc/lcvco16.md``, *Phase settling at ff*). It stands in ``signoff/pending`` as ``ring:plate_slow_mode``.
+     - Covered here for the model: ``valphi ring`` prints which wrong modes persist at each corner, and ``tests/test_ring.py`` holds a persisting backward mode against a behavioural transient. The start study in ``doc/ring_model.md`` searches lag and ratio for the share and models the two-site start kick with its spread. On the schematic ring, the ``start`` bench's eight starts from rest and its recovery run were forward at every corner. At ff the schematic ring's phases do not settle within the window: a slow mode that valphi's locking model does not hold grows to about 5° of step error in 28 ns and goes away when the bank's plate resistors are ten times shorter or longer (``doc/lcvco16.md``, *Phase settling at ff*). It stands in ``signoff/pending`` as ``ring:plate_slow_mode``.
    * - RV3-2
      - With ``en`` in the tail's source the tail channels collapse while off, and sixteen of them take about 0.9 pC from the gate line when they close.
      - The enable switch sits between the tail's drain and the pair's common source, and valphi models the remaining gate-line disturbance.
-     - Covered here for the model and the stage: ``tests/test_bias.py`` against a transient with kit devices (121 mV and 5.3 ns at the first-pass sizes). The stage is redrawn with its enable switches on the tails' drain side, and ``valphi size`` feeds the line 1.5 mA, which the model settles within 1% in 1.4 ns. The ``ring`` bench on the schematic shows the line step 90 to 95 mV and settle within 1% in 1.1 to 1.4 ns, against valphi's 83 to 87 mV and 1.1 to 1.3 ns.
+     - Covered here for the model and the stage: ``tests/test_bias.py`` against a transient with kit devices (121 mV and 5.3 ns at the first-pass sizes). The stage is redrawn with its enable switches on the tails' drain side, and ``valphi size`` feeds the line 1.5 mA, which the model settles within 1% in 1.4 ns. The ``stress`` bench's runs from rest on the schematic show the line step 90 to 95 mV and settle within 1% in 1.1 to 1.4 ns, against valphi's 83 to 87 mV and 1.1 to 1.3 ns.
    * - RV3-3
      - 0.94 V of swing needs 750 Ω, not 570 Ω, and at that swing the varactor reaches 1.66 V at ``vtune_lo`` and ff, so the swing has a window.
      - valphi sizes for a window, the swing limit with margin at ss and the stress limit at ff, and predicts the worst code and tuning voltage for the stress point.
-     - Covered here for the sizing: ``valphi size`` sizes the ss swing to 0.72 V and sets the off plates' level (1.11 V) for 1.65 V at the ff stress point, which it writes to the design point (code 0 at 1.0 V, 1.60 V of worst stress). The ``ring`` bench runs that stress point after its window and a second one at ``vtune_lo``, and gave at most 1.50 V on the schematic (ff, ``vtune_lo``, a varactor). At valphi's own point (code 0, ``vtune_hi``, ff) the ring gave 1.44 V against valphi's 1.60 V, so valphi's bank-switch figure is high by 0.16 V. The kick buffer's NMOS devices see 1.41 V to 1.42 V, which valphi's stress model does not hold (``doc/lcvco16.md``).
+     - Covered here for the sizing: ``valphi size`` sizes the ss swing to 0.72 V and sets the off plates' level (1.11 V) for 1.65 V at the ff stress point, which it writes to the design point (code 0 at 1.0 V, 1.60 V of worst stress). The ``stress`` bench runs that stress point and a second one at ``vtune_lo``, and gave at most 1.50 V on the schematic (ff, ``vtune_lo``, a varactor). At valphi's own point (code 0, ``vtune_hi``, ff) the ring gave 1.44 V against valphi's 1.60 V, so valphi's bank-switch figure is high by 0.16 V. The kick buffer's NMOS devices see 1.41 V to 1.42 V, which valphi's stress model does not hold (``doc/lcvco16.md``).
    * - RV3-4
      - Stepping ``vtune`` inside the 6 ns window breaks the settling test, and the budget rows summed to 52 min, past the 45-minute line.
      - The stress point follows the window, and the budget is closed by measurement before the extracted ring gates CI.
-     - Covered here on the schematic: the ``ring`` bench takes every figure of its 6 ns window first, then steps to the stress point, and runs its settled stress points from rest. Its run time on the schematic and the whole run's on 2 cores are in ``doc/lcvco16.md`` (50.1 minutes with the samples at 0.5 ps, about 46.3 minutes with them at 1 ps). The extracted run time (ring layout and extraction).
+     - Covered here on the schematic: the ``ring`` bench's window holds no step of ``vtune``, and the settled stress points run from rest in the ``stress`` bench. ``.ci/run`` took 19.6 minutes on 2 cores (``doc/lcvco16.md``, *Run time*). The extracted run time (ring layout and extraction).
    * - RV3-5
      - A 0.5 fF symmetry threshold gives about 3° of step error on a 208 fF tank at a Q_eff of 23.
      - The threshold is C_node·(1°)/Q_eff at the worst corner, computed by valphi.
@@ -169,7 +169,7 @@ The fourth review read the plan against the measured run time of the schematic r
      - critical
      - With every row on one ``ring`` deck, a corner run costs several core-minutes even at the best rates measured (main window, eight noise starts, recovery and two stress points), and a ``[[fault]]`` entry reruns the whole deck at every corner. Three half-tail entries then cost over an hour on 2 cores, and once the extracted ring runs slower a corner run nears signoff's 30-minute time-out.
      - The rows move to three decks: ``ring`` (the 6 ns window, for the corners and the samples), ``start`` (eight starts from rest with thermal noise and the recovery) and ``stress`` (the settled stress points). A fault entry then reruns only the window. Each run has a budget on the extracted ring, the extracted ring's cost a time point is measured before the half-tail entries are added, and a run over a third of the time-out is a fault.
-     - Covered here on the schematic: the ``ring``, ``start`` and ``stress`` benches carry the rows as split, and one run of each took at most 36.5 s, 12.6 s, 80.2 s and 35.0 s of one quiet core (corner window, sample, start, stress) against targets of 72 s, 20 s, 138 s and 48 s, at steps that an accuracy study against 0.05 ps runs chose (``doc/lcvco16.md``, *Run time*). The extracted ring's cost a time point and the half-tail entries come with the ring layout and extraction.
+     - Covered here on the schematic: the ``ring``, ``start`` and ``stress`` benches carry the rows as split, and one run of each took at most 36.5 s, 12.6 s, 80.2 s and 35.0 s of one quiet core (corner window, sample, start, stress) against targets of 72 s, 20 s, 138 s and 48 s, at steps that an accuracy study against 0.05 ps runs chose (``doc/lcvco16.md``, *Run time*). ``.ci/run`` took 19.6 minutes on 2 cores on a clean clone, and ``make test`` 111 s of it. The projection for the extracted ring, with the ``tune`` and ``noise`` benches and the three half-tail entries, is 58 core-minutes against the plan's 79. The extracted ring's cost a time point and the half-tail entries come with the ring layout and extraction.
    * - RV4-2
      - critical
      - Stage 4 lies farthest from stage 0 in the floorplan. A long route on one kick output, driven by the buffer's PMOS, adds tens of picoseconds to that kick, far outside the window in which the two kicks favour the forward mode, and the drawn delays already sit 1 ps from the window's edge at ss.

@@ -209,10 +209,19 @@ def test_missing_matched_pair_fails(tmp_path, offline, capsys):
     (sample_run(tmp_path) / "ring_op.txt").write_text(" ibias i(vmatcha) \n 4.5e-01 -1.83e-05 \n")
     code, out, err = run_main(tmp_path, capsys)
     assert code == 1 and out == ""
-    assert "no currents of the matched pair" in err
+    assert "does not hold the currents of the matched pair" in err
 
 
 @pytest.mark.parametrize("code", [0, 2])
 def test_window_at_another_band_code_fails(tmp_path, offline, code):
     with pytest.raises(bench.BenchError, match=f"held band code {code}, but the design point's code at tt is 1"):
         figures(sample_run(tmp_path, code=code))
+
+
+def test_supply_current_is_a_mean_over_time():
+    # 10 mA for the first 0.4 ns on a dense grid, then 20 mA for 0.6 ns on a sparse one: 16 mA over time, not the
+    # 12.6 mA that a mean over points would give.
+    time = numpy.concatenate([numpy.arange(0, 0.4e-9, 0.1e-12), numpy.arange(0.4e-9, 1e-9 + 1e-15, 1e-12)])
+    current = numpy.where(time < 0.4e-9, 10e-3, 20e-3)
+    assert current.mean() < 13e-3
+    assert bench.time_mean(time, current) == pytest.approx(16e-3, rel=2e-3)

@@ -139,7 +139,7 @@ At each corner, eight starts from rest with independent thermal states, then one
 | recovery from the backward mode | 6.1 ns | `start_recovery.txt` |
 
 - The thermal noise is a random thermal state of the tanks at the enable edge, not seeded noise sources. Each tank node takes two triangular charge impulses 13 ps apart (a quarter period) that end 23 ps before `en` rises, with charges of σ = √(kT·C) at 300 K and C = 166 fF, the capacitance of a tank side behind valphi's thermal amplitude at tt (158 µV). Every tank then holds a random state of kT on average, the state of a tank that has rested with `en` low. The 256 normal draws of the eight starts are taken from one fixed seed (`rndseed` = 11) before the first `reset`, which would reseed the stream.
-- The state costs 6 breakpoints a start. Seeded sources held each 1 ps cost a breakpoint every picosecond and about twice the time points of a run without them (see *Run time*), and the state at the edge decides the start in the same way: after the edge every mode grows from what the tanks hold, and noise injected later is amplified less. The old deck's noise starts (sources held 1 ps for the whole start) were forward at every corner, as these are.
+- The state costs 6 breakpoints a start. Seeded sources held each 1 ps cost a breakpoint every picosecond and about twice the time points of a run without them (see *Run time*), and the state at the edge decides the start in the same way: after the edge every mode grows from what the tanks hold, and noise injected later is amplified less. The former all-in-one deck's noise starts (sources held 1 ps for the whole start) were forward at every corner, as these are.
 - Each start begins with `reset`, which restores the operating point from rest. The post script fails a start whose outputs do not begin within 1 mV of that operating point, a start whose tank nodes lie within 10 µV of rest 10 ps before `en` rises (no draw taken), and two starts whose states before the edge lie within 1 µV of each other.
 - The recovery run drives 2 mA pulses into the sixteen outputs in the backward order at 19.2 GHz for 20 periods from 0.3 ns, with `en` already high. The post script requires the backward mode over the ten periods before `en` falls at 2.1 ns. `en` then stays low for the 2 ns of the start-up rule above, rises at 4.1 ns, and the ring must end forward at 6.1 ns. In the eight starts the pulses sit after the run's end, because their edges cut the time step even at zero current.
 
@@ -164,36 +164,36 @@ Each post script fails the run, with a one-line reason and no figures, for a mis
 
 ## Results on the schematic
 
-Runs: the three corner runs of the `ring` bench in `signoff run signoff/lcvco16.toml` on 2026-12-20 (`build/signoff/lcvco16/spec/ring/tt`, `ss` and `ff`), with the design point and testbench of this commit. Until the ring is laid out, `signoff run` runs the schematic, as `signoff sim signoff/lcvco16.toml ring --schematic --corner C` does. The same deck with 2 ns noise starts and noise in its stress points, run earlier the same day with `signoff sim`, gave the same figures to the table's digits but for `vgs_max_v` (1.440 V at tt and 1.504 V at ff). ngspice runs the netlist as drawn, whose stages carry no wiring, so the ring runs about 1 GHz above the 19.2 GHz that the sizing aims at with the extracted stage's wiring.
+Runs: the `signoff run signoff/lcvco16.toml` inside `.ci/run` of commit 01f9bf2 on a clean clone, on 2026-12-20 (`build/signoff/lcvco16/spec/ring`, `start` and `stress`). Until the ring is laid out, `signoff run` runs the schematic, as `signoff sim signoff/lcvco16.toml BENCH --schematic --corner C` does. ngspice runs the netlist as drawn, whose stages carry no wiring, so the ring runs about 1 GHz above the 19.2 GHz that the sizing aims at with the extracted stage's wiring.
 
-| Figure | tt | ss | ff | Row |
-|---|---|---|---|---|
-| `forward`, main window, eight starts and recovery | 1 in all ten | 1 in all ten | 1 in all ten | at least 1 |
-| `order_margin_deg` | 22.21 | 22.11 | not given | |
-| `step_err_deg` | 0.316 | 0.389 | not given | at most 2 |
-| `t90_ns` | 0.534 | 0.791 | 0.460 | at most 5 |
-| `swing_min_vpk` | 0.932 V | 0.802 V | 1.029 V | at least 0.6 V |
-| `idd_ma` | 16.51 | 15.66 | 17.60 | at most 30 |
-| `f_ghz` | 20.357 | 20.280 | 19.866 | |
-| `vgs_max_v` | 1.436 | 1.424 | 1.502 | at most 1.65 (stretch) |
-| `vds_max_v` | 1.409 | 1.424 | 1.389 | at most 2.0 (stretch) |
-| `pred_err_f_pct` | 2.55 | 1.71 | 3.72 | at most 10 |
-| `pred_err_idd_pct` | 2.36 | 2.28 | 1.82 | at most 10 |
-| `pred_err_swing_pct` | 7.10 | **10.83** | 2.46 | at most 10 |
+| Figure | Bench | tt | ss | ff | Row |
+|---|---|---|---|---|---|
+| `forward`, window | `ring` | 1 | 1 | 1 | |
+| `forward`, eight starts and recovery | `start` | 1 in all nine | 1 in all nine | 1 in all nine | at least 1 |
+| `order_margin_deg` | `ring` | 22.17 | 22.09 | not given | |
+| `step_err_deg` | `ring` | 0.332 | 0.410 | not given | at most 2 |
+| `t90_ns` | `ring` | 0.535 | 0.797 | 0.461 | at most 5 |
+| `swing_min_vpk` | `ring` | 0.933 V | 0.804 V | 1.027 V | at least 0.6 V |
+| `idd_ma` | `ring` | 16.48 | 15.63 | 17.61 | at most 30 |
+| `f_ghz` | `ring` | 20.345 | 20.266 | 19.860 | |
+| `pred_err_f_pct` | `ring` | 2.61 | 1.78 | 3.75 | at most 10 |
+| `pred_err_idd_pct` | `ring` | 2.18 | 2.11 | 1.91 | at most 10 |
+| `pred_err_swing_pct` | `ring` | 7.22 | **10.99** | 2.19 | at most 10 |
+| `vgs_max_v` | `stress` | 1.434 | 1.423 | 1.497 | at most 1.65 (stretch) |
+| `vds_max_v` | `stress` | 1.408 | 1.423 | 1.388 | at most 2.0 (stretch) |
 
-At ff a phase step moved 1.90° between the fit that ends at 5 ns and the one that ends at 6 ns, so the post script gave neither `step_err_deg` nor `order_margin_deg`, and `phase_step` is not met there (see *Phase settling at ff*). `accuracy_swing` misses at ss. Both stand in `signoff/pending` with these figures. Every other row is met at all three corners.
+At ff a phase step moved 2.33° between the fit that ends at 5 ns and the one that ends at 6 ns, so the post script gave neither `step_err_deg` nor `order_margin_deg`, and `phase_step` is not met there (see *Phase settling at ff*). `accuracy_swing` misses at ss. Both stand in `signoff/pending` with these figures. Every other row is met at all three corners. Against the former all-in-one deck (0.5 ps, noise sources in the window), the window's figures moved by at most 0.021° in the step, 0.07% in frequency, 0.3% in swing and current and 0.8% in `t90_ns`.
 
-The same `signoff run` ran the 40 mismatch samples at tt, still at a 0.5 ps step in their window (a sample's window now steps 1 ps, see *Run time*). All 40 were forward, with the smallest step at least 21.13°. `step_err_deg` ran from 0.32° to 1.37°, mean 0.783° and standard deviation 0.260°, so mean plus three sigma is 1.563° against the 4° of `phase_step_mc`, the figure signoff printed. `t90_ns` ran from 0.524 ns to 0.557 ns, `swing_min_vpk` from 0.910 V to 0.946 V and `idd_ma` from 15.99 mA to 16.97 mA. No sample failed the phase settling test.
+The same `signoff run` ran the 40 mismatch samples at tt. All 40 were forward, with the smallest step at least 21.17°. `step_err_deg` ran from 0.32° to 1.41°, mean 0.784° and standard deviation 0.258°, so mean plus three sigma is 1.559° against the 4° of `phase_step_mc`. `t90_ns` ran from 0.535 ns to 0.567 ns, `swing_min_vpk` from 0.923 V to 0.956 V and `idd_ma` from 15.99 mA to 16.97 mA. No sample failed the phase settling test.
 
-The device voltages by device, read from the same runs' `ring_nets.txt`, `ring_stress1_nets.txt` and `ring_stress2_nets.txt` with `stress_by_device` of `benches/ring.py`:
+The device voltages by device, read from the same runs' `stress1_nets.txt` and `stress2_nets.txt` with `stress_by_device` of `benches/stress.py`:
 
-- The largest gate voltage at tt and ff is on a varactor at the stress point at `vtune_lo` (1.436 V and 1.502 V). valphi put its worst point at code 0 and `vtune_hi` with 1.60 V (`[stress]`); that run gave 1.437 V at ff, on an off bank switch.
-- At ss, and second at tt and ff, come the NMOS devices of the kick buffer that drives `kick0` (1.41 V to 1.42 V, gate and drain alike). The tank's swing reaches that buffer's output through the kick capacitor and lifts it above `vdd`.
-- The band step at 6 ns gives at most 1.37 V.
+- The largest gate voltage at tt and ff is on a varactor at the stress point at `vtune_lo` (1.434 V and 1.497 V). valphi put its worst point at code 0 and `vtune_hi` with 1.60 V (`[stress]`); that run gave 1.438 V at ff, on an off bank switch.
+- At ss, and at tt at `vtune_hi`, the largest voltage is on the NMOS of the kick buffer that drives `kick0` (1.41 V to 1.42 V from drain to source). The tank's swing reaches that buffer's output through the kick capacitor and lifts it above `vdd`.
 
 valphi's stress model holds the varactor, bank switch and pair devices, not the kick buffers.
 
-The tail gate line `x1.nbias`, read from `ring_nets.txt` of the same runs, rose 90.1, 94.9 and 90.2 mV above its level before `en` within 17 ps of the edge and was back within 1% of that level for good 1.19, 1.41 and 1.12 ns after the edge's 50% point (tt, ss, ff), against valphi's 82.9, 87.2 and 83.5 mV and 1.1, 1.3 and 1.1 ns (`valphi ring --design design/lcvco16.toml --parasitics design/parasitics.toml`).
+The tail gate line `x1.nbias`, read from `stress1_nets.txt` of the same runs (a start from rest at the stress band code), rose 90.1, 95.0 and 90.2 mV above its level before `en` within 13 ps of the edge and was back within 1% of that level for good 1.20, 1.43 and 1.12 ns after the edge's 50% point (tt, ss, ff), against valphi's 82.9, 87.2 and 83.5 mV and 1.1, 1.3 and 1.1 ns (`valphi ring --design design/lcvco16.toml --parasitics design/parasitics.toml`).
 
 ### valphi predict against the schematic ring
 
@@ -201,11 +201,11 @@ The tail gate line `x1.nbias`, read from `ring_nets.txt` of the same runs, rose 
 
 | Figure | tt: valphi | tt: ring | ss: valphi | ss: ring | ff: valphi | ff: ring |
 |---|---|---|---|---|---|---|
-| frequency | 20.876 GHz | 20.357 GHz | 20.628 GHz | 20.280 GHz | 20.604 GHz | 19.866 GHz |
-| core current | 16.12 mA | 16.51 mA | 15.30 mA | 15.66 mA | 17.28 mA | 17.60 mA |
-| smallest swing | 0.865 V | 0.932 V | 0.715 V | 0.802 V | 1.004 V | 1.029 V |
+| frequency | 20.876 GHz | 20.345 GHz | 20.628 GHz | 20.266 GHz | 20.604 GHz | 19.860 GHz |
+| core current | 16.12 mA | 16.48 mA | 15.30 mA | 15.63 mA | 17.28 mA | 17.61 mA |
+| smallest swing | 0.865 V | 0.933 V | 0.715 V | 0.804 V | 1.004 V | 1.027 V |
 
-valphi predicts the frequency 2% to 4% high and the current 2% low at every corner. It predicts the swing low by 7% at tt and 11% at ss, but by only 2.5% at ff. About 2.5 points of the swing error come from the current: the tails carry more while the ring oscillates (16.51 mA against 16.10 mA at rest at tt) and valphi's balance holds the tails at their rest current. The rest is not found. It is largest where the tank loss is highest (ss), which points at the loss model, as does `valphi:tank_loss`.
+valphi predicts the frequency 2% to 4% high and the current 2% low at every corner. It predicts the swing low by 7% at tt and 11% at ss, but by only 2.2% at ff. About 2.5 points of the swing error come from the current: the tails carry more while the ring oscillates (16.48 mA against 16.10 mA at rest at tt) and valphi's balance holds the tails at their rest current. The rest is not found. It is largest where the tank loss is highest (ss), which points at the loss model, as does `valphi:tank_loss`.
 
 ## Comparisons
 
@@ -228,7 +228,7 @@ The fit and the crossings differ by 0.330° at most on one output, at the 0.05 p
 
 **`idd_ma` against the operating point.** The operating point with `en` high gives 16.10 mA (see *Figures*), and the window's mean is 16.48 mA at tt. The 2.4% between them is the tails' rise while the ring oscillates, which is also in the swing error above.
 
-**`pred_err_*` by hand.** At tt, |20.876 − 20.345| / 20.345 = 2.61%, |16.12 − 16.479| / 16.479 = 2.18% and |0.8654 − 0.9327| / 0.9327 = 7.22%, as the bench printed (2.609, 2.180 and 7.221).
+**`pred_err_*` by hand.** At tt, |20.876 − 20.345| / 20.345 = 2.61%, |16.12 − 16.479| / 16.479 = 2.18% and |0.8654 − 0.9327| / 0.9327 = 7.22%, as the bench printed (2.609, 2.178 and 7.221).
 
 ## Phase settling at ff
 
@@ -257,7 +257,7 @@ The figure is the step error from a fit over ten periods ending at the time give
 
 The rows are split over three decks so that no run carries more than its rows need, and so that a `[[fault]]` entry with `fails = "spec:ROW"`, which reruns its row's bench at every corner, reruns only the 6 ns window of `ring` for rows 2 to 5. Thermal noise is in the `start` runs only, and there as a state at the enable edge (see *start*).
 
-**Where a run's time goes.** `rusage all` after one sample's 6 ns window at a 1 ps step (tt, sample 1, quiet core) gave 34.2 s of analysis, of which 28.5 s was the loading of the devices, 2.3 s the factoring and 0.75 s the solving of the matrix, for 6014 time points and 22544 Newton iterations (3.75 a point). The run was bound by its maximum step, with no rejected point, so the tolerances move nothing and the time follows the number of points. KLU in place of Sparse 1.3 gave the same time. Each breakpoint of a source (a noise sample held 1 ps, a pulse edge) adds about one time point, which is why the former corner windows with noise sources cost about twice a plain one.
+**Where a run's time goes.** `rusage all` after one sample's 6 ns window at a 1 ps step (tt, sample 1, quiet core) gave 34.2 s of analysis, of which 28.5 s was the loading of the devices, 2.3 s the factoring and 0.75 s the solving of the matrix, for 6014 time points and 22544 Newton iterations (3.75 a point). The run was bound by its maximum step, with no rejected point, so the tolerances move nothing and the time follows the number of points. KLU in place of Sparse 1.3 gave the same time. Each breakpoint of a source (a noise sample held 1 ps, a pulse edge) adds about one time point: the same sample's window in the former deck, with its noise sources and idle backward pulses, took 13264 time points at a 1 ps step, 2.2 times as many.
 
 **Accuracy of the steps.** `doc/studies/bench_steps.py` reran every run of `signoff sim` for the three benches (`ring` at the three corners and four tt samples, `start` and `stress` at the three corners) at several maximum steps, six runs at a time on one thread each, and read each run with the bench's own post script:
 
@@ -283,7 +283,7 @@ The rows are split over three decks so that no run carries more than its rows ne
 Each entry is the largest change over the runs, with the run where it occurred. At ff the 0.05 ps reference gave no phase figures (the slow mode of *Phase settling at ff*), so the frequency there was read from its fit without the post script's tests, and the 1 ps run lay 0.052% from it.
 
 - A sample's window at 2.5 ps moves its frequency by 0.53% and its swing by up to 1.15%, past the corners' tolerances. We take the step all the same, because no row judges a sample's frequency, swing or current (`phase_step_mc`, `start_mode_mc` and `start_time_mc` read `step_err_deg`, `forward` and `t90_ns`, which stay inside). The step lowers the frequency by about 0.6 times the (ωh)²/12 that the trapezoidal rule takes from an ideal LC tank (0.85% at 2.5 ps and 0.14% at 1 ps, against 0.53% and 0.075% measured), and raises the swing.
-- The `start` runs drew the same thermal states at both steps, so their `forward` figures compare one by one. All 27 were 1 at both steps.
+- The `start` runs take the same draws at both steps, so their `forward` figures compare one by one. All 27 were 1 at both steps. The states that the draws leave in the tanks when `en` rises are not quite the same: in the tt run's deck cut to its first two starts and run outside the study at 0.25 ps, 1 ps and 2.5 ps, the nodes at 95 ps lay up to 13% and 14% of the largest node's departure from the 0.25 ps run at 2.5 ps, and 3% at 1 ps, because the ringing after the impulses is integrated at the coarser step. Each is still a random state of the same size.
 - A 2 ps step in the stress points was tried and not taken: it moved `vgs_max_v` at ff by 13.1 mV.
 - At ff the window's envelope moves 2.07% over its last nanosecond at 0.05 ps, 1.99% at 0.5 ps and 1.89% at 1 ps, against the post script's 2%. The slow mode shows in the amplitude too, so `t90_ns` at ff is given at the bench's step and would not be at 0.05 ps. The phase settling figure at ff was 2.41°, 2.42° and 2.33° at the three steps, so `step_err_deg` is withheld at every step, as it must be for today's design point. tt and ss moved at most 0.17° and 0.11% (`ring:plate_slow_mode`).
 
@@ -297,6 +297,39 @@ Each entry is the largest change over the runs, with the run where it occurred. 
 | `stress`, a corner | 1.5 ps | 29.0 s (tt), 35.0 s (ss), 33.6 s (ff) | 48 s |
 
 Before the split, a corner's run of the one deck took 15.9 minutes and a sample's 50 s on a loaded machine.
+
+**The whole run.** `.ci/run` of commit 01f9bf2 on a clean clone beside a copy of `shared/`, with an empty HOME, under `taskset -c 0,1` on 2026-12-20 with no other simulation on the machine, ended SIGNOFF OPEN with exit 0 in 1174 s (19.6 minutes). `.ci/run` prints the time at the end of each stage, and signoff's `report.json` the time of each check:
+
+| Stage | Wall time on 2 cores |
+|---|---|
+| system packages | 5 s |
+| views: Python environment, device tables, netlists, layout, our extraction, testbench netlists | 198 s |
+| sizing check | 28 s |
+| tests (386, two workers) | 111 s |
+| `signoff run`: `spec` (3 `ring` corners, 40 samples, 3 `start` and 3 `stress` runs) | 702 s |
+| `signoff run`: `faults` (ring_phase_360 and no_guard_ring, each on a clean copy and a patched one) | 129 s |
+| `signoff run`: DRC, LVS and pex of the stage (66 s, 66 s and 12 s, beside `spec`) | |
+| total | 1174 s |
+
+Inside `spec`, with two runs at a time and DRC and LVS beside them at first, a `ring` corner took 45 s to 63 s of wall time, a sample 13.5 s to 26.1 s (832 s for the 40), a `start` run 74 s to 86 s and a `stress` run 30 s to 42 s.
+
+**Projection for the extracted ring.** The plan's budget is set per run on the extracted ring, which we take at 1.3 times the schematic's time a point (the plan's measured 1.28 with our extraction of the stage in all eight places). The `tune` and `noise` benches are not built yet. We take `tune` at two 3 ns transients at 1 ps for each of its six conditions, which together cost one `ring` corner, and `noise` at the plan's figure. The three half-tail entries each rerun the `ring` window at the three corners.
+
+| Item | Runs | Projected core-minutes | Plan |
+|---|---|---|---|
+| set-up (the first three stages above, at most two cores) | | 7.7 | 8 |
+| tests | | 3.7 | 4 |
+| DRC, LVS and pex of the ring | | 8 (the plan's figure, not measured) | 8 |
+| `ring`, corners and three half-tail entries | 12 runs of 47 s (36.5 s × 1.3) | 9.5 | 18 |
+| `ring`, samples | 40 runs of 16.4 s (12.6 s × 1.3) | 10.9 | 17 |
+| `start` | 3 runs of 104 s (80.2 s × 1.3) | 5.2 | 9 |
+| `stress` | 3 runs of 46 s (35.0 s × 1.3) | 2.3 | 3 |
+| `tune` | 6 runs of 47 s | 4.7 | 7 |
+| `noise` | 3 | 1 | 1 |
+| other faults (360/N and the guard ring measured, the phase short taken at 1) | | 5.3 | 4 |
+| total | | 58.3, about 29 minutes on 2 cores | 79 |
+
+Every run stays under the plan's per-run limits with the extracted ring's factor, and the largest, a `start` run at 104 s, is under a third of signoff's 30-minute time-out by far. The faults run over the plan's 4 core-minutes, because signoff runs each command fault on a clean copy as well as the patched one. The extracted ring's own cost a time point, its links, leads and coil coupling included, is measured with its layout before the half-tail entries are added.
 
 ## Known weak points
 
