@@ -225,3 +225,35 @@ def test_supply_current_is_a_mean_over_time():
     current = numpy.where(time < 0.4e-9, 10e-3, 20e-3)
     assert current.mean() < 13e-3
     assert bench.time_mean(time, current) == pytest.approx(16e-3, rel=2e-3)
+
+
+# LIMITS OF THE RUN
+
+@pytest.mark.parametrize("amplitude, running", [(0.049, False), (0.051, True)])
+@pytest.mark.parametrize("position", [0, 15])
+def test_running_level(tmp_path, offline, amplitude, running, position):
+    amplitudes = [AMPLITUDE] * 16
+    amplitudes[position] = amplitude
+    assert figures(sample_run(tmp_path, amplitudes=amplitudes))["forward"] == int(running)
+
+
+@pytest.mark.parametrize("short, whole", [(1.1e-12, False), (0.9e-12, True)])
+def test_slack_at_the_end_of_a_file(tmp_path, short, whole):
+    time = numpy.append(numpy.arange(0, 1e-9, STEP), 2e-9 - short)
+    path = tmp_path / "run.txt"
+    write_table(path, {"time": time, "v(en)": numpy.zeros_like(time)})
+    if whole:
+        assert bench.table(path, ["en"], 2e-9)["time"][-1] == pytest.approx(2e-9 - short)
+    else:
+        with pytest.raises(bench.BenchError, match="stopped early"):
+            bench.table(path, ["en"], 2e-9)
+
+
+@pytest.mark.parametrize("spread, corner", [(0.9e-9, True), (1.1e-9, False)])
+@pytest.mark.parametrize("larger", ["a", "b"])
+def test_matched_pair_spread_that_makes_a_corner(tmp_path, spread, corner, larger):
+    first, second = -1.83e-05, -1.83e-05 * (1 + spread)
+    if larger == "a":
+        first, second = second, first
+    (tmp_path / "ring_op.txt").write_text(f" ibias i(vmatcha) i(vmatchb) \n 4.5e-01 {first:.15e} {second:.15e} \n")
+    assert bench.is_corner(tmp_path, None) == corner
