@@ -228,7 +228,7 @@ The fit and the crossings differ by 0.330° at most on one output, at the 0.05 p
 
 **`idd_ma` against the operating point.** The operating point with `en` high gives 16.10 mA (see *Figures*), and the window's mean is 16.48 mA at tt. The 2.4% between them is the tails' rise while the ring oscillates, which is also in the swing error above.
 
-**`pred_err_*` by hand.** At tt, |20.876 − 20.345| / 20.345 = 2.61%, |16.12 − 16.479| / 16.479 = 2.18% and |0.8654 − 0.9327| / 0.9327 = 7.22%, as the bench printed (2.609, 2.178 and 7.221).
+**`pred_err_*` by hand.** At tt, |20.876 − 20.345| / 20.345 = 2.61%, |16.12 − 16.479| / 16.479 = 2.18% and |0.8654 − 0.9327| / 0.9327 = 7.22%, as the post script of this commit prints from that run's files (2.609, 2.178 and 7.221; the run itself printed 2.180 before the supply current became a mean over time).
 
 ## Phase settling at ff
 
