@@ -257,7 +257,7 @@ The figure is the step error from a fit over ten periods ending at the time give
 
 The rows are split over three decks so that no run carries more than its rows need, and so that a `[[fault]]` entry with `fails = "spec:ROW"`, which reruns its row's bench at every corner, reruns only the 6 ns window of `ring` for rows 2 to 5. Thermal noise is in the `start` runs only, and there as a state at the enable edge (see *start*).
 
-**Where a run's time goes.** `rusage all` after one sample's 6 ns window at a 1 ps step (tt, sample 1, quiet core) gave 34.2 s of analysis, of which 28.5 s was the loading of the devices, 2.3 s the factoring and 0.75 s the solving of the matrix, for 6014 time points and 22544 Newton iterations (3.75 a point). The run was bound by its maximum step, with no rejected point, so the tolerances move nothing and the time follows the number of points. KLU in place of Sparse 1.3 gave the same time. Each breakpoint of a source (a noise sample held 1 ps, a pulse edge) adds about one time point: the same sample's window in the former deck, with its noise sources and idle backward pulses, took 13264 time points at a 1 ps step, 2.2 times as many.
+**Where a run's time goes.** `rusage all` after one sample's 6 ns window of the former deck, which ran a sample without noise sources and with its backward pulses after the run's end, at a 1 ps step (tt, sample 1, quiet core) gave 34.2 s of analysis, of which 28.5 s was the loading of the devices, 2.3 s the factoring and 0.75 s the solving of the matrix, for 6014 time points and 22544 Newton iterations (3.75 a point). The run was bound by its maximum step, with no rejected point, so the tolerances move nothing and the time follows the number of points. KLU in place of Sparse 1.3 gave the same time on the same window at 2.5 ps. Each breakpoint of a source (a noise sample held 1 ps, a pulse edge) adds about one time point: the same sample's window in the former deck, with its noise sources and idle backward pulses, took 13264 time points at a 1 ps step, 2.2 times as many.
 
 **Accuracy of the steps.** `doc/studies/bench_steps.py` reran every run of `signoff sim` for the three benches (`ring` at the three corners and four tt samples, `start` and `stress` at the three corners) at several maximum steps, six runs at a time on one thread each, and read each run with the bench's own post script:
 
