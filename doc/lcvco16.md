@@ -140,7 +140,7 @@ At each corner, eight starts from rest with independent thermal states, then one
 
 - The thermal noise is a random thermal state of the tanks at the enable edge, not seeded noise sources. Each tank node takes two triangular charge impulses 13 ps apart (a quarter period) that end 23 ps before `en` rises, with charges of σ = √(kT·C) at 300 K and C = 166 fF, the capacitance of a tank side behind valphi's thermal amplitude at tt (158 µV). Every tank then holds a random state of kT on average, the state of a tank that has rested with `en` low. The 256 normal draws of the eight starts are taken from one fixed seed (`rndseed` = 11) before the first `reset`, which would reseed the stream.
 - The state costs 6 breakpoints a start. Seeded sources held each 1 ps cost a breakpoint every picosecond and about twice the time points of a run without them (see *Run time*), and the state at the edge decides the start in the same way: after the edge every mode grows from what the tanks hold, and noise injected later is amplified less. The former all-in-one deck's noise starts (sources held 1 ps for the whole start) were forward at every corner, as these are.
-- Each start begins with `reset`, which restores the operating point from rest. The post script fails a start whose outputs do not begin within 1 mV of that operating point, a start whose tank nodes lie within 10 µV of rest 10 ps before `en` rises (no draw taken), and two starts whose states before the edge lie within 1 µV of each other.
+- Each start begins with `reset`, which restores the operating point from rest. The post script fails a start whose outputs do not begin within 1 mV of that operating point, a start whose tank nodes lie within 10 µV of rest 10 ps before the middle of the `en` edge (no draw taken), and two starts whose states before the edge lie within 1 µV of each other.
 - The recovery run drives 2 mA pulses into the sixteen outputs in the backward order at 19.2 GHz for 20 periods from 0.3 ns, with `en` already high. The post script requires the backward mode over the ten periods before `en` falls at 2.1 ns. `en` then stays low for the 2 ns of the start-up rule above, rises at 4.1 ns, and the ring must end forward at 6.1 ns. In the eight starts the pulses sit after the run's end, because their edges cut the time step even at zero current.
 
 ### stress
