@@ -77,10 +77,11 @@ def falling_edge(time, wave, after):
     return time[below[0]]
 
 
-def recovery(path, rest):
+def recovery(path, rest, corner_name):
     """1 where the recovery run ends forward. It must have been backward before en fell, or it proves nothing."""
-    columns = table(path, ["en", *phase_names()], RECOVERY_END)
+    columns = table(path, COLUMNS, RECOVERY_END)
     from_rest(columns, rest, path.name)
+    window_code(columns, columns["time"] >= RECOVERY_END - START_END, corner_name)
     time, en = columns["time"], columns["en"]
     switched_off = falling_edge(time, en, rising_edge(time, en))
     waves = [columns[name] for name in phase_names()]
@@ -97,7 +98,7 @@ def analyse(folder, corner_name, seed):
     folder = Path(folder)
     rest = rest_state(folder / "start_op.txt")
     figures = starts(folder, rest, corner_name)
-    figures.append(("forward", recovery(folder / "start_recovery.txt", rest)))
+    figures.append(("forward", recovery(folder / "start_recovery.txt", rest, corner_name)))
     return finite(figures)
 
 

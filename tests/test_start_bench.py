@@ -33,13 +33,14 @@ def start_run(path, index, lags=None, draw=None, offset=0.0, code=1):
     write_table(path, columns | waves)
 
 
-def recovery_run(path, backward_first=True):
+def recovery_run(path, backward_first=True, code=1):
     """en high at 0.1 ns, low from 2.1 ns to 4.1 ns, with the ring backward (or forward) before and forward after."""
     time = numpy.arange(0, bench.RECOVERY_END + STEP / 2, STEP)
-    en = numpy.where((time >= EN_TIME) & ((time < 2.1e-9) | (time >= 4.1e-9)), 1.2, 0.0)
+    columns = settings(time, code)
+    columns["v(en)"] = numpy.where((time >= EN_TIME) & ((time < 2.1e-9) | (time >= 4.1e-9)), 1.2, 0.0)
     first = phases(time, backward_lags() if backward_first else forward_lags(), shape=envelope(time) * (time < 2.1e-9))
     second = phases(time, forward_lags(), shape=numpy.where(time >= 4.1e-9, 1.0, 0.0) * envelope(time - 4.0e-9))
-    write_table(path, {"time": time, "v(en)": en} | {name: first[name] + second[name] - LEVEL for name in first})
+    write_table(path, {"time": time} | columns | {name: first[name] + second[name] - LEVEL for name in first})
 
 
 def corner_run(folder, changes=None):
@@ -128,15 +129,22 @@ def test_start_at_another_band_code_fails(tmp_path, offline, code):
 
 # RECOVERY
 
-def test_recovery_from_the_backward_mode_ends_forward(tmp_path):
+def test_recovery_from_the_backward_mode_ends_forward(tmp_path, offline):
     recovery_run(tmp_path / "start_recovery.txt")
-    assert bench.recovery(tmp_path / "start_recovery.txt", numpy.full(16, LEVEL)) == 1
+    assert bench.recovery(tmp_path / "start_recovery.txt", numpy.full(16, LEVEL), "tt") == 1
 
 
-def test_recovery_that_was_never_backward_fails(tmp_path):
+def test_recovery_that_was_never_backward_fails(tmp_path, offline):
     recovery_run(tmp_path / "start_recovery.txt", backward_first=False)
     with pytest.raises(bench.BenchError, match="not in the backward mode"):
-        bench.recovery(tmp_path / "start_recovery.txt", numpy.full(16, LEVEL))
+        bench.recovery(tmp_path / "start_recovery.txt", numpy.full(16, LEVEL), "tt")
+
+
+@pytest.mark.parametrize("code", [0, 3])
+def test_recovery_at_another_band_code_fails(tmp_path, offline, code):
+    recovery_run(tmp_path / "start_recovery.txt", code=code)
+    with pytest.raises(bench.BenchError, match=f"held band code {code}"):
+        bench.recovery(tmp_path / "start_recovery.txt", numpy.full(16, LEVEL), "tt")
 
 
 # BROKEN RUNS

@@ -30,8 +30,6 @@ from valphi.kit import Kit  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 import ring  # noqa: E402
 
-VTUNE = ("0.2", "1.0")       # the corners' vtune_lo and vtune_hi
-
 # STEPS
 # Each run's references come first: the phases of the ring are held to 0.05 ps, everything else to the step that
 # the benches used before the split (0.5 ps at a corner, 1 ps elsewhere). The bench's own step comes last, and the
@@ -113,7 +111,7 @@ def simulate(job):
         finished.write_text(f"{seconds:.1f}\n")
     seed = run.name.split("_sample_")[1] if "_sample_" in run.name else ""
     post = [sys.executable, f"benches/{bench}.py", "--dir", str(folder), "--seed", seed]
-    post += ["--vtune-lo", VTUNE[0], "--vtune-hi", VTUNE[1]] if bench == "stress" else ["--corner", run.name.split("_")[0]]
+    post += tuning(folder / "run.sp") if bench == "stress" else ["--corner", run.name.split("_")[0]]
     result = subprocess.run(post, cwd=ROOT, capture_output=True, text=True)
     raw = settling(folder) if bench == "ring" else {}
     if result.returncode != 0:
@@ -123,6 +121,14 @@ def simulate(job):
         name, value = line.split(" = ")
         figures.setdefault(name, []).append(float(value))
     return bench, run.name, step, seconds, figures, raw
+
+
+def tuning(deck):
+    """The options that give the stress post script the tuning range that signoff wrote into the run's deck."""
+    found = dict(re.findall(r"(?m)^\.param (vtune_lo|vtune_hi)=(\S+)$", deck.read_text()))
+    if set(found) != {"vtune_lo", "vtune_hi"}:
+        sys.exit(f"bench_steps: {deck} does not set vtune_lo and vtune_hi")
+    return ["--vtune-lo", found["vtune_lo"], "--vtune-hi", found["vtune_hi"]]
 
 
 def settling(folder):
