@@ -43,7 +43,7 @@ def ring(arguments):
 
 
 def ring_design(arguments):
-    from . import bias, start
+    from . import bias, slow, start
     from . import design as design_point
     from . import parasitics as parasitic_wiring
     from . import stage as stages_model
@@ -68,12 +68,26 @@ def ring_design(arguments):
         if arguments.kick:
             kick = start.Kick.forward(count, figures["tank"]["f0_ghz"] * 1e9, arguments.kick)
         summary = start.corner_summary(stage, count, cross, coupling, temperature, kick)
+        if summary["starts"]:
+            varactor = slow.Varactor.from_tables(tables, corner, design, vtune)
+            summary["slow"], _ = slow.slow_modes(slow.VaractorEnvelope(stage, count, cross, coupling, varactor))
         figures["line"] = bias.gate_line(tables, corner.process, corner.temp, design["tail_coupling"],
                                          design["switch_coupling"], design["reference"], design["coupling"],
                                          design["bias"]["ibias"], corner.vdd, count=count,
                                          others=[(design["tail_cross"], design["switch_cross"], design["cross"], count)],
                                          replica=design["switch_reference"], mirror=design["mirror"])
         print_corner(name, corner, band, vtune, stage, figures, summary)
+
+
+def describe_slow(modes):
+    """The slowest perturbation of the forward state with the varactors' large-signal capacitance."""
+    from .slow import slowest
+
+    mode = slowest(modes)
+    beat = f"beat {abs(mode.offset) / 1e9:.3f} GHz, {mode.cycles} cycle{'s' if mode.cycles != 1 else ''} around the ring"
+    if mode.decays:
+        return f"decays in {mode.time_constant * 1e9:.3f} ns ({mode.rate * 1e-9:.3f} /ns), {beat}"
+    return f"GROWS at {mode.rate * 1e-9:.3f} /ns, {beat}"
 
 
 def print_corner(name, corner, band, vtune, stage, figures, summary):
@@ -97,6 +111,7 @@ def print_corner(name, corner, band, vtune, stage, figures, summary):
         print(f"  forward mode    {forward.frequency / 1e9:.3f} GHz, swing {forward.swing:.3f} V, "
               f"tank angle {forward.tank_angle:.2f} deg, Q_eff {forward.q_eff:.2f}")
         print(f"  phase locking   {summary['lock'] * 1e9:.3f} ns")
+        print(f"  slow mode       {describe_slow(summary['slow'])}")
         print(f"  wrong modes     persist: {', '.join(persisting) or 'none'}; share of noise starts from rest "
               f"{share['total']:.3g}")
         print(f"  start-up        {summary['rise'] * 1e9:.3f} ns from {summary['thermal'] * 1e6:.0f} uV a side to 90%")

@@ -50,7 +50,7 @@ Single views have targets of their own:
 
 The IHP SG13G2 kit must be installed under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2` for xschem, ngspice and Magic, and points `KLAYOUT_PATH` at the kit's KLayout folder.
 
-`valphi ring --stages 8 --rdiff 543 --q 10 --f0 19.2e9` prints the forward threshold and frequency offset of a ring of ideal transconductors, and `valphi ring --design design/lcvco16.toml` prints the discrimination, every mode's large-signal figures, the wrong modes that persist, the share of noise starts from rest that end in them, the phase-locking time constant, the start-up time and the tail gate line at each corner.
+`valphi ring --stages 8 --rdiff 543 --q 10 --f0 19.2e9` prints the forward threshold and frequency offset of a ring of ideal transconductors, and `valphi ring --design design/lcvco16.toml` prints the discrimination, every mode's large-signal figures, the wrong modes that persist, the share of noise starts from rest that end in them, the phase-locking time constant, the slowest perturbation of the forward state with the varactors at their large-signal capacitance (`doc/ring_model.md`, *Slow modes*), the start-up time and the tail gate line at each corner.
 
 `valphi predict --corner tt --band 1 --vtune 0.6` prints the frequency, core current and smallest differential swing of the ring as drawn, from the models that sized it, and `--parasitics design/parasitics.toml` adds the stage's extracted wiring.
 

@@ -182,7 +182,7 @@ Runs: the `signoff run signoff/lcvco16.toml` inside `.ci/run` of commit 01f9bf2 
 | `vgs_max_v` | `stress` | 1.434 | 1.423 | 1.497 | at most 1.65 (stretch) |
 | `vds_max_v` | `stress` | 1.408 | 1.423 | 1.388 | at most 2.0 (stretch) |
 
-At ff a phase step moved 2.33° between the fit that ends at 5 ns and the one that ends at 6 ns, so the post script gave neither `step_err_deg` nor `order_margin_deg`, and `phase_step` is not met there (see *Phase settling at ff*). `accuracy_swing` misses at ss. Both stand in `signoff/pending` with these figures. Every other row is met at all three corners. Against the former all-in-one deck (0.5 ps, noise sources in the window), the window's figures moved by at most 0.021° in the step, 0.07% in frequency, 0.3% in swing and current and 0.8% in `t90_ns`.
+At ff a phase step moved 2.33° between the fit that ends at 5 ns and the one that ends at 6 ns, so the post script gave neither `step_err_deg` nor `order_margin_deg`, and `phase_step` is not met there (see *The second mode at ff*). `accuracy_swing` misses at ss. Both stand in `signoff/pending` with these figures. Every other row is met at all three corners. Against the former all-in-one deck (0.5 ps, noise sources in the window), the window's figures moved by at most 0.021° in the step, 0.07% in frequency, 0.3% in swing and current and 0.8% in `t90_ns`.
 
 The same `signoff run` ran the 40 mismatch samples at tt. All 40 were forward, with the smallest step at least 21.17°. `step_err_deg` ran from 0.32° to 1.41°, mean 0.784° and standard deviation 0.258°, so mean plus three sigma is 1.559° against the 4° of `phase_step_mc`. `t90_ns` ran from 0.535 ns to 0.567 ns, `swing_min_vpk` from 0.923 V to 0.956 V and `idd_ma` from 15.99 mA to 16.97 mA. No sample failed the phase settling test.
 
@@ -230,28 +230,64 @@ The fit and the crossings differ by 0.330° at most on one output, at the 0.05 p
 
 **`pred_err_*` by hand.** At tt, |20.876 − 20.345| / 20.345 = 2.61%, |16.12 − 16.479| / 16.479 = 2.18% and |0.8654 − 0.9327| / 0.9327 = 7.22%, as the post script of this commit prints from that run's files (2.609, 2.178 and 7.221; the run itself printed 2.180 before the supply current became a mean over time).
 
-## Phase settling at ff
+## The second mode at ff
 
-The ff corner run fails the bench's phase settling test, while tt and ss pass it. `doc/studies/ring_long.py` reruns a corner run's deck for a longer time, and prints the sine fit every 2 ns. The runs below were made on 2026-12-20 from the former all-in-one deck, whose window carried the noise sources, with its band step moved out of the run:
+The ff corner run fails the bench's phase settling test, while tt and ss pass it. The cause is a second oscillation: at ff the 247.5° mode, 6.3% above the forward mode in frequency, is not put down by the forward mode and runs beside it. Its beat with the forward mode is the pattern of one cycle around the ring that the phase steps showed, and the growth of the step error is its growth. The plan took it for a slow mode of the bank plates; the runs below show that the plates' DC levels take no part.
 
-    .venv/bin/python doc/studies/ring_long.py build/signoff/ring_ff/spec/ring/ff build/studies/ff40 40
+**How it was read.** `doc/studies/slow_mode.py` reruns a corner run's deck of the ring bench for longer with every stage's tank nodes and plates kept, on a copy of the stage changed by its options, at the bench's 1 ps step. Its `read` fits two modes and their products over 2 ns every 2 ns, and prints the second mode's frequency, amplitude (the mean over the sixteen outputs, a side) and step, and its growth rate from a line through the log of its amplitude between 4 ns and 12 ns. The runs were made on 2026-12-20 from the corner runs of `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0`, copied to `build/studies/runs/C`:
 
-| Run, 0.5 ps maximum step | 4 ns | 6 ns | 10 ns | 20 ns | 28 ns | 40 ns |
-|---|---|---|---|---|---|---|
-| ff, as sized | 1.36° | 1.64° | 2.27° | 4.15° | 5.26° | 5.08° |
-| ff, as sized, Gear integration (`--gear`, 20 ns) | 1.33° | 1.53° | 2.14° | 3.43° | | |
-| ff, plate resistors ten times shorter (20 ns) | 1.06° | 1.10° | 1.06° | 1.10° | | |
-| ff, plate resistors ten times longer (20 ns) | 1.03° | 1.07° | 0.90° | 0.86° | | |
-| tt, as sized | 0.42° | 0.32° | 0.28° | 0.31° | 0.30° | 0.29° |
-| ss, as sized | 0.43° | 0.39° | 0.38° | 0.41° | 0.40° | 0.40° |
+    .venv/bin/python doc/studies/slow_mode.py ring build/studies/runs/ff build/studies/plates/ff_sized 40
+    .venv/bin/python doc/studies/slow_mode.py ring build/studies/runs/ff build/studies/plates/ff_holdoff 20 --hold-off
+    .venv/bin/python doc/studies/slow_mode.py read build/studies/plates/ff_sized --from 4 --to 12
 
-The figure is the step error from a fit over ten periods ending at the time given. For the resistor runs, the copy of the run's `cells.spice` had its six bank `rhigh` lengths set to 1.7 µm and 170 µm in place of 17 µm (folders `build/studies/ff_rlow` and `build/studies/ff_rhigh`).
+and so on for each line of the table, with the option it names.
 
-- At ff the step error grows from 1.4° to about 5° over 28 ns and then stays between 4.9° and 5.3°. The ring stays forward (the smallest step is 17.2° at worst), its frequency moves from 19.866 GHz to 19.894 GHz, and its smallest swing drops from 1.03 V to 1.00 V.
-- The deviation of `ph`*i* and `ph`*i*+8 is the same, so each stage moves as one, and the pattern is one cycle around the eight stages. It turns around the ring by about one stage every 5 ns.
-- Gear integration shows the same growth, a little slower, so it is not the trapezoidal rule.
-- The growth goes away when the bank's plate resistors alone are made ten times shorter or ten times longer. The off plates of a stage follow its swing through those resistors with a delay of nanoseconds (after the main run's band step they take tens of nanoseconds to settle), so a stage's capacitance follows its swing late. The runs above fit a slow mode of the ring, amplitude and phase moving around it, that this late feedback undamps at ff, where the tank loss is lowest. That reading rests on these runs only, and no model of it exists yet.
-- valphi's ring model has no plate dynamics, and its phase-locking time constant (0.79 ns at ff) says the phases settle. A ten times shorter resistor costs ten times the plates' share of the tank loss (`PLATE_LOSS`, 2% at ff, in `valphi size`), which is too much. A ten times longer one costs area and slows a band step to hundreds of nanoseconds, and the 20 ns run above cannot show a mode as slow as the plates then are. The fix is a model of this mode in valphi and a sizing rule from it, and it stands in `signoff/pending` as `ring:plate_slow_mode`.
+| Run (ff, band code 2, vtune 0.6 V unless named) | Second mode: growth, 4 to 12 ns | its amplitude, first fit to last | step error at 6 ns, 20 ns (40 ns) |
+|---|---|---|---|
+| as sized, 40 ns | +0.078 /ns | 18.0 mV at 4 ns to 58.0 mV at 40 ns | 1.98°, 4.20° (4.82°) |
+| off bits' plates held at their DC level (`--hold-off`) | +0.076 /ns | 18.9 to 48.5 mV | 2.03°, 4.18° |
+| on bit's plates held at their DC level (`--hold-on`) | +0.076 /ns | 19.0 to 48.7 mV | 1.98°, 4.14° |
+| on bit's plate resistors ten times shorter | +0.074 /ns | 17.8 to 46.6 mV | 1.90°, 3.98° |
+| off bits' plate resistors ten times shorter | −0.002 /ns | 14.6 to 14.1 mV | 1.29°, 1.32° |
+| off bits' plate resistors ten times longer, 40 ns | −0.010 /ns | 15.4 to 11.6 mV | 1.34°, 1.29° (1.13°) |
+| off bits' plate loss ten times, DC path as drawn (`--loss-off 10`) | −0.016 /ns | 13.0 to 9.1 mV | 1.14°, 0.86° |
+| varactors replaced by linear 34.34 fF (`--varactor`) | −0.32 /ns | 0.53 to 0.02 mV | 0.195°, 0.206° |
+| lag resistors half as long | +0.100 /ns | 53.5 to 135.4 mV | 8.66°, 12.13° |
+| lag resistors 1.5 times as long | −0.251 /ns | 5.54 to 0.10 mV | 0.411°, 0.189° |
+| lag resistors twice as long | −0.566 /ns | 1.68 to 0.01 mV | 0.185°, 0.181° |
+| 100 fF more on each pair's common source | −0.208 /ns | 7.73 to 0.28 mV | 0.475°, 0.205° |
+| bias current 0.9 times | +0.094 /ns | 17.9 to 52.7 mV | 2.23°, 4.96° |
+| bias current 1.1 times | +0.046 /ns | 17.1 to 32.0 mV | 1.48°, 2.47° |
+| vtune 0.2 V | −0.170 /ns | 10.2 to 0.90 mV | 0.584°, 0.169° |
+| vtune 1.0 V | −0.40 /ns | 0.90 to 0.03 mV | 0.230°, 0.230° |
+| band code 0 | −0.004 /ns | 13.1 to 12.4 mV | 0.962°, 0.928° |
+| tt, as sized, 40 ns | below 0.1 mV by 8 ns | 3.0 mV at 4 ns | 0.321°, 0.276° (0.309°) |
+| ss, as sized, 40 ns | below 0.1 mV by 8 ns | 2.4 mV at 4 ns | 0.376°, 0.388° (0.396°) |
+| tt, band code 0 | below 0.1 mV by 8 ns | 2.6 mV at 4 ns | 0.336°, 0.289° |
+| ss, band code 0 | below 0.1 mV by 8 ns | 2.3 mV at 4 ns | 0.443°, 0.450° |
+
+A rate near zero is a mode that neither dies nor grows within the run. Where the mode falls to the fit's floor (0.01 mV to 0.1 mV) the line through its amplitude is not a rate, so the table gives the time it took.
+
+- The second mode's step is 67.5° per output against the forward mode's 22.5° in every run where it lives, so it is the 247.5° mode of `valphi ring` (20.30 GHz against 19.17 GHz there, 21.12 GHz against 19.88 GHz in the ring). Its product with the forward mode's second harmonic lies at 18.64 GHz with a step of −22.5°. At 58 mV against 510 mV a side it moves each output's phase by up to 6.5° and a step by 4.8°, as measured.
+- Holding the plates' DC levels changes nothing, for the off bits or for the on bit. The plates do not take part through their DC levels.
+- The off bits' plate resistors act through their loss at the carrier: ten times their loss with the DC path as drawn does what ten times shorter resistors do. Ten times longer resistors, with a tenth of the loss, also leave the mode at about 12 mV and decaying slowly; no run here explains that, and it stays open. None of the plate changes kills the mode: each leaves 9 mV to 15 mV of it, and the 0.9° to 1.3° of step error that these runs leave at ff, which the fourth review took for a residual of the schematic (RV4-3), is that remnant.
+- The varactors carry it. Replaced by linear capacitors of their large-signal capacitance at the ff swing, they leave no second mode, and the step error at ff falls to 0.2°, below tt's. Driven alone between ideal sines (the deck of `tests/test_slow.py`), the two varactors of a stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V: their capacitance rises by about 15 fF per volt of swing, which turns every change of a stage's amplitude into a change of its phase. With the bank beside them (`slow_mode.py bank`) the stage's capacitance rose by the same 0.16 fF for the same step. At vtune 0.2 V and 1.0 V the varactor sits elsewhere on its curve, and the mode dies.
+- More lag in the coupling path, or more capacitance on the pairs' common sources, also kills it. With the lag resistors 1.5 times as long the step error at ff is 0.19° at 20 ns (but moves 0.22° between 6 ns and 20 ns); twice as long, it is 0.18° at 6 ns and stays. The forward swing at ff drops by 4% and 10%.
+- tt and ss put the mode down within a few nanoseconds at their band codes and at code 0.
+
+**What the plates do.** The same `bank` run holds the plates' mean levels over ten periods: a 2% step of the swing moves them by less than 0.5 mV (the fits' own spread), and a 10 mV step of every `bandb` line moves the stage's capacitance by −0.03 fF. From swing to plate to capacitance the plates give less than 0.15 fF per volt of swing, against the varactors' 15 fF. valphi's slow-mode model therefore holds no plate states (`doc/ring_model.md`, *Slow modes*).
+
+**The model against these runs.** `valphi ring --design design/lcvco16.toml` prints the slowest perturbation of the forward state for each corner. For the schematic's conditions (the mirror's tails and no wiring, `valphi.slow.schematic_model`), against the runs above:
+
+| Case at ff | valphi: slowest mode | ring: second mode | model less ring |
+|---|---|---|---|
+| as sized | −0.832 /ns | +0.078 /ns | −0.91 /ns |
+| lag resistors 1.5 times as long | −1.162 /ns | −0.251 /ns | −0.91 /ns |
+| lag resistors twice as long | −1.447 /ns | −0.566 /ns | −0.88 /ns |
+| vtune 1.0 V | −1.063 /ns | −0.40 /ns | −0.66 /ns |
+| band code 0 | −0.762 /ns | −0.004 /ns | −0.76 /ns |
+
+The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns against −0.33 /ns and −0.64 /ns) but lies about 0.9 /ns more damped than the ring. It predicts the growth at ff as a decay, so the comparison that the slow-mode issue asks for (within a factor of 1.5) fails. The comparison of the model with its own ingredients in the time domain holds within 4% (`doc/ring_model.md`). The attempts so far and what is left are in `doc/ring_model.md`, *Slow modes*.
 
 ## Run time
 
@@ -280,12 +316,12 @@ The rows are split over three decks so that no run carries more than its rows ne
 | `vgs_max_v` | 10 mV | | | | 6.1 mV (ff) |
 | `vds_max_v` | 10 mV | | | | 1.2 mV (ss) |
 
-Each entry is the largest change over the runs, with the run where it occurred. At ff the 0.05 ps reference gave no phase figures (the slow mode of *Phase settling at ff*), so the frequency there was read from its fit without the post script's tests, and the 1 ps run lay 0.052% from it.
+Each entry is the largest change over the runs, with the run where it occurred. At ff the 0.05 ps reference gave no phase figures (the second mode of *The second mode at ff*), so the frequency there was read from its fit without the post script's tests, and the 1 ps run lay 0.052% from it.
 
 - A sample's window at 2.5 ps moves its frequency by 0.53% and its swing by up to 1.15%, past the corners' tolerances. We take the step all the same, because no row judges a sample's frequency, swing or current (`phase_step_mc`, `start_mode_mc` and `start_time_mc` read `step_err_deg`, `forward` and `t90_ns`, which stay inside). The step lowers the frequency by about 0.6 times the (ωh)²/12 that the trapezoidal rule takes from an ideal LC tank (0.85% at 2.5 ps and 0.14% at 1 ps, against 0.53% and 0.075% measured), and raises the swing.
 - The `start` runs take the same draws at both steps, so their `forward` figures compare one by one. All 27 were 1 at both steps. The states that the draws leave in the tanks when `en` rises are not quite the same: in the tt run's deck cut to its first two starts and run outside the study at 0.25 ps, 1 ps and 2.5 ps, the nodes at 95 ps lay up to 13% and 14% of the largest node's departure from the 0.25 ps run at 2.5 ps, and 3% at 1 ps, because the ringing after the impulses is integrated at the coarser step. Each is still a random state of the same size.
 - A 2 ps step in the stress points was tried and not taken: it moved `vgs_max_v` at ff by 13.1 mV.
-- At ff the window's envelope moves 2.07% over its last nanosecond at 0.05 ps, 1.99% at 0.5 ps and 1.89% at 1 ps, against the post script's 2%. The slow mode shows in the amplitude too, so `t90_ns` at ff is given at the bench's step and would not be at 0.05 ps. The phase settling figure at ff was 2.41°, 2.42° and 2.33° at the three steps, so `step_err_deg` is withheld at every step, as it must be for today's design point. tt and ss moved at most 0.17° and 0.11% (`ring:plate_slow_mode`).
+- At ff the window's envelope moves 2.07% over its last nanosecond at 0.05 ps, 1.99% at 0.5 ps and 1.89% at 1 ps, against the post script's 2%. The second mode shows in the amplitude too, so `t90_ns` at ff is given at the bench's step and would not be at 0.05 ps. The phase settling figure at ff was 2.41°, 2.42° and 2.33° at the three steps, so `step_err_deg` is withheld at every step, as it must be for today's design point. tt and ss moved at most 0.17° and 0.11% (`ring:plate_slow_mode`).
 
 **One run of each bench.** `doc/studies/bench_steps.py timing build/studies/steps_source build/studies/steps --core 2` reran each run of the study at the bench's own step, one at a time on one core, on 2026-12-20 with no other simulation on the machine (a test run used two other cores). The time is ngspice's own CPU time, operating point and file writing included. The targets are the schematic's, which leave the extracted ring 1.3 times as much.
 
@@ -333,7 +369,7 @@ Every run stays under the plan's per-run limits with the extracted ring's factor
 
 ## Known weak points
 
-- At ff the phases do not settle (*Phase settling at ff*), so `phase_step` is unmet there on the schematic. The plate resistors need a sizing rule from a model of the slow mode (`ring:plate_slow_mode`).
+- At ff the 247.5° mode runs beside the forward one (*The second mode at ff*), so `phase_step` is unmet there on the schematic. The lag needs a sizing rule from a model of that mode that agrees with the ring (`ring:plate_slow_mode`).
 - valphi predicts the swing 7% to 11% low at tt and ss (`accuracy_swing` misses at ss on the schematic).
 - The kick buffers see 1.41 V to 1.42 V from the tank's swing, and valphi's stress model leaves them out.
 - The kick's timing is measured on the netlist as drawn. The ring has no layout yet, and the wiring of `kick4b` adds to CKD, so the delay will grow after extraction unless CKD is sized with the extracted wiring.

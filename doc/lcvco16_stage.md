@@ -106,6 +106,10 @@ The stage bench (`xschem/lcvco16_stage_tank.sch`, run by `make bench-stage` thro
 
 `tests/test_tank.py` holds the prediction of `valphi.tank` within 5% of the bench in resonance, 10% in capacitance and 25% in R_diff and Q at band 3. The resonance and the capacitance agree within 1.3%. valphi's R_diff is 8% to 16% high, most with every bit off, so part of the stage's loss is not in valphi's tank yet. The sizing's swing at ss, which sits on 0.72 V, would fall by about as much.
 
+## Varactor and the ring's second mode
+
+A stage's varactors hold more capacitance the larger its swing: driven alone between ideal sines at ff and `vtune` 0.6 V (the deck of `tests/test_slow.py`), the two of the sized stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V, against 28.8 fF in the small-signal table, and valphi's describing function of the table gives 34.30 fF and 34.46 fF. With the bank beside them (`doc/studies/slow_mode.py bank`, 2026-12-20) the stage's capacitance rose by the same 0.16 fF, so the bank's own part does not move with the swing. A stage whose swing grows therefore slows at once, and its phase against its neighbours moves. In the ring this couples the stages' amplitudes to their phases, and at ff, where the swing is largest, it let the 247.5° mode run beside the forward one (`doc/lcvco16.md`, *The second mode at ff*). The bank's plates follow the swing by less than 0.5 mV for 10 mV, so they take no part. More lag in the coupling path puts the mode down, which is the lever that `valphi size` is to use once its model agrees with the ring (`doc/ring_model.md`, *Slow modes*).
+
 ## Sign-off state
 
 From `signoff run signoff/lcvco16.toml` on this machine with the sized point:
@@ -127,4 +131,5 @@ Each pair device is one multi-finger device on each side of its row, and the hal
 - Our extraction holds no wire resistance, so the plate tracks of the bank and the bank switches' contacts, which sit on half of each finger to keep the plates small, add resistance that neither the bench nor valphi sees.
 - The pair devices are not common-centroid, so gradients across a row reach the pairs' balance.
 - valphi's tank misses 8% to 16% of the stage's loss (see Tank).
+- At ff and mid tuning the varactors' capacitance against swing lets the ring run a second mode (see Varactor and the ring's second mode).
 - The p+ ring is a closed loop around the coil with the resistance of salicided active only. Its effect on L and Q belongs in the inductor model and the coupling study of the ring.

@@ -86,6 +86,29 @@ A 5 mV kick that comes early fails at ss, where the forward mode grows slowly an
 
 `valphi/bias.py` predicts the step of the shared tail gate line when `en` closes all sixteen drain switches at once. The tails' drains rise from 0 V to their settled V_DS and return the integral of C_gd over that rise to the line. The line, held only by the diode-connected reference, steps by that charge over its capacitance and recovers with one pole at that capacitance over the reference's g_m + g_ds. The reference carries what the ring's mirror gives at the line's voltage, each copy of the mirror read at its own drain voltage, and its drain sits below the line by the drop of its replica switch.
 
+## Slow modes
+
+`valphi/slow.py` linearises the envelope model about the forward state with the varactors at their large-signal capacitance, and `valphi ring --design` prints the slowest of its eigenvalues at each corner (the turning of the whole ring taken out) as a decay or a growth, with its beat against the forward mode and the cycles of its pattern around the ring. It was built after the ff ring was found running the 247.5° mode beside the forward one (`doc/lcvco16.md`, *The second mode at ff*). That second mode is a perturbation of the forward state with one cycle around the ring, turning at the beat of the two modes, so it is one of these eigenvalues.
+
+- **Varactor.** Each side's varactor has its gate on the tank node and its channel on `vtune`, so its V_GB is vdd − vtune plus the side's deviation. `Varactor.df` is the fundamental of its charge over a sine of the side's amplitude, from the capacitance table of `sg13_lv_pmos` (`2·mean(C(V_GB + A cos θ)·sin²θ)`). The stage's `c_side` holds the small-signal value, so the envelope adds the difference, both in the balance (where it lowers the frequency) and in every perturbation (where a change of a stage's amplitude changes its capacitance at once). The capacitance table reaches ±1.8 V, past the swing at `vtune_lo` (1.5 V at ff), and a forward state that swings past it is refused.
+- **No plate states.** The plan asked for the voltage of every bank plate as a state. A drive of one stage's bank found the plates' mean levels moving by less than 0.5 mV for a 2% step of the swing, and 3 fF per volt of plate level in the stage's capacitance; from swing to plate to capacitance that is under 1% of the varactors' 15 fF per volt. Runs of the ring with the plates' DC levels held by ideal holders grew as fast as without. So the model leaves them out; the plates' loss at the carrier is in the tank as before.
+- **Reduced ring.** `slow.reduced_deck` writes the model's own ingredients as an ngspice netlist: per side an ideal tank (`l_side`, the linear part of `c_tank`, `g_total`), the varactor's charge table, the two pairs' static transfers as current sources, and each coupling gate behind its lag resistor with C_gs to ground and C_gd to its own tank. The varactor's charge drives a 1 pF capacitor whose current the tank node takes, because `ddt()` in a B source added loss at a 0.5 ps step (the forward amplitude came out 15% low with a linear varactor that way). The ring starts in the forward state with 5% of another mode as travelling waves (node voltages and inductor currents), and `slow.mode_growth` reads that mode's growth from the stages' pattern, keeping only the band around the forward frequency (the forward mode's third harmonic has the 247.5° pattern too).
+
+| Case (schematic conditions, ff, band 2, vtune 0.6 V) | Model's slowest mode | Reduced ring, 247.5° mode, 1.5 to 8 ns |
+|---|---|---|
+| varactor from the tables | −0.832 /ns, beat 0.84 GHz, one cycle | −0.829 /ns |
+| linear varactor of the small-signal value | −1.501 /ns, beat 0.91 GHz, one cycle | −1.449 /ns |
+
+`tests/test_slow.py` holds both within a factor of 1.5 (each ngspice run takes about 3 s), the varactor's large-signal capacitance within 2% and its slope with the swing within 10% of an ngspice drive of the two varactors (34.30 fF against 34.34 fF at 0.515 V a side), and a synthetic pattern's known decay within 2%.
+
+**Against the schematic ring.** The model does not yet agree with the ring. At ff it puts the slowest mode at −0.83 /ns where the ring's second mode grows at +0.078 /ns, and it lies 0.66 /ns to 0.91 /ns more damped than the ring in all five cases compared (*The second mode at ff*), though it moves with the lag as the ring does. Attempts so far:
+
+1. The envelope model as it was (pairs from their static transfers, linear tank): −1.43 /ns at ff for the schematic's conditions, against +0.078 /ns.
+2. With the varactors' large-signal capacitance: −0.83 /ns. The model's own transient agrees with it, so what is missing is in the ingredients, not in the linearisation.
+3. Not made yet. The likeliest missing part is the pairs' common source: the envelope takes it as following the gates at once (static transfers), while the ring's common sources carry about 82 fF at ff, and 100 fF more on each of them took the ring's second mode from +0.078 /ns to −0.21 /ns. A describing function of each pair with its common-source capacitance is the next attempt. The bias current also moves the ring (+0.094 /ns and +0.046 /ns at 0.9 and 1.1 times), which the model has not been run against.
+
+Until the model agrees within the factor of 1.5, `valphi size` has no rule for the second mode, and `ring:plate_slow_mode` stays in `signoff/pending`.
+
 ## Comparisons
 
 Each kind of figure that `signoff` does not simulate again is compared once with a hand calculation or a second simulation. Every row is a test in `tests/test_ring.py`, `tests/test_behaviour.py` or `tests/test_bias.py`, and the figures were printed by those tests' cases on this machine.
@@ -118,4 +141,4 @@ The share from rest is about 1.2 to 1.5 times low against the behavioural counts
 | ss | 1 | 9.82 | 74.9 Ω, 10.5° | 1.130 | 19.094 GHz | 0.722 V | 9.43 | 0.635 ns | 157.5° | 1.4e-2 | 1.23 ns | 0.87 ns | 87 mV, 1.4 ns to 1% |
 | ff | 2 | 12.84 | 65.0 Ω, 9.9° | 1.122 | 19.170 GHz | 0.934 V | 11.69 | 0.791 ns | 157.5° | 2.6e-2 | 1.00 ns | 0.75 ns | 83 mV, 1.2 ns to 1% |
 
-The backward mode persists at every corner, and one noise start in about forty ends in it, so the two-site kick is what makes the start forward. The gate-line figures are for the drain-side enable switch and the 1.5 mA line that `valphi size` chose, which settles within 1% in 1.4 ns where the first pass needed 15 ns. The tails run up to twice their current for the first few hundred picoseconds after enable, which speeds the start.
+The backward mode persists at every corner, and one noise start in about forty ends in it, so the two-site kick is what makes the start forward. The same command on 2026-12-20, after the slow modes were added, put the slowest perturbation of the forward state at −1.027 /ns at tt, −1.345 /ns at ss and −0.776 /ns at ff (beats of 0.77, 0.84 and 0.71 GHz, one cycle around the ring each), all decaying, where the schematic ring at ff runs its 247.5° mode (*Slow modes*). The gate-line figures are for the drain-side enable switch and the 1.5 mA line that `valphi size` chose, which settles within 1% in 1.4 ns where the first pass needed 15 ns. The tails run up to twice their current for the first few hundred picoseconds after enable, which speeds the start.
