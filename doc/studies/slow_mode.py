@@ -124,6 +124,13 @@ def write_ring(args):
     if args.ibias != 1.0:
         head = re.sub(r"^(Ibias vdd ibias) (\S+)$", lambda m: f"{m.group(1)} {float(m.group(2)) * args.ibias:.6g}", head,
                       flags=re.M)
+    if args.band_step:
+        code_to, at = args.band_step.split("@")
+        for bit in range(BITS):
+            before, after = (code >> bit) & 1, (int(code_to) >> bit) & 1
+            head = re.sub(rf"^Vband{bit} band{bit} 0 .*$",
+                          f"Vband{bit} band{bit} 0 pwl(0 {{vdd*{before}}} {at}n {{vdd*{before}}} {float(at) + 0.01}n {{vdd*{after}}})",
+                          head, flags=re.M)
     if args.band is not None:
         head = re.sub(r"^\.param code=.*$", f".param code={args.band}", head, flags=re.M)
     saved = ["en", *ring.phase_names(), *plate_names(), "x1.bandb0", "x1.bandb1", "x1.bandb2"]
@@ -146,6 +153,7 @@ def write_ring(args):
                                      f"loss_off = {args.loss_off}\nvaractor = {args.varactor}\n"
                                      f"lag = {args.lag}\nibias = {args.ibias}\n"
                                      f"stage_lines = {' | '.join(args.stage_line or []) or None}\n"
+                                     f"band_step = {args.band_step}\n"
                                      f"vtune = {args.vtune}\nstep_ps = {args.step}\n")
     Kit("ihp-sg13g2").write_spiceinit(out)
     result = subprocess.run(["ngspice", "-b", "long.sp"], cwd=out, capture_output=True, text=True,
@@ -244,6 +252,31 @@ def second_mode(columns, stop_ns, start_ns, end_ns):
     return growth
 
 
+PLATE_SETTLED_V = 1e-3       # a plate counts as settled within this of its level over the run's last ten periods
+
+
+def plate_settling(columns, values):
+    """The time after a band step until every plate's mean over ten periods stays within PLATE_SETTLED_V of its end."""
+    time = columns["time"]
+    at = float(values["band_step"].split("@")[1]) * NANOSECOND
+    stop = float(values["stop_ns"]) * NANOSECOND
+    period = 1 / ring.sine_fit(time, [columns[name] for name in ring.phase_names()], stop)[0]
+    span = ring.PERIODS * period
+    grid = numpy.arange(at, stop - span, period)
+    latest, worst_name = at, None
+    for name in plate_names():
+        wave = columns[name]
+        # running integral, so that each period's mean is a difference of two samples
+        area = numpy.concatenate([[0.0], numpy.cumsum((wave[1:] + wave[:-1]) / 2 * numpy.diff(time))])
+        means = (numpy.interp(grid + span, time, area) - numpy.interp(grid, time, area)) / span
+        final = means[-1]
+        outside = numpy.nonzero(numpy.abs(means - final) > PLATE_SETTLED_V)[0]
+        if len(outside) and grid[outside[-1]] + span > latest:
+            latest, worst_name = grid[outside[-1]] + span, name
+    print(f"plates settled within {PLATE_SETTLED_V * 1e3:g} mV of their end levels {(latest - at) * 1e9:.2f} ns after the"
+          f" band step (last: {worst_name})")
+
+
 def read(args):
     values = setting(args.out)
     stop = float(values["stop_ns"]) * NANOSECOND
@@ -262,6 +295,8 @@ def read(args):
                 f" {math.degrees(cmath.phase(phase_m1)):7.1f} {abs(amplitude_m1) * 1e3:7.2f}m {amplitude.mean():7.4f}")
         text += "".join(f" {plates[k].mean():11.5f} {abs(pattern(plates[k])) * 1e3:6.2f}" for k in range(BITS))
         print(text + ("" if forward else "  not forward"))
+    if values.get("band_step", "None") != "None":
+        plate_settling(columns, values)
     span = [row for row in rows if args.start <= row[0] <= args.end]
     if len(span) < 3:
         sys.exit(f"fewer than three windows between {args.start} ns and {args.end} ns")
@@ -346,6 +381,7 @@ def main():
     run.add_argument("--ibias", type=float, default=1.0)
     run.add_argument("--stage-line", action="append", help="a line added to the stage's subcircuit")
     run.add_argument("--band", type=int)
+    run.add_argument("--band-step", help="CODE@NS: the band code steps to CODE at NS nanoseconds")
     run.add_argument("--vtune", type=float)
     run.add_argument("--step", type=float, default=1.0)
     for command in (run,):

@@ -97,6 +97,16 @@ Kick delay, the whole ring with `en` rising from 0 to 1.2 V in 10 ps at 0.1 ns, 
 
 The test holds the drawn delay inside the window and within 35% of valphi's figure at each corner.
 
+The edges themselves, from the same deck with the 10% and 90% points of each buffer output measured (`doc/studies/kick_edge.py build/studies/kick_edge`, 2026-12-20), are slower than the fourth review asks (RV4-2, a time constant below 1/ω, which is 7.8 ps to 8.0 ps at the ring's frequencies):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `kick0`, 10% to 90% | 23.0 ps | 30.3 ps | 17.8 ps |
+| `kick4`, 10% to 90% | 26.8 ps | 34.3 ps | 20.4 ps |
+| as one pole, `kick0` and `kick4` | 10.5 ps, 12.2 ps | 13.8 ps, 15.6 ps | 8.1 ps, 9.3 ps |
+
+The buffers are sized for the delay alone, and the drawn delays are not yet centred in the window (9.0 ps at ff is 1.4 times its lower edge, 18.5 ps at ss 1.05 times below its upper edge). Both stand in `signoff/pending` (`ring:kick_edge`, `ring:kick_delay_centre`).
+
 A stop of the ring with the extracted stage put in by hand, at tt with the design point before the replica switch and before the tails were resized for the mirror, had `en` high from 0.1 ns to 2.1 ns and 5 ns in all. The tanks decayed with a time constant of 180 ps and reached 0.2 mV 1.54 ns after `en` fell. `nbias` dropped to 0.389 V as `en` fell and was back within 1% of 0.455 V 1.5 ns later. The same run started forward at 19.57 GHz, against 21.48 GHz for the ring as drawn, which carries none of the 25 fF a side of tank-node wiring.
 
 ## Benches
@@ -145,7 +155,7 @@ At each corner, eight starts from rest with independent thermal states, then one
 
 ### stress
 
-At each corner, two runs of 4 ns from rest at a 1.5 ps step at the band code that `valphi size` names as worst for device stress (`[stress] band`), the first at `vtune_lo` and the second at `vtune_hi`. After a band step the off plates take tens of nanoseconds to return to their level, so each point starts from rest at its own setting.
+At each corner, two runs of 4 ns from rest at a 1.5 ps step at the band code that `valphi size` names as worst for device stress (`[stress] band`), the first at `vtune_lo` and the second at `vtune_hi`. After a band step the plates take up to about 110 ns to return to their levels (*The second mode at ff*), so each point starts from rest at its own setting.
 
 | Figure | Definition |
 |---|---|
@@ -260,11 +270,25 @@ and so on for each line of the table, with the option it names.
 | bias current 1.1 times | +0.046 /ns | 17.1 to 32.0 mV | 1.48°, 2.47° |
 | vtune 0.2 V | −0.170 /ns | 10.2 to 0.90 mV | 0.584°, 0.169° |
 | vtune 1.0 V | −0.40 /ns | 0.90 to 0.03 mV | 0.230°, 0.230° |
-| band code 0 | −0.004 /ns | 13.1 to 12.4 mV | 0.962°, 0.928° |
+| band code 0, the code with the most bits off, 40 ns | −0.004 /ns | 13.1 mV at 4 ns to 11.8 mV at 40 ns | 0.962°, 0.968° (0.947°) |
 | tt, as sized, 40 ns | below 0.1 mV by 8 ns | 3.0 mV at 4 ns | 0.321°, 0.276° (0.309°) |
 | ss, as sized, 40 ns | below 0.1 mV by 8 ns | 2.4 mV at 4 ns | 0.376°, 0.388° (0.396°) |
 | tt, band code 0 | below 0.1 mV by 8 ns | 2.6 mV at 4 ns | 0.336°, 0.289° |
 | ss, band code 0 | below 0.1 mV by 8 ns | 2.3 mV at 4 ns | 0.443°, 0.450° |
+
+With the lag resistors twice as long, the same reading at the other conditions tried (20 ns each):
+
+| Run, lag resistors twice as long | Second mode | step error at 6 ns, 20 ns | forward amplitude a side (as sized) |
+|---|---|---|---|
+| ff, band code 2, vtune 0.6 V | below 0.1 mV by 8 ns | 0.185°, 0.181° | 0.459 V (0.510 V) |
+| ff, vtune 0.2 V | below 0.1 mV by 8 ns | 0.124°, 0.144° | 0.438 V (0.484 V) |
+| ff, vtune 1.0 V | below 0.1 mV by 6 ns | 0.159°, 0.164° | 0.475 V (0.566 V) |
+| ff, band code 0 | below 0.1 mV by 8 ns | 0.174°, 0.170° | 0.464 V (0.526 V) |
+| ff, band code 7 | below 0.1 mV by 10 ns | 0.244°, 0.208° | 0.465 V |
+| tt, band code 1 | below 0.1 mV by 6 ns | 0.228°, 0.229° | 0.410 V (0.471 V) |
+| ss, band code 1 | below 0.1 mV by 6 ns | 0.309°, 0.324° | 0.336 V (0.407 V) |
+
+Twice the lag puts the mode down at every condition tried, and the step error moves by at most 0.04° between 6 ns and 20 ns. It costs 10% to 17% of the swing, which at ss takes the differential swing to about 0.67 V, below the 0.72 V that the sizing holds, so the tails would have to grow by about a fifth.
 
 A rate near zero is a mode that neither dies nor grows within the run. Where the mode falls to the fit's floor (0.01 mV to 0.1 mV) the line through its amplitude is not a rate, so the table gives the time it took.
 
@@ -274,6 +298,15 @@ A rate near zero is a mode that neither dies nor grows within the run. Where the
 - The varactors carry it. Replaced by linear capacitors of their large-signal capacitance at the ff swing, they leave no second mode, and the step error at ff falls to 0.2°, below tt's. Driven alone between ideal sines (the deck of `tests/test_slow.py`), the two varactors of a stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V: their capacitance rises by about 15 fF per volt of swing, which turns every change of a stage's amplitude into a change of its phase. With the bank beside them (`slow_mode.py bank`) the stage's capacitance rose by the same 0.16 fF for the same step. At vtune 0.2 V and 1.0 V the varactor sits elsewhere on its curve, and the mode dies.
 - More lag in the coupling path, or more capacitance on the pairs' common sources, also kills it. With the lag resistors 1.5 times as long the step error at ff is 0.19° at 20 ns (but moves 0.22° between 6 ns and 20 ns); twice as long, it is 0.18° at 6 ns and stays. The forward swing at ff drops by 4% and 10%.
 - tt and ss put the mode down within a few nanoseconds at their band codes and at code 0.
+
+**After a band step.** A band step is not part of the specification, but a band calibration must wait for the plates. `slow_mode.py ring ... 150 --band-step CODE@3 --step 2.5` steps the code 3 ns into the run, and `read` prints when every plate's mean over ten periods last left 1 mV of its level at the run's end:
+
+| Step | Plates settled within 1 mV | Last plate |
+|---|---|---|
+| ff, code 2 to 0 (bit 1 turns off) | 112 ns after the step | `ap2` of stage 2 |
+| tt, code 1 to 3 (bit 1 turns on) | 44 ns after the step | `an1` of stage 7 |
+
+A bit that turns off is slowest. Its plates start from 0 V, are pulled down to −0.5 V by the gate edge through the switch's own capacitance, and charge up through their `rhigh` resistors from the `bandb` line, which the divider feeds. While they charge, the divider's level sags and every other off plate follows it (down to 0.84 V at ff, 9 ns after the step), and all of them come back together with a time constant of about 18 ns. After the step to code 0 at ff the second mode decayed: at the bench's 1 ps step (40 ns, `--band-step 0@3`) the step error fell from 0.83° at 6 ns to 0.42° at 40 ns, and at 2.5 ps it was gone by 10 ns. The same code started from rest kept 12 mV of the mode after 40 ns. Near its threshold the mode's fate depends on the path and on the step, so these runs give no single verdict for code 0.
 
 **What the plates do.** The same `bank` run holds the plates' mean levels over ten periods: a 2% step of the swing moves them by less than 0.5 mV (the fits' own spread), and a 10 mV step of every `bandb` line moves the stage's capacitance by −0.03 fF. From swing to plate to capacitance the plates give less than 0.15 fF per volt of swing, against the varactors' 15 fF. valphi's slow-mode model therefore holds no plate states (`doc/ring_model.md`, *Slow modes*).
 
@@ -372,6 +405,7 @@ Every run stays under the plan's per-run limits with the extracted ring's factor
 - At ff the 247.5° mode runs beside the forward one (*The second mode at ff*), so `phase_step` is unmet there on the schematic. The lag needs a sizing rule from a model of that mode that agrees with the ring (`ring:plate_slow_mode`).
 - valphi predicts the swing 7% to 11% low at tt and ss (`accuracy_swing` misses at ss on the schematic).
 - The kick buffers see 1.41 V to 1.42 V from the tank's swing, and valphi's stress model leaves them out.
+- After a band step the plates take up to 112 ns to settle within 1 mV (*The second mode at ff*), so a band calibration must wait that long.
 - The kick's timing is measured on the netlist as drawn. The ring has no layout yet, and the wiring of `kick4b` adds to CKD, so the delay will grow after extraction unless CKD is sized with the extracted wiring.
 - `signoff sim ... --schematic` and the rows on the schematic run the stage as drawn, with no wiring, so they run 1 GHz above the sized frequency. The stop run above, with the extracted stage put in by hand, ran at 19.57 GHz. `valphi predict` without `--parasitics` is the prediction for the ring as drawn. The extracted ring needs `--parasitics`: without it, valphi was 11.8% above that stop run's frequency.
 - The ring bench's 6 ns window is too short to see the ff mode above, which needs about 20 ns to show its size. Only the settling test catches it. At ff the mode also moves the envelope by 1.89% over the window's last nanosecond at the bench's 1 ps step and by 2.07% at 0.05 ps, against the 2% of the envelope test, so `t90_ns` at ff rests on the step (see *Run time*).

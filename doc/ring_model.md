@@ -101,11 +101,13 @@ A 5 mV kick that comes early fails at ss, where the forward mode grows slowly an
 
 `tests/test_slow.py` holds both within a factor of 1.5 (each ngspice run takes about 3 s), the varactor's large-signal capacitance within 2% and its slope with the swing within 10% of an ngspice drive of the two varactors (34.30 fF against 34.34 fF at 0.515 V a side), and a synthetic pattern's known decay within 2%.
 
-**Against the schematic ring.** The model does not yet agree with the ring. At ff it puts the slowest mode at −0.83 /ns where the ring's second mode grows at +0.078 /ns, and it lies 0.66 /ns to 0.91 /ns more damped than the ring in all five cases compared (*The second mode at ff*), though it moves with the lag as the ring does. Attempts so far:
+**Against the schematic ring.** The model does not yet agree with the ring. At ff it puts the slowest mode at −0.83 /ns where the ring's second mode grows at +0.078 /ns, and it lies 0.66 /ns to 0.91 /ns more damped than the ring in all five cases compared (*The second mode at ff*), though it moves with the lag as the ring does. Three attempts are recorded:
 
 1. The envelope model as it was (pairs from their static transfers, linear tank): −1.43 /ns at ff for the schematic's conditions, against +0.078 /ns.
 2. With the varactors' large-signal capacitance: −0.83 /ns. The model's own transient agrees with it, so what is missing is in the ingredients, not in the linearisation.
-3. Not made yet. The likeliest missing part is the pairs' common source: the envelope takes it as following the gates at once (static transfers), while the ring's common sources carry about 82 fF at ff, and 100 fF more on each of them took the ring's second mode from +0.078 /ns to −0.21 /ns. A describing function of each pair with its common-source capacitance is the next attempt. The bias current also moves the ring (+0.094 /ns and +0.046 /ns at 0.9 and 1.1 times), which the model has not been run against.
+3. Each pair's describing function with its common source as a node of its own, carrying the enable switch's drain capacitance and both devices' C_gs and junction capacitance (27 fF for the cross pair and 112 fF for the coupling pair at ff), found by integrating the source node over four periods of a sine on the gates, with the currents from the tables. This was tried as a study on 2026-12-20 and not taken into valphi: it moved the slowest mode at ff to −0.54 /ns and the lag cases to −0.87 /ns and −1.20 /ns, closer to the ring, but it raised the forward swing at ff to 0.643 V a side against the ring's 0.510 V and the model's 0.508 V without it, and it put vtune 1.0 V at +0.01 /ns where the ring decays at −0.40 /ns. The common source matters (100 fF more on it took the ring's second mode from +0.078 /ns to −0.21 /ns), but a quasi-static node of its own overstates it.
+
+The bias current also moves the ring (+0.094 /ns and +0.046 /ns at 0.9 and 1.1 times), which the model has not been run against.
 
 Until the model agrees within the factor of 1.5, `valphi size` has no rule for the second mode, and `ring:plate_slow_mode` stays in `signoff/pending`.
 
