@@ -271,21 +271,21 @@ and so on for each line of the table, with the option it names.
 | vtune 0.2 V | −0.170 /ns | 10.2 to 0.90 mV | 0.584°, 0.169° |
 | vtune 1.0 V | −0.40 /ns | 0.90 to 0.03 mV | 0.230°, 0.230° |
 | band code 0, the code with the most bits off, 40 ns | −0.004 /ns | 13.1 mV at 4 ns to 11.8 mV at 40 ns | 0.962°, 0.968° (0.947°) |
-| tt, as sized, 40 ns | below 0.1 mV by 8 ns | 3.0 mV at 4 ns | 0.321°, 0.276° (0.309°) |
+| tt, as sized, 40 ns | −0.46 /ns | 3.0 mV at 4 ns to 0.07 mV at 12 ns | 0.321°, 0.276° (0.309°) |
 | ss, as sized, 40 ns | below 0.1 mV by 8 ns | 2.4 mV at 4 ns | 0.376°, 0.388° (0.396°) |
-| tt, band code 0 | below 0.1 mV by 8 ns | 2.6 mV at 4 ns | 0.336°, 0.289° |
+| tt, band code 0 | −0.61 /ns | 2.6 mV at 4 ns to 0.05 mV at 10 ns | 0.336°, 0.289° |
 | ss, band code 0 | below 0.1 mV by 8 ns | 2.3 mV at 4 ns | 0.443°, 0.450° |
 
 With the lag resistors twice as long, the same reading at the other conditions tried (20 ns each):
 
 | Run, lag resistors twice as long | Second mode | step error at 6 ns, 20 ns | forward amplitude a side (as sized) |
 |---|---|---|---|
-| ff, band code 2, vtune 0.6 V | below 0.1 mV by 8 ns | 0.185°, 0.181° | 0.459 V (0.510 V) |
+| ff, band code 2, vtune 0.6 V | below 0.1 mV by 10 ns | 0.185°, 0.181° | 0.459 V (0.510 V) |
 | ff, vtune 0.2 V | below 0.1 mV by 8 ns | 0.124°, 0.144° | 0.438 V (0.484 V) |
 | ff, vtune 1.0 V | below 0.1 mV by 6 ns | 0.159°, 0.164° | 0.475 V (0.566 V) |
 | ff, band code 0 | below 0.1 mV by 8 ns | 0.174°, 0.170° | 0.464 V (0.526 V) |
 | ff, band code 7 | below 0.1 mV by 10 ns | 0.244°, 0.208° | 0.465 V |
-| tt, band code 1 | below 0.1 mV by 6 ns | 0.228°, 0.229° | 0.410 V (0.471 V) |
+| tt, band code 1 | below 0.1 mV by 8 ns | 0.228°, 0.229° | 0.410 V (0.471 V) |
 | ss, band code 1 | below 0.1 mV by 6 ns | 0.309°, 0.324° | 0.336 V (0.407 V) |
 
 Twice the lag puts the mode down at every condition tried, and the step error moves by at most 0.04° between 6 ns and 20 ns. It costs 10% to 17% of the swing, which at ss takes the differential swing to about 0.67 V, below the 0.72 V that the sizing holds, so the tails would have to grow by about a fifth.
@@ -297,7 +297,7 @@ A rate near zero is a mode that neither dies nor grows within the run. Where the
 - The off bits' plate resistors act through their loss at the carrier: ten times their loss with the DC path as drawn does what ten times shorter resistors do. Ten times longer resistors, with a tenth of the loss, also leave the mode at about 12 mV and decaying slowly; no run here explains that, and it stays open. None of the plate changes kills the mode: each leaves 9 mV to 15 mV of it, and the 0.9° to 1.3° of step error that these runs leave at ff, which the fourth review took for a residual of the schematic (RV4-3), is that remnant.
 - The varactors carry it. Replaced by linear capacitors of their large-signal capacitance at the ff swing, they leave no second mode, and the step error at ff falls to 0.2°, below tt's. Driven alone between ideal sines (the deck of `tests/test_slow.py`), the two varactors of a stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V: their capacitance rises by about 15 fF per volt of swing, which turns every change of a stage's amplitude into a change of its phase. With the bank beside them (`slow_mode.py bank`) the stage's capacitance rose by the same 0.16 fF for the same step. At vtune 0.2 V and 1.0 V the varactor sits elsewhere on its curve, and the mode dies.
 - More lag in the coupling path, or more capacitance on the pairs' common sources, also kills it. With the lag resistors 1.5 times as long the step error at ff is 0.19° at 20 ns (but moves 0.22° between 6 ns and 20 ns); twice as long, it is 0.18° at 6 ns and stays. The forward swing at ff drops by 4% and 10%.
-- tt and ss put the mode down within a few nanoseconds at their band codes and at code 0.
+- tt and ss put the mode down at their band codes and at code 0, below 0.1 mV by 8 ns to 12 ns.
 
 **After a band step.** A band step is not part of the specification, but a band calibration must wait for the plates. `slow_mode.py ring ... 150 --band-step CODE@3 --step 2.5` steps the code 3 ns into the run, and `read` prints when every plate's mean over ten periods last left 1 mV of its level at the run's end:
 
@@ -308,7 +308,7 @@ A rate near zero is a mode that neither dies nor grows within the run. Where the
 
 A bit that turns off is slowest. Its plates start from 0 V, are pulled down to −0.5 V by the gate edge through the switch's own capacitance, and charge up through their `rhigh` resistors from the `bandb` line, which the divider feeds. While they charge, the divider's level sags and every other off plate follows it (down to 0.84 V at ff, 9 ns after the step), and all of them come back together with a time constant of about 18 ns. After the step to code 0 at ff the second mode decayed: at the bench's 1 ps step (40 ns, `--band-step 0@3`) the step error fell from 0.83° at 6 ns to 0.42° at 40 ns, and at 2.5 ps it was gone by 10 ns. The same code started from rest kept 12 mV of the mode after 40 ns. Near its threshold the mode's fate depends on the path and on the step, so these runs give no single verdict for code 0.
 
-**What the plates do.** The same `bank` run holds the plates' mean levels over ten periods: a 2% step of the swing moves them by less than 0.5 mV (the fits' own spread), and a 10 mV step of every `bandb` line moves the stage's capacitance by −0.03 fF. From swing to plate to capacitance the plates give less than 0.15 fF per volt of swing, against the varactors' 15 fF. valphi's slow-mode model therefore holds no plate states (`doc/ring_model.md`, *Slow modes*).
+**What the plates do.** The `bank` run (`slow_mode.py bank build/studies/runs/ff build/studies/bank_ff`) holds the plates' mean levels over ten periods: a 2% step of the swing moves them by less than 0.5 mV (the fits' own spread), and a 10 mV step of every `bandb` line moves the stage's capacitance by −0.03 fF. From swing to plate to capacitance the plates give less than 0.15 fF per volt of swing, against the varactors' 15 fF. valphi's slow-mode model therefore holds no plate states (`doc/ring_model.md`, *Slow modes*).
 
 **The model against these runs.** `valphi ring --design design/lcvco16.toml` prints the slowest perturbation of the forward state for each corner. For the schematic's conditions (the mirror's tails and no wiring, `valphi.slow.schematic_model`), against the runs above:
 
