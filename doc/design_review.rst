@@ -179,9 +179,9 @@ The fourth review read the plan against the measured run time of the schematic r
      - major
      - The corner budget of the step error assumed that the schematic ring leaves nothing. At ff, with the slow mode damped, the schematic still leaves about 1.1°, so the layout shares of asymmetry, coil coupling and drift together overrun the 2° limit even where both of our own checks pass.
      - The budget is set per corner from the measured schematic residual. The ff residual is traced first and removed where it can be, and what remains sets the symmetry threshold and the coupling allowance at the worst corner.
-     - Traced on the schematic: the ff residual is what the plate changes leave of the 247.5° mode that runs beside the forward one at ff (9 mV to 15 mV a side, 0.86° to 1.32° of step error). With that mode gone (varactors replaced by linear capacitors, lag resistors 1.5 or 2 times as long, 100 fF more on the pairs' common sources, or vtune at 0.2 V or 1.0 V) the ff step error is 0.17° to 0.23° at 20 ns, from runs of ``doc/studies/slow_mode.py`` on 2026-12-20 (``doc/lcvco16.md``, *The second mode at ff*). Not built yet: the per-corner budget and the symmetry threshold in ``valphi size``, which wait for the second mode's sizing rule, and ``phase_step`` on the extracted ring (ring layout and extraction).
+     - Traced on the schematic: the ff residual is what the plate changes leave of the 247.5° mode that runs beside the forward one at ff (9 mV to 14 mV a side, 0.86° to 1.32° of step error). With that mode gone (varactors replaced by linear capacitors, lag resistors 1.5 or 2 times as long, 100 fF more on the pairs' common sources, or vtune at 0.2 V or 1.0 V) the ff step error is 0.17° to 0.23° at 20 ns, from runs of ``doc/studies/slow_mode.py`` on 2026-12-20 (``doc/lcvco16.md``, *The second mode at ff*). Not built yet: the per-corner budget and the symmetry threshold in ``valphi size``, which wait for the second mode's sizing rule, and ``phase_step`` on the extracted ring (ring layout and extraction).
    * - RV4-4
      - major
      - The slow-mode rule had no feasible point. Inside a fixed 2% plate share of the tank loss at ff, ten times shorter plate resistors cost about ten times that share, and ten times longer ones still moved a step by 0.21° between 6 ns and 20 ns.
      - valphi trades the plates' share of the tank loss against tail current, and may choose another plate bias where its model shows that this damps the slow modes at less cost. The 0.2° settling rule stands.
-     - Partly covered: the same runs show that the plates' DC levels take no part (plates held by ideal holders grew as fast) and that the plates' loss only weakens the mode (ten times the off plates' loss leaves 9 mV of it, ten times shorter or longer resistors 12 mV to 14 mV), so no plate share was traded against current. The levers are the lag and the varactors' capacitance against swing: with the lag resistors twice as long the mode died at every condition tried (ff at three tuning voltages and codes 0, 2 and 7, tt and ss at their codes) with the step error settled at 0.12° to 0.32° from 6 ns, at a cost of 10% to 17% of the swing (``doc/lcvco16.md``, *The second mode at ff*). ``valphi ring`` prints the slowest mode of a model with the varactors' large-signal capacitance, which ``tests/test_slow.py`` holds against its reduced ring, but that model lies 0.66 /ns to 0.91 /ns more damped than the schematic ring at its best after three recorded attempts (``doc/ring_model.md``, *Slow modes*). Not built yet: the sizing rule in ``valphi size`` and the redrawn point. The ``ring`` bench still prints no ``step_err_deg`` at ff (``ring:plate_slow_mode``).
+     - Partly covered: the same runs show that the plates' DC levels take no part (plates held by ideal holders grew as fast) and that the plates' loss only weakens the mode (ten times the off plates' loss leaves 9 mV of it, ten times shorter or longer resistors 12 mV to 14 mV after 20 ns to 40 ns), so no plate share was traded against current. The levers are the lag and the varactors' capacitance against swing: with the lag resistors twice as long the mode died at every condition tried (ff at three tuning voltages and codes 0, 2 and 7, tt and ss at their codes) with the step error settled at 0.12° to 0.32° from 6 ns, at a cost of 10% to 17% of the swing (``doc/lcvco16.md``, *The second mode at ff*). ``valphi ring`` prints the slowest mode of a model with the varactors' large-signal capacitance, which ``tests/test_slow.py`` holds against its reduced ring, but that model lies 0.65 /ns to 0.91 /ns more damped than the schematic ring at its best after three recorded attempts (``doc/ring_model.md``, *Slow modes*). Not built yet: the sizing rule in ``valphi size`` and the redrawn point. The ``ring`` bench still prints no ``step_err_deg`` at ff (``ring:plate_slow_mode``).

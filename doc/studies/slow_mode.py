@@ -202,8 +202,11 @@ SEARCH_GHZ = (0.6, 1.8, 0.05)  # offsets of the second mode from the first that 
 
 
 def two_modes(time, block, end, first):
-    """Least squares of two ring modes and their products over TWO_TONE_NS before end: the second mode's angular
-    frequency, and the amplitude and phase (degrees) of each output in both modes."""
+    """Least squares of two ring modes and their products over TWO_TONE_NS before end: the angular frequency of the
+    mode above the first, and the amplitude and phase (degrees) of each output in the first mode and in that one.
+
+    The basis holds the second mode and its product with the first mode's second harmonic (2 f1 - f2) alike, so
+    the search may land on either; the mode above f1 is the one read."""
     pick = (time >= end - TWO_TONE_NS * NANOSECOND) & (time <= end)
     t, data = time[pick] - end, block[pick]
 
@@ -224,7 +227,9 @@ def two_modes(time, block, end, first):
     def mode(row):
         return numpy.hypot(values[row], values[row + 1]), numpy.degrees(numpy.arctan2(-values[row + 1], values[row]))
 
-    return second, mode(1), mode(5)
+    if second > first:
+        return second, mode(1), mode(5)
+    return 2 * first - second, mode(1), mode(7)
 
 
 def second_mode(columns, stop_ns, start_ns, end_ns):
@@ -238,9 +243,6 @@ def second_mode(columns, stop_ns, start_ns, end_ns):
         second, (first_amplitude, _), (amplitude, phase) = two_modes(time, block, end * NANOSECOND, 2 * math.pi * frequency)
         lags = (phase[0] - phase) % 360.0
         step = math.degrees(cmath.phase(numpy.mean(numpy.exp(1j * numpy.radians(numpy.diff(lags))))))
-        # The fit finds the second mode or its image below the first; the image's step is 2 x 22.5 less the mode's.
-        if second < 2 * math.pi * frequency:
-            second, step = 4 * math.pi * frequency - second, 2 * ring.STEP_DEG - step
         rows.append((end, amplitude.mean()))
         print(f"{end:6.1f} {frequency / 1e9:8.4f} {second / 2 / math.pi / 1e9:8.4f} {first_amplitude.mean():7.4f}"
               f" {amplitude.mean() * 1e3:7.2f} {step % 360:9.1f}")
@@ -275,6 +277,7 @@ def plate_settling(columns, values):
             latest, worst_name = grid[outside[-1]] + span, name
     print(f"plates settled within {PLATE_SETTLED_V * 1e3:g} mV of their end levels {(latest - at) * 1e9:.2f} ns after the"
           f" band step (last: {worst_name})")
+    return (latest - at) * 1e9
 
 
 def read(args):

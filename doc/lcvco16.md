@@ -244,7 +244,7 @@ The fit and the crossings differ by 0.330° at most on one output, at the 0.05 p
 
 The ff corner run fails the bench's phase settling test, while tt and ss pass it. The cause is a second oscillation: at ff the 247.5° mode, 6.3% above the forward mode in frequency, is not put down by the forward mode and runs beside it. Its beat with the forward mode is the pattern of one cycle around the ring that the phase steps showed, and the growth of the step error is its growth. The plan took it for a slow mode of the bank plates; the runs below show that the plates' DC levels take no part.
 
-**How it was read.** `doc/studies/slow_mode.py` reruns a corner run's deck of the ring bench for longer with every stage's tank nodes and plates kept, on a copy of the stage changed by its options, at the bench's 1 ps step. Its `read` fits two modes and their products over 2 ns every 2 ns, and prints the second mode's frequency, amplitude (the mean over the sixteen outputs, a side) and step, and its growth rate from a line through the log of its amplitude between 4 ns and 12 ns. The runs were made on 2026-12-20 from the corner runs of `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0`, copied to `build/studies/runs/C`:
+**How it was read.** `doc/studies/slow_mode.py` reruns a corner run's deck of the ring bench for longer with every stage's tank nodes and plates kept, on a copy of the stage changed by its options, at the bench's 1 ps step. Its `read` fits two modes and their products over 2 ns every 2 ns, and prints the frequency, amplitude (the mean over the sixteen outputs, a side) and step of the mode above the forward one, and its growth rate from a line through the log of its amplitude between 4 ns and 12 ns. A second reading of the as-sized run by the method of `valphi.slow` (the stages' pattern of the mode, a band around the forward frequency, 1 ns windows) gave +0.075 /ns against the fit's +0.078 /ns. The runs were made on 2026-12-20 from the corner runs of `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0`, copied to `build/studies/runs/C`:
 
     .venv/bin/python doc/studies/slow_mode.py ring build/studies/runs/ff build/studies/plates/ff_sized 40
     .venv/bin/python doc/studies/slow_mode.py ring build/studies/runs/ff build/studies/plates/ff_holdoff 20 --hold-off
@@ -255,25 +255,25 @@ and so on for each line of the table, with the option it names.
 | Run (ff, band code 2, vtune 0.6 V unless named) | Second mode: growth, 4 to 12 ns | its amplitude, first fit to last | step error at 6 ns, 20 ns (40 ns) |
 |---|---|---|---|
 | as sized, 40 ns | +0.078 /ns | 18.0 mV at 4 ns to 58.0 mV at 40 ns | 1.98°, 4.20° (4.82°) |
-| off bits' plates held at their DC level (`--hold-off`) | +0.076 /ns | 18.9 to 48.5 mV | 2.03°, 4.18° |
-| on bit's plates held at their DC level (`--hold-on`) | +0.076 /ns | 19.0 to 48.7 mV | 1.98°, 4.14° |
+| off bits' plates held at their DC level (`--hold-off`) | +0.078 /ns | 18.0 to 48.5 mV | 2.03°, 4.18° |
+| on bit's plates held at their DC level (`--hold-on`) | +0.078 /ns | 18.0 to 48.7 mV | 1.98°, 4.14° |
 | on bit's plate resistors ten times shorter | +0.074 /ns | 17.8 to 46.6 mV | 1.90°, 3.98° |
-| off bits' plate resistors ten times shorter | −0.002 /ns | 14.6 to 14.1 mV | 1.29°, 1.32° |
-| off bits' plate resistors ten times longer, 40 ns | −0.010 /ns | 15.4 to 11.6 mV | 1.34°, 1.29° (1.13°) |
-| off bits' plate loss ten times, DC path as drawn (`--loss-off 10`) | −0.016 /ns | 13.0 to 9.1 mV | 1.14°, 0.86° |
+| off bits' plate resistors ten times shorter | +0.001 /ns | 13.9 to 14.1 mV | 1.29°, 1.32° |
+| off bits' plate resistors ten times longer, 40 ns | −0.008 /ns | 14.6 to 11.6 mV | 1.34°, 1.29° (1.13°) |
+| off bits' plate loss ten times, DC path as drawn (`--loss-off 10`) | −0.023 /ns | 13.0 to 9.1 mV | 1.14°, 0.86° |
 | varactors replaced by linear 34.34 fF (`--varactor`) | −0.32 /ns | 0.53 to 0.02 mV | 0.195°, 0.206° |
-| lag resistors half as long | +0.100 /ns | 53.5 to 135.4 mV | 8.66°, 12.13° |
-| lag resistors 1.5 times as long | −0.251 /ns | 5.54 to 0.10 mV | 0.411°, 0.189° |
-| lag resistors twice as long | −0.566 /ns | 1.68 to 0.01 mV | 0.185°, 0.181° |
-| 100 fF more on each pair's common source | −0.208 /ns | 7.73 to 0.28 mV | 0.475°, 0.205° |
-| bias current 0.9 times | +0.094 /ns | 17.9 to 52.7 mV | 2.23°, 4.96° |
-| bias current 1.1 times | +0.046 /ns | 17.1 to 32.0 mV | 1.48°, 2.47° |
-| vtune 0.2 V | −0.170 /ns | 10.2 to 0.90 mV | 0.584°, 0.169° |
-| vtune 1.0 V | −0.40 /ns | 0.90 to 0.03 mV | 0.230°, 0.230° |
-| band code 0, the code with the most bits off, 40 ns | −0.004 /ns | 13.1 mV at 4 ns to 11.8 mV at 40 ns | 0.962°, 0.968° (0.947°) |
-| tt, as sized, 40 ns | −0.46 /ns | 3.0 mV at 4 ns to 0.07 mV at 12 ns | 0.321°, 0.276° (0.309°) |
+| lag resistors half as long | +0.109 /ns | 53.5 to 135.4 mV | 8.66°, 12.13° |
+| lag resistors 1.5 times as long | −0.254 /ns | 5.68 to 0.10 mV | 0.411°, 0.189° |
+| lag resistors twice as long | −0.562 /ns | 1.86 to 0.01 mV | 0.185°, 0.181° |
+| 100 fF more on each pair's common source | −0.210 /ns | 7.73 to 0.27 mV | 0.475°, 0.205° |
+| bias current 0.9 times | +0.091 /ns | 17.9 to 52.7 mV | 2.23°, 4.96° |
+| bias current 1.1 times | +0.044 /ns | 17.1 to 32.0 mV | 1.48°, 2.47° |
+| vtune 0.2 V | −0.152 /ns | 9.01 to 0.80 mV | 0.584°, 0.169° |
+| vtune 1.0 V | −0.41 /ns | 0.90 to 0.02 mV | 0.230°, 0.230° |
+| band code 0, the code with the most bits off, 40 ns | −0.003 /ns | 12.9 mV at 4 ns to 11.8 mV at 40 ns | 0.962°, 0.968° (0.947°) |
+| tt, as sized, 40 ns | −0.47 /ns | 3.0 mV at 4 ns to 0.07 mV at 12 ns | 0.321°, 0.276° (0.309°) |
 | ss, as sized, 40 ns | below 0.1 mV by 8 ns | 2.4 mV at 4 ns | 0.376°, 0.388° (0.396°) |
-| tt, band code 0 | −0.61 /ns | 2.6 mV at 4 ns to 0.05 mV at 10 ns | 0.336°, 0.289° |
+| tt, band code 0 | −0.61 /ns | 2.7 mV at 4 ns to 0.06 mV at 10 ns | 0.336°, 0.289° |
 | ss, band code 0 | below 0.1 mV by 8 ns | 2.3 mV at 4 ns | 0.443°, 0.450° |
 
 With the lag resistors twice as long, the same reading at the other conditions tried (20 ns each):
@@ -294,7 +294,7 @@ A rate near zero is a mode that neither dies nor grows within the run. Where the
 
 - The second mode's step is 67.5° per output against the forward mode's 22.5° in every run where it lives, so it is the 247.5° mode of `valphi ring` (20.30 GHz against 19.17 GHz there, 21.12 GHz against 19.88 GHz in the ring). Its product with the forward mode's second harmonic lies at 18.64 GHz with a step of −22.5°. At 58 mV against 510 mV a side it moves each output's phase by up to 6.5° and a step by 4.8°, as measured.
 - Holding the plates' DC levels changes nothing, for the off bits or for the on bit. The plates do not take part through their DC levels.
-- The off bits' plate resistors act through their loss at the carrier: ten times their loss with the DC path as drawn does what ten times shorter resistors do. Ten times longer resistors, with a tenth of the loss, also leave the mode at about 12 mV and decaying slowly; no run here explains that, and it stays open. None of the plate changes kills the mode: each leaves 9 mV to 15 mV of it, and the 0.9° to 1.3° of step error that these runs leave at ff, which the fourth review took for a residual of the schematic (RV4-3), is that remnant.
+- The off bits' plate resistors act through their loss at the carrier: ten times their loss with the DC path as drawn does what ten times shorter resistors do. Ten times longer resistors, with a tenth of the loss, also leave the mode at 12 mV to 15 mV and decaying slowly; no run here explains that, and it stays open. None of the plate changes kills the mode: each leaves 9 mV to 14 mV of it, and the 0.9° to 1.3° of step error that these runs leave at ff, which the fourth review took for a residual of the schematic (RV4-3), is that remnant.
 - The varactors carry it. Replaced by linear capacitors of their large-signal capacitance at the ff swing, they leave no second mode, and the step error at ff falls to 0.2°, below tt's. Driven alone between ideal sines (the deck of `tests/test_slow.py`), the two varactors of a stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V: their capacitance rises by about 15 fF per volt of swing, which turns every change of a stage's amplitude into a change of its phase. With the bank beside them (`slow_mode.py bank`) the stage's capacitance rose by the same 0.16 fF for the same step. At vtune 0.2 V and 1.0 V the varactor sits elsewhere on its curve, and the mode dies.
 - More lag in the coupling path, or more capacitance on the pairs' common sources, also kills it. With the lag resistors 1.5 times as long the step error at ff is 0.19° at 20 ns (but moves 0.22° between 6 ns and 20 ns); twice as long, it is 0.18° at 6 ns and stays. The forward swing at ff drops by 4% and 10%.
 - tt and ss put the mode down at their band codes and at code 0, below 0.1 mV by 8 ns to 12 ns.
@@ -315,10 +315,10 @@ A bit that turns off is slowest. Its plates start from 0 V, are pulled down to �
 | Case at ff | valphi: slowest mode | ring: second mode | model less ring |
 |---|---|---|---|
 | as sized | −0.832 /ns | +0.078 /ns | −0.91 /ns |
-| lag resistors 1.5 times as long | −1.162 /ns | −0.251 /ns | −0.91 /ns |
-| lag resistors twice as long | −1.447 /ns | −0.566 /ns | −0.88 /ns |
-| vtune 1.0 V | −1.063 /ns | −0.40 /ns | −0.66 /ns |
-| band code 0 | −0.762 /ns | −0.004 /ns | −0.76 /ns |
+| lag resistors 1.5 times as long | −1.162 /ns | −0.254 /ns | −0.91 /ns |
+| lag resistors twice as long | −1.447 /ns | −0.562 /ns | −0.89 /ns |
+| vtune 1.0 V | −1.063 /ns | −0.41 /ns | −0.65 /ns |
+| band code 0 | −0.762 /ns | −0.003 /ns | −0.76 /ns |
 
 The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns against −0.33 /ns and −0.64 /ns) but lies about 0.9 /ns more damped than the ring. It predicts the growth at ff as a decay, so the comparison that the slow-mode issue asks for (within a factor of 1.5) fails. The comparison of the model with its own ingredients in the time domain holds within 4% (`doc/ring_model.md`). The attempts so far and what is left are in `doc/ring_model.md`, *Slow modes*.
 

@@ -101,7 +101,7 @@ A 5 mV kick that comes early fails at ss, where the forward mode grows slowly an
 
 `tests/test_slow.py` holds both within a factor of 1.5 (each ngspice run takes about 3 s), the varactor's large-signal capacitance within 2% and its slope with the swing within 10% of an ngspice drive of the two varactors (34.30 fF against 34.34 fF at 0.515 V a side), and a synthetic pattern's known decay within 2%.
 
-**Against the schematic ring.** The model does not yet agree with the ring. At ff it puts the slowest mode at −0.83 /ns where the ring's second mode grows at +0.078 /ns, and it lies 0.66 /ns to 0.91 /ns more damped than the ring in all five cases compared (*The second mode at ff*), though it moves with the lag as the ring does. Three attempts are recorded:
+**Against the schematic ring.** The model does not yet agree with the ring. At ff it puts the slowest mode at −0.83 /ns where the ring's second mode grows at +0.078 /ns, and it lies 0.65 /ns to 0.91 /ns more damped than the ring in all five cases compared (*The second mode at ff*), though it moves with the lag as the ring does. Three attempts are recorded:
 
 1. The envelope model as it was (pairs from their static transfers, linear tank): −1.43 /ns at ff for the schematic's conditions, against +0.078 /ns.
 2. With the varactors' large-signal capacitance: −0.83 /ns. The model's own transient agrees with it, so what is missing is in the ingredients, not in the linearisation.
