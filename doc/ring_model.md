@@ -105,9 +105,9 @@ A 5 mV kick that comes early fails at ss, where the forward mode grows slowly an
 
 1. The envelope model as it was (pairs from their static transfers, linear tank): −1.43 /ns at ff for the schematic's conditions, against +0.078 /ns.
 2. With the varactors' large-signal capacitance: −0.83 /ns. The model's own transient agrees with it, so what is missing is in the ingredients, not in the linearisation.
-3. Each pair's describing function with its common source as a node of its own, carrying the enable switch's drain capacitance and both devices' C_gs and junction capacitance (27 fF for the cross pair and 112 fF for the coupling pair at ff), found by integrating the source node over four periods of a sine on the gates, with the currents from the tables. This was tried as a study on 2026-12-20 and not taken into valphi: it moved the slowest mode at ff to −0.54 /ns and the lag cases to −0.87 /ns and −1.20 /ns, closer to the ring, but it raised the forward swing at ff to 0.643 V a side against the ring's 0.510 V and the model's 0.508 V without it, and it put vtune 1.0 V at +0.01 /ns where the ring decays at −0.40 /ns. The common source matters (100 fF more on it took the ring's second mode from +0.078 /ns to −0.21 /ns), but a quasi-static node of its own overstates it.
+3. Each pair's describing function with its common source as a node of its own, carrying the enable switch's drain capacitance and both devices' C_gs and junction capacitance (27 fF for the cross pair and 112 fF for the coupling pair at ff), found by integrating the source node over four periods of a sine on the gates, with the currents from the tables. This was tried as a study (`doc/studies/pair_source.py`, 2026-12-20) and not taken into valphi: it moved the slowest mode at ff to −0.54 /ns and the lag cases to −0.87 /ns and −1.20 /ns, closer to the ring, but it raised the forward swing at ff to 0.643 V a side against the ring's 0.510 V and the model's 0.508 V without it, and it put vtune 1.0 V at +0.01 /ns where the ring decays at −0.41 /ns. The common source matters (100 fF more on it took the ring's second mode from +0.078 /ns to −0.21 /ns), but a quasi-static node of its own overstates it.
 
-The bias current also moves the ring (+0.094 /ns and +0.046 /ns at 0.9 and 1.1 times), which the model has not been run against.
+The bias current also moves the ring (+0.091 /ns and +0.044 /ns at 0.9 and 1.1 times), which the model has not been run against.
 
 Until the model agrees within the factor of 1.5, `valphi size` has no rule for the second mode, and `ring:plate_slow_mode` stays in `signoff/pending`.
 
