@@ -17,7 +17,8 @@ PREDICTED = {"tt": 13.2e-12, "ss": 19.2e-12, "ff": 9.6e-12}
 WINDOW = (6.5e-12, 19.5e-12)
 
 
-def kick_delay(folder, corner):
+def kick_deck(folder, corner):
+    """Writes kick.sp and the kit's .spiceinit into folder."""
     mos, res, cap, temp, rsh, rho = CORNERS[corner]
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     Kit("ihp-sg13g2").write_spiceinit(folder)
@@ -45,6 +46,10 @@ meas tran second when v(x1.kick4)=0.6 rise=1
 .endc
 .end
 """)
+
+
+def kick_delay(folder, corner):
+    kick_deck(folder, corner)
     result = subprocess.run(["ngspice", "-b", "kick.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]

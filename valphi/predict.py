@@ -23,6 +23,13 @@ def tails(design, tables, corner):
     return cross, coupling, line["line_a"]
 
 
+def mirrored(point, tables, corner):
+    """A copy of the design point with the tails that the ring's mirror gives at the corner, and the line's current."""
+    sized = copy.deepcopy(point)
+    sized["bias"]["tail_cross"], sized["bias"]["tail_coupling"], line = tails(point, tables, corner)
+    return sized, line
+
+
 def predict(corner, band, vtune, design="design/lcvco16.toml", limits="signoff/lcvco16.limits.toml",
             tables_config="design/tables.toml", cache="build/tables", parasitics=None, tables=None):
     """f_ghz, idd_ma and swing_min_vpk of the ring; parasitics is a file of valphi parasitics, or None for the schematic."""
@@ -38,8 +45,7 @@ def predict(corner, band, vtune, design="design/lcvco16.toml", limits="signoff/l
     tables = tables or Tables(tables_config, cache)
     drawn = wiring.load(parasitics) if parasitics else None
 
-    sized = copy.deepcopy(point)
-    sized["bias"]["tail_cross"], sized["bias"]["tail_coupling"], line = tails(point, tables, here)
+    sized, line = mirrored(point, tables, here)
     stage, cross, coupling, _ = stage_model(sized, tables, here, band, vtune, drawn)
     forward = ring.balance(stage, STAGES, cross, coupling, ring.forward_step(STAGES))
     if not forward.exists:

@@ -10,7 +10,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 from . import ring
 from .errors import RangeError, SimulationError
@@ -33,12 +32,8 @@ class Varactor:
     @classmethod
     def from_tables(cls, tables, corner, design, vtune):
         varactor = design["varactor"]
-        grid = np.asarray(tables.grid.vgb, float)
-        low, high = float(grid[0]), float(grid[-1])
-        # table points read once
-        values = [tables.capacitance(PMOS, corner.process, corner.temp, varactor["l"], float(value), width=varactor["w"])
-                  for value in grid]
-        curve = PchipInterpolator(grid, values)
+        low, high = float(tables.grid.vgb[0]), float(tables.grid.vgb[-1])
+        curve = tables.capacitance_curve(PMOS, corner.process, corner.temp, varactor["l"], width=varactor["w"])
 
         def capacitance(vgb):
             # Past the ends the value is held, as in strong inversion and accumulation. The balance's bracket
@@ -318,12 +313,9 @@ def reduced_growth(envelope, other_step, share=0.05, stop=8e-9, step_time=0.5e-1
 def schematic_model(design, tables, corner, band, vtune, stages=8):
     """The envelope model with the varactors of the ring bench's schematic: the tails from the ring's mirror and no
     wiring, as valphi predict takes them."""
-    import copy
-
-    from .predict import tails
+    from .predict import mirrored
     from .stage import stage_model
 
-    sized = copy.deepcopy(design)
-    sized["bias"]["tail_cross"], sized["bias"]["tail_coupling"], _ = tails(design, tables, corner)
+    sized, _ = mirrored(design, tables, corner)
     stage, cross, coupling, _ = stage_model(sized, tables, corner, band, vtune, None)
     return VaractorEnvelope(stage, stages, cross, coupling, Varactor.from_tables(tables, corner, sized, vtune))

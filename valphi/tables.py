@@ -529,20 +529,24 @@ class Tables:
 
     def capacitance(self, device, corner, temp, length, vgb, width=None, finger=None):
         """Gate capacitance of a device with source, drain and bulk together, at a gate-to-bulk voltage."""
+        if not self.grid.vgb[0] <= vgb <= self.grid.vgb[-1]:
+            raise RangeError(f"VGB {vgb:g} V lies outside {self.grid.vgb[0]:g} to {self.grid.vgb[-1]:g} V")
+        return float(self.capacitance_curve(device, corner, temp, length, width, finger)(vgb))
+
+    def capacitance_curve(self, device, corner, temp, length, width=None, finger=None):
+        """The gate capacitance against V_GB as an interpolator over the swept range."""
         if device not in self.grid.cv_devices:
             raise RangeError(f"the tables hold capacitance sweeps of {', '.join(self.grid.cv_devices) or 'no device'}, not {device}")
         swept = self.grid.finger_widths[0]
         if finger is not None and not math.isclose(finger, swept, rel_tol=1e-9):
             raise RangeError(f"the capacitance tables hold fingers of {swept * 1e6:g} um only, not {finger * 1e6:g} um")
-        if not self.grid.vgb[0] <= vgb <= self.grid.vgb[-1]:
-            raise RangeError(f"VGB {vgb:g} V lies outside {self.grid.vgb[0]:g} to {self.grid.vgb[-1]:g} V")
         lengths = self.grid.lengths
         if not any(math.isclose(length, value, rel_tol=1e-9) for value in lengths):
             raise RangeError(f"the capacitance tables hold L {', '.join(f'{value * 1e6:g}' for value in lengths)} um, not {length * 1e6:g} um")
         self.sheet(device, corner, temp, length)
         table = self.set.read(Run(device, corner, float(temp), float(length), 0.0, swept, "cv"))
-        value = float(PchipInterpolator(table["vgb"].to_numpy(), table["cgg"].to_numpy())(vgb))
-        return value * (width / self.grid.width(swept) if width is not None else 1.0)
+        scale = width / self.grid.width(swept) if width is not None else 1.0
+        return PchipInterpolator(table["vgb"].to_numpy(), table["cgg"].to_numpy() * scale)
 
     def width_for_current(self, current, device, corner, temp, length, vds, gm_id, vsb=0.0, finger=None):
         """The width that carries current at gm_id."""

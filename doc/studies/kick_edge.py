@@ -23,7 +23,7 @@ def main():
     for corner in test_kick.CORNERS:
         folder = out / corner
         folder.mkdir(parents=True, exist_ok=True)
-        test_kick.kick_delay(folder, corner)
+        test_kick.kick_deck(folder, corner)
         deck = (folder / "kick.sp").read_text()
         measures = "\n".join(f"meas tran {node}_{name} when v(x1.{node})={level} rise=1"
                              for node in ("kick0", "kick4") for name, level in LEVELS.items())

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 from valphi import design as design_point  # noqa: E402
 from valphi import slow  # noqa: E402
-from valphi.predict import tails  # noqa: E402
+from valphi.predict import mirrored  # noqa: E402
 from valphi.stage import NMOS, corners, pair_device  # noqa: E402
 from valphi.tables import Tables  # noqa: E402
 from valphi.tank import fingers  # noqa: E402
@@ -77,8 +77,7 @@ def model(tables, design, corner, lag=1.0, vtune=0.6, with_source=True):
     envelope = slow.schematic_model(point, tables, corner, point["band"][corner.name], vtune)
     if not with_source:
         return envelope
-    sized = copy.deepcopy(point)
-    sized["bias"]["tail_cross"], sized["bias"]["tail_coupling"], _ = tails(point, tables, corner)
+    sized, _ = mirrored(point, tables, corner)
     omega = 2 * math.pi * slow.forward_state(envelope, 202.5).frequency
     pairs = []
     for group, static in (("cross", envelope.cross), ("coupling", envelope.coupling)):

@@ -56,11 +56,6 @@ HOLD_R = "10k"
 HOLD_C = "1p"
 
 
-def stage_of(output):
-    """Stage i drives ph i and ph i+8."""
-    return output % STAGES
-
-
 def plate_names():
     return [f"x1.x{i}.{side}{k}" for i in range(STAGES) for k in range(BITS) for side in ("ap", "an")]
 
