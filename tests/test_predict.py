@@ -6,14 +6,8 @@ import pytest
 
 from valphi import predict
 from valphi.errors import ConfigError, RangeError
-from valphi.tables import Tables
 
 ROOT = Path(__file__).parent.parent
-
-
-@pytest.fixture(scope="module")
-def tables():
-    return Tables(ROOT / "design/tables.toml", ROOT / "build/tables")
 
 
 def test_prediction_of_the_sized_point(tables):

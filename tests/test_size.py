@@ -159,3 +159,24 @@ def test_parasitics_file_round_trip_and_its_limits(tmp_path):
     path.write_text("tank_wiring = 1e-15\nplate_fixed = 0\nplate_per_unit = 0\nextra = 1\n")
     with pytest.raises(ConfigError, match="unknown key extra"):
         parasitics.load(path)
+
+
+# SLOW MODES
+
+def test_slow_rate_needed_by_hand():
+    """2.7% of the side's amplitude at 0.5 ns, 2 sin(22.5 deg) = 43.85 deg of step per unit: ln(0.2 / 1.184) over
+    5.5 ns is -0.3233 /ns."""
+    assert size.slow_rate_needed() == pytest.approx(-0.3233e9, rel=1e-3)
+    # A mode that starts at half the share needs less: the sense of the rate follows the share.
+    assert size.slow_rate_needed(share=size.SLOW_START_SHARE / 2) > size.slow_rate_needed()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_slowest_mode_is_picked_in_either_order(order):
+    rates = dict(list({("ff", 0, 0.6): -0.7e9, ("tt", 7, 1.0): -1.3e9, ("ss", 0, 0.2): -0.9e9}.items())[::order])
+    assert size.slowest_of(rates) == (("ff", 0, 0.6), -0.7e9)
+
+
+def test_no_slow_mode_to_pick_fails():
+    with pytest.raises(size.SizingError):
+        size.slowest_of({})

@@ -3,35 +3,15 @@
 import math
 import os
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from valphi import design as design_point
 from valphi import slow
 from valphi.errors import RangeError, SimulationError
 from valphi.kit import Kit
-from valphi.stage import corners
-from valphi.tables import Tables
 
-ROOT = Path(__file__).parent.parent
 FF_BAND = 2
-
-
-@pytest.fixture(scope="module")
-def tables():
-    return Tables(ROOT / "design/tables.toml", ROOT / "build/tables")
-
-
-@pytest.fixture(scope="module")
-def design():
-    return design_point.load(ROOT / "design/lcvco16.toml")
-
-
-@pytest.fixture(scope="module")
-def ff():
-    return corners(ROOT / "signoff/lcvco16.limits.toml")["ff"]
 
 
 @pytest.fixture(scope="module")

@@ -472,6 +472,71 @@ def size_lag(point, tables, corners, low=20.0):
     return high
 
 
+# SLOW MODES
+# With the varactors' capacitance rising with the swing, the mode next above the forward one can run beside it
+# (doc/lcvco16.md, The second mode at ff). A step moves by less than 0.2 deg from 6 ns on where that mode decays at
+# 0.32 /ns or more in the ring (slow_rate_needed). valphi's slow-mode model lay 0.58 /ns to 1.29 /ns more damped
+# than the schematic ring over seven runs at ff (doc/ring_model.md, Slow modes), too unevenly to size from, so the
+# lag is not sized for it yet. The report prints the model's slowest mode at every corner, end code and tuning, and the
+# lag's angle at ff against LAG_ANGLE, the angle of the schematic run (the lag twice as long) in which the mode died
+# at every code and tuning voltage tried; at the sizing's own currents that angle leaves no point that swings the
+# floor at ss.
+
+LAG_ANGLE = 18.2                      # deg at the ff tank's resonance, at the ff band code and mid tuning
+SLOW_START_SHARE = 0.027
+SLOW_START = 0.5e-9
+SLOW_SETTLE = 6e-9
+SLOW_MOVE = 0.2                       # deg
+
+
+def slow_rate_needed(share=SLOW_START_SHARE, move=SLOW_MOVE, start=SLOW_START, settle=SLOW_SETTLE, stages=STAGES):
+    """The ring's decay rate (negative, 1/s) that takes the mode from share of the side's amplitude at start to a
+    step move of move deg at settle. A mode one spatial harmonic from the forward one, of relative amplitude m, moves
+    a step by up to 2 m sin(180/N deg)."""
+    per_share = math.degrees(2 * math.sin(math.pi / stages))
+    return math.log(move / (per_share * share)) / (settle - start)
+
+
+def slowest_of(rates):
+    """The condition whose slowest mode decays least, and its rate, from {condition: rate}; the first of equal ones."""
+    if not rates:
+        raise SizingError("no condition to take the slowest mode from")
+    worst = None
+    for key, rate in rates.items():
+        if worst is None or rate > worst[1]:
+            worst = (key, rate)
+    return worst
+
+
+def slow_rate(point, tables, corner, code, vtune):
+    """The model's slowest-mode rate (1/s) of the point at one condition; inf where the forward mode has no state."""
+    from . import slow
+
+    stage, cross, coupling, _ = stage_model(point.values, tables, corner, code, vtune, WIRING)
+    varactor = slow.Varactor.from_tables(tables, corner, point.values, vtune)
+    try:
+        modes, _ = slow.slow_modes(slow.VaractorEnvelope(stage, STAGES, cross, coupling, varactor))
+    except RangeError:
+        return math.inf
+    return slow.slowest(modes).rate
+
+
+def slow_rates(point, tables, corners):
+    """The model's slowest mode at every corner, at the end codes and at the tuning ends and mid span: in a scan of
+    every code on 2026-12-20 the model's rate moved monotonically from one end code to the other."""
+    codes = (0, 2 ** point.values["bank"]["bits"] - 1)
+    return {(name, code, vtune): slow_rate(point, tables, corner, code, vtune)
+            for name, corner in corners.items() for code in codes
+            for vtune in (corner.vtune_lo, (corner.vtune_lo + corner.vtune_hi) / 2, corner.vtune_hi)}
+
+
+def lag_angle(point, tables, corner):
+    """The lag's angle at the tank's resonance in degrees, at the corner's band code and mid tuning."""
+    stage, *_, figures = stage_model(point.values, tables, corner, point.values["band"][corner.name],
+                                     (corner.vtune_lo + corner.vtune_hi) / 2, WIRING)
+    return stage.lag(2 * math.pi * figures["tank"]["f0_ghz"] * 1e9)
+
+
 def swing_at(point, tables, corner, id_w, coupling, ratio, shift):
     set_currents(point, id_w, coupling, ratio)
     *_, forward = shift_at(point, tables, corner, shift)
@@ -964,7 +1029,9 @@ def size(limits_path, tables, parasitics, iterations=6):
     choice = {"gm_id": gm_id, "id_w": id_w, "ratio": ratio, "line": line, "stress": worst, "shift": shift, "passes": passes,
               "kick_delays": kick_delays,
               "reach": reach_figures(point, tables, corners, target, shift), "kick": kick,
-              "current": core_current(point)}
+              "current": core_current(point), "slow": slow_rates(point, tables, corners),
+              "lag": rppd(point.values["lag"]["w"], point.values["lag"]["l"], corners["tt"].res, corners["tt"].temp),
+              "lag_angle": lag_angle(point, tables, corners["ff"])}
     return point, rows, choice, target
 
 
@@ -1008,6 +1075,12 @@ def report(point, rows, choice, target, seconds):
     out.append(f"size: coil w {coil['w'] * 1e6:g} um, d {coil['d'] * 1e6:g} um; bank units {values['bank']['cap_w'] * 1e6:.2f} um "
                f"square, switch {values['bank']['switch_w'] * 1e6:g} um a unit, plates off at {values['bank']['plate_v']:g} V; "
                f"varactor {values['varactor']['w'] * 1e6:g} um; lag {values['lag']['w'] * 1e6:g} x {values['lag']['l'] * 1e6:g} um")
+    worst = slowest_of(choice["slow"])
+    out.append(f"size: lag {choice['lag']:.0f} ohm at tt, {choice['lag_angle']:.1f} deg at ff against the "
+               f"{LAG_ANGLE:g} deg that damped the second mode in the schematic ring; the slow-mode model's slowest at "
+               f"every corner, end code and tuning is {worst[1] / 1e9:.2f} /ns at {worst[0][0]}, code {worst[0][1]}, vtune "
+               f"{worst[0][2]:g} V, where the ring needs {slow_rate_needed() / 1e9:.2f} /ns or faster; the model lies "
+               f"0.58 to 1.29 /ns more damped than the ring, so neither sizes the lag yet")
     delays = ", ".join(f"{name} {value * 1e12:.1f}" for name, value in choice["kick_delays"].items())
     out.append(f"size: kick {values['kick']['cap_w'] * 1e6:.2f} um square into stages 0 and {STAGES // 2}, "
                f"{values['kick']['delay'] * 1e12:.1f} ps apart through {values['kick']['delay_w'] * 1e6:.2f} um of MIM "

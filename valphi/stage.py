@@ -77,7 +77,10 @@ def corners(path="signoff/lcvco16.limits.toml"):
 # VDS = 0 with no current is added below the grid, so that a device pushed into deep triode stays sane.
 
 class Surface:
-    def __init__(self, tables, device, corner, temp, length, finger=None):
+    """quantity per width over (VSB, VDS, VGS) at one length; the drain current unless a capacitance is named, which
+    below the grid's first VDS line keeps that line's value."""
+
+    def __init__(self, tables, device, corner, temp, length, finger=None, quantity="id_w"):
         body = [value for value in tables.grid.vsb] if tables.grid.kit.device(device)["polarity"] > 0 else [0.0]
         lengths = tables.grid.lengths
         if not lengths[0] - 1e-15 <= length <= lengths[-1] + 1e-15:
@@ -86,15 +89,24 @@ class Surface:
         lower = upper if math.isclose(lengths[upper], length, rel_tol=1e-9) else upper - 1
         weight = 0.0 if lower == upper else (length - lengths[lower]) / (lengths[upper] - lengths[lower])
         grids = []
+        scale = 1.0 if quantity == "id_w" else 1 / tables.grid.width(tables.finger_width(finger))
         for index in sorted({lower, upper}):
-            sheets = [tables.sheet(device, corner, temp, lengths[index], vsb, **fingers(tables, finger)).data["id_w"]
-                      for vsb in body]
-            grids.append(np.stack([np.vstack([np.zeros(len(tables.grid.vgs)), sheet]) for sheet in sheets]))
+            sheets = [self.values(tables.sheet(device, corner, temp, lengths[index], vsb, **fingers(tables, finger)),
+                                  quantity) * scale for vsb in body]
+            below = (lambda sheet: np.zeros(len(tables.grid.vgs))) if quantity == "id_w" else (lambda sheet: sheet[0])
+            grids.append(np.stack([np.vstack([below(sheet), sheet]) for sheet in sheets]))
         self.data = grids[0] if len(grids) == 1 else (1 - weight) * grids[0] + weight * grids[1]
         self.axes = [np.array(body), np.concatenate([[0.0], tables.grid.vds]), np.asarray(tables.grid.vgs)]
 
+    @staticmethod
+    def values(sheet, quantity):
+        """A sheet's grid of quantity; cgs is C_GG less C_GD, the gate's capacitance to its source and bulk."""
+        if quantity == "cgs":
+            return sheet.data["cgg"] - sheet.data["cgd"]
+        return sheet.data[quantity]
+
     def __call__(self, vgs, vds, vsb):
-        """Current per width, linear between the grid's points on each axis and straight on past its ends."""
+        """quantity per width, linear between the grid's points on each axis and straight on past its ends."""
         vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, float), np.maximum(np.asarray(vds, float), 0.0),
                                              np.maximum(np.asarray(vsb, float), 0.0))
         indices, weights = [], []
@@ -136,6 +148,41 @@ def common_source(surface, width, tail, gates, drains, vdd):
         low = np.where(above, middle, low)
         high = np.where(above, high, middle)
     return 0.5 * (low + high)
+
+
+# LARGE-SIGNAL GATE
+# The coupling pair's gates swing by about their tail's worth of drive, and the common source follows the higher
+# gate, so that the device that conducts sees little of its gate's swing across C_GS. The gate's capacitance at the
+# carrier is the fundamental of its charging current over the swing, from C_GG - C_GD of the tables along the
+# cycle with the source solved at every phase. Drains are held at vdd, as pair_device_from_tables holds them.
+
+GATE_PHASES = 64
+
+
+def gate_capacitance(tables, corner, temp, part, tail, vdd, amplitude):
+    """C_GS of one device of a pair at the carrier, for a sine of this amplitude on each gate in antiphase."""
+    if not math.isfinite(amplitude) or amplitude < 0:
+        raise RangeError(f"a gate's amplitude must be a finite number of volts at least 0, not {amplitude!r}")
+    amplitude = round(float(amplitude), 3)
+    key = (corner, temp, part["w"], part["l"], part["ng"], part.get("m", 1), tail, vdd, amplitude)
+    found = remembered("gate", tables, *key)
+    if found is not None:
+        return found
+    width = part["w"] * part.get("m", 1)
+    finger = part["w"] / part["ng"]
+    current = Surface(tables, NMOS, corner, temp, part["l"], finger)
+    charge = Surface(tables, NMOS, corner, temp, part["l"], finger, "cgs")
+    phase = np.linspace(0.0, 2 * math.pi, GATE_PHASES, endpoint=False)
+    drive = max(amplitude, 1e-4)
+    gate = vdd + drive * np.cos(phase)
+    source = common_source(current, width, tail, (gate, 2 * vdd - gate), (vdd, vdd), vdd)
+    across = gate - source
+    capacitance = width * charge(across, vdd - source, source)
+    # i = C_GS(phase) d(across)/dt; its fundamental against the gate's own, by the spectrum of a periodic sequence.
+    slope = np.real(np.fft.ifft(1j * np.fft.fftfreq(GATE_PHASES, 1 / GATE_PHASES) * np.fft.fft(across)))
+    flowing = capacitance * slope
+    fundamental = 2 * np.mean(flowing * np.exp(-1j * phase))
+    return remember("gate", tables, float((fundamental / (1j * drive)).real), *key)
 
 
 def pair_transfer(surface, width, tail, vdd, cross, label, span=1.2, points=97):

@@ -1,0 +1,26 @@
+"""Fixtures that several test files read: the project's device tables, its design point and its ff corner."""
+
+from pathlib import Path
+
+import pytest
+
+from valphi import design as design_point
+from valphi.stage import corners
+from valphi.tables import Tables
+
+ROOT = Path(__file__).parent.parent
+
+
+@pytest.fixture(scope="session")
+def tables():
+    return Tables(ROOT / "design/tables.toml", ROOT / "build/tables")
+
+
+@pytest.fixture(scope="session")
+def design():
+    return design_point.load(ROOT / "design/lcvco16.toml")
+
+
+@pytest.fixture(scope="session")
+def ff():
+    return corners(ROOT / "signoff/lcvco16.limits.toml")["ff"]

@@ -320,7 +320,22 @@ A bit that turns off is slowest. Its plates start from 0 V, are pulled down to �
 | vtune 1.0 V | −1.063 /ns | −0.41 /ns | −0.65 /ns |
 | band code 0 | −0.762 /ns | −0.003 /ns | −0.76 /ns |
 
-The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns against −0.33 /ns and −0.64 /ns) but lies about 0.9 /ns more damped than the ring. It predicts the growth at ff as a decay, so the comparison that the slow-mode issue asks for (within a factor of 1.5) fails. The comparison of the model with its own ingredients in the time domain holds within 4% (`doc/ring_model.md`). The attempts so far and what is left are in `doc/ring_model.md`, *Slow modes*.
+The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns against −0.33 /ns and −0.64 /ns) but lies about 0.9 /ns more damped than the ring. It predicts the growth at ff as a decay, so the comparison that the slow-mode issue asks for (within a factor of 1.5) fails. The comparison of the model with its own ingredients in the time domain holds within 4% (`doc/ring_model.md`). The attempts so far, the two runs added since (vtune 0.2 V and half the lag, which widen the gap to 1.29 /ns) and what is left are in `doc/ring_model.md`, *Slow modes*.
+
+**A trial point with the second mode damped.** A sizing rule tried on 2026-12-20 and not landed (`doc/ring_model.md`, *Slow modes*) had `valphi size` write a point with the lag at 2 × 0.51 µm (101 Ω at tt, 21.3° at the ff tank's resonance on the schematic's stage model against 10.8° as sized) and the tails 42% up (0.458 mA and 1.832 mA, 22.4 mA of core current by valphi), on the wiring of the stage as then drawn. It is kept as `doc/studies/trial_lag_point.toml`. Its schematic ring, netlisted from it in a copy of the checkout, ran `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0` and, at ff, `slow_mode.py ring` from that run:
+
+| Run of the trial point | `step_err_deg` (ring bench) | Second mode | step error at 6 ns, 20 ns (40 ns) | `swing_min_vpk`, `idd_ma` |
+|---|---|---|---|---|
+| tt, code 2 | 0.272° | | | 0.941 V, 23.08 mA |
+| ss, code 1 | 0.268° | | | 0.823 V, 21.86 mA |
+| ff, code 3, 40 ns | 0.183° | 1.35 mV at 4 ns, below 0.06 mV by 6 ns | 0.167°, 0.166° (0.182°) | 1.043 V, 24.66 mA |
+| ff, code 0, 40 ns | | 1.51 mV at 4 ns, below 0.05 mV by 6 ns | 0.168°, 0.168° (0.182°) | |
+| ff, vtune 0.2 V, 20 ns | | 0.70 mV at 4 ns, below 0.05 mV by 6 ns | 0.143°, 0.157° | |
+| ff, vtune 1.0 V, 20 ns | | 0.59 mV at 4 ns, below 0.02 mV by 6 ns | 0.105°, 0.121° | |
+
+Every corner settles, and at ff the step moves by at most 0.02° between 6 ns and 40 ns. The cost is 40% more current than the sized point, and valphi predicts the trial ring's swing 18% to 20% low (`pred_err_swing_pct` 19.9, 18.5 and 18.4), so `accuracy_swing` misses at every corner there: most of valphi's missing swing grows with the lag and the coupling pair, as the coupling gate's loss behind its lag does (`doc/lcvco16_stage.md`, *The coupling gate at the swing*). With the gate at the swing, valphi's swing for the trial point was 11.5%, 11.3% and 8.5% low.
+
+**The kick's delay centred.** `valphi size` was made to choose the delay MIM that puts the geometric mean of the shortest and longest corner's delay on the window's own (11.26 ps): 1.64 µm, where the drawn ring (`doc/studies/kick_edge.py`, 2026-12-20) gave 11.3 ps at tt, 15.6 ps at ss and 7.6 ps at ff, 1.17 and 1.25 times inside the window's edges. At ff the ring bench's window then failed its envelope test (`ph2` moved 2.62% over the last nanosecond against 1.89% with the 1.79 µm MIM): the kick's timing sets how much of the second mode the start leaves, and at the sized point that mode is undamped. The centred MIM therefore waits for the second mode's fix, and `ring:kick_delay_centre` stays in `signoff/pending`. The kick edges at the drawn buffers were as before (time constants 10.5 ps to 15.2 ps at tt and ss, 8.1 ps to 9.1 ps at ff).
 
 ## Run time
 

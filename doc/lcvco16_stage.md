@@ -110,6 +110,19 @@ The stage bench (`xschem/lcvco16_stage_tank.sch`, run by `make bench-stage` thro
 
 A stage's varactors hold more capacitance the larger its swing: driven alone between ideal sines at ff and `vtune` 0.6 V (the deck of `tests/test_slow.py`), the two of the sized stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V, against 28.8 fF in the small-signal table, and valphi's describing function of the table gives 34.30 fF and 34.46 fF. With the bank beside them (`doc/studies/slow_mode.py bank`, 2026-12-20) the stage's capacitance rose by the same 0.16 fF, so the bank's own part does not move with the swing. A stage whose swing grows therefore slows at once, and its phase against its neighbours moves. In the ring this couples the stages' amplitudes to their phases, and at ff, where the swing is largest, it let the 247.5° mode run beside the forward one (`doc/lcvco16.md`, *The second mode at ff*). The bank's plates follow the swing by less than 0.5 mV for 10 mV, so they take no part. More lag in the coupling path puts the mode down, which is the lever that `valphi size` is to use once its model agrees with the ring (`doc/ring_model.md`, *Slow modes*).
 
+## The coupling gate at the swing
+
+The coupling pair's gates swing by about their tail's worth of drive, and the common source follows the higher gate, so the device that conducts sees little of its gate's swing across C_GS. The gate's capacitance at the carrier therefore falls with the swing. `valphi.stage.gate_capacitance` takes it from the tables (C_GG − C_GD along the cycle, the common source solved at every phase). For the sized coupling pair at ff, driven in antiphase at 19.7 GHz with its drains at vdd and an ideal tail (`doc/studies/gate_capacitance.py build/studies/gate`, 2026-12-20), C_GG came out as:
+
+| Amplitude a gate | valphi | ngspice |
+|---|---|---|
+| 0.005 V | 21.80 fF | 21.78 fF |
+| 0.2 V | 20.75 fF | 20.75 fF |
+| 0.45 V | 18.60 fF | 18.57 fF |
+| 0.55 V | 18.20 fF | 18.16 fF |
+
+At the ring's swing the gate holds about 15% less than at rest, so the loss that each gate puts on the tank before it through its lag resistor (about ω²C²R) is about 28% less than valphi's tank takes today. With the gate at the swing, valphi's swing for the sized point moved to within 0.1% at tt, 5.9% low at ss and 6.8% high at ff of the schematic ring (from 7.2%, 11.0% and 2.2% low), and its frequency rose by 0.8% to 1.0%, away from the ring. The ring model does not take it yet; it belongs with the other loss terms of `valphi:tank_loss`. `tests/test_gate.py` holds valphi within 3% of ngspice at rest and at 0.45 V.
+
 ## Sign-off state
 
 From `signoff run signoff/lcvco16.toml` on this machine with the sized point:
@@ -130,6 +143,6 @@ Each pair device is one multi-finger device on each side of its row, and the hal
 - The schematic holds three bank bits only (see Ports).
 - Our extraction holds no wire resistance, so the plate tracks of the bank and the bank switches' contacts, which sit on half of each finger to keep the plates small, add resistance that neither the bench nor valphi sees.
 - The pair devices are not common-centroid, so gradients across a row reach the pairs' balance.
-- valphi's tank misses 8% to 16% of the stage's loss (see Tank).
+- valphi's tank misses 8% to 16% of the stage's loss (see Tank), and it takes the coupling gates at their small-signal capacitance, whose loss behind the lag is about 28% more than at the swing (see The coupling gate at the swing).
 - At ff and mid tuning the varactors' capacitance against swing lets the ring run a second mode (see Varactor and the ring's second mode).
 - The p+ ring is a closed loop around the coil with the resistance of salicided active only. Its effect on L and Q belongs in the inductor model and the coupling study of the ring.

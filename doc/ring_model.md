@@ -101,15 +101,32 @@ A 5 mV kick that comes early fails at ss, where the forward mode grows slowly an
 
 `tests/test_slow.py` holds both within a factor of 1.5 (each ngspice run takes about 3 s), the varactor's large-signal capacitance within 2% and its slope with the swing within 10% of an ngspice drive of the two varactors (34.30 fF against 34.34 fF at 0.515 V a side), and a synthetic pattern's known decay within 2%.
 
-**Against the schematic ring.** The model does not yet agree with the ring. At ff it puts the slowest mode at −0.83 /ns where the ring's second mode grows at +0.078 /ns, and it lies 0.65 /ns to 0.91 /ns more damped than the ring in all five cases compared (*The second mode at ff*), though it moves with the lag as the ring does. Three attempts are recorded:
+**Against the schematic ring.** The model does not agree with the ring. At ff it puts the slowest mode at −0.83 /ns where the ring's second mode grows at +0.078 /ns. Over the seven runs of the ring at ff with a rate read (`doc/lcvco16.md`, *The second mode at ff*) it lies 0.58 /ns to 1.29 /ns more damped than the ring: it moves with the lag about as the ring does from 1 to 2 times the lag (−0.61 /ns against −0.64 /ns), but not with the tuning voltage or the code. Four attempts are recorded:
 
 1. The envelope model as it was (pairs from their static transfers, linear tank): −1.43 /ns at ff for the schematic's conditions, against +0.078 /ns.
 2. With the varactors' large-signal capacitance: −0.83 /ns. The model's own transient agrees with it, so what is missing is in the ingredients, not in the linearisation.
 3. Each pair's describing function with its common source as a node of its own, carrying the enable switch's drain capacitance and both devices' C_gs and junction capacitance (27 fF for the cross pair and 112 fF for the coupling pair at ff), found by integrating the source node over four periods of a sine on the gates, with the currents from the tables. This was tried as a study (`doc/studies/pair_source.py`, 2026-12-20) and not taken into valphi: it moved the slowest mode at ff to −0.54 /ns and the lag cases to −0.87 /ns and −1.20 /ns, closer to the ring, but it raised the forward swing at ff to 0.643 V a side against the ring's 0.510 V and the model's 0.508 V without it, and it put vtune 1.0 V at +0.01 /ns where the ring decays at −0.41 /ns. The common source matters (100 fF more on it took the ring's second mode from +0.078 /ns to −0.21 /ns), but a quasi-static node of its own overstates it.
+4. The coupling gates at their capacitance for the forward swing. The common source follows the higher gate, so the conducting device sees little of its gate's swing across C_GS, and the gate's capacitance at the carrier falls with the swing. `valphi.stage.gate_capacitance` takes it from the tables (C_GG − C_GD along the cycle, with the common source solved at every phase), and `tests/test_gate.py` holds it within 3% of an ngspice drive of the pair: for the coupling pair at ff, 21.80 fF against 21.78 fF at rest and 18.60 fF against 18.57 fF at 0.45 V (C_GG with C_GD, `doc/studies/gate_capacitance.py`, 2026-12-20). With the gate at the swing (the same study), the model moved closer to the ring at the sized point and in the lag cases but not evenly:
 
-The bias current also moves the ring (+0.091 /ns and +0.044 /ns at 0.9 and 1.1 times), which the model has not been run against.
+| Run at ff (code 2, vtune 0.6 V unless named) | Ring, second mode | Model, gate at rest | Model, gate at the swing |
+|---|---|---|---|
+| as sized | +0.078 /ns | −0.832 /ns | −0.629 /ns |
+| lag 0.5 times | +0.109 /ns | −0.469 /ns | −0.318 /ns |
+| lag 1.5 times | −0.254 /ns | −1.162 /ns | −0.935 /ns |
+| lag twice | −0.562 /ns | −1.447 /ns | −1.219 /ns |
+| vtune 0.2 V | −0.152 /ns | −1.443 /ns | −1.404 /ns |
+| vtune 1.0 V | −0.410 /ns | −1.063 /ns | −0.489 /ns |
+| code 0 | −0.003 /ns | −0.762 /ns | −0.502 /ns |
 
-Until the model agrees within the factor of 1.5, `valphi size` has no rule for the second mode, and `ring:plate_slow_mode` stays in `signoff/pending`.
+The gap between model and ring runs from 0.58 /ns to 1.29 /ns with the gate at rest and from 0.08 /ns to 1.25 /ns with the gate at the swing. Neither is a constant that a rule could carry. The gate at the swing is not in the ring model yet, because it also moves the forward state (below) and belongs with the loss terms of `valphi:tank_loss`.
+
+The gate at the swing lowers each coupling gate's loss behind its lag resistor, so it raises valphi's swing. In `valphi predict` at each corner's band code and mid tuning (the same study), the swing went from 0.865 V to 0.934 V at tt, 0.715 V to 0.756 V at ss and 1.004 V to 1.097 V at ff, against the schematic ring's 0.933 V, 0.804 V and 1.027 V, and the frequency went up by 0.8% to 1.0%, away from the ring.
+
+The bias current also moves the ring (+0.091 /ns and +0.044 /ns at 0.9 and 1.1 times, against +0.078 /ns as sized); the model with the gate at rest, run by hand on 2026-12-20 with the pairs as drawn, put it at −0.850 /ns and −0.820 /ns (−0.832 /ns as sized), moving the other way. No study script holds that run.
+
+**A rule from the model with a fixed gap.** With the second attempt's model and its largest gap then known (0.91 /ns over five runs), a rule was tried in `valphi size`: the model's slowest mode at both end codes and three tuning voltages of every corner at −1.23 /ns or faster (the ring's need of −0.32 /ns, `size.slow_rate_needed`, less the gap), with the lag at one of five multiples of the discrimination's least and the tails raised until it held. It sized a trial point with the lag at 101 Ω and the tails 42% up (22.4 mA of core current), which settled on the schematic ring at every corner and condition tried (`doc/lcvco16.md`, *A trial point with the second mode damped*). The rule did not land: the two runs added since (vtune 0.2 V and half the lag) widened the gap to 1.29 /ns; the rule leaned on the tails, whose effect on the mode the ring was never run against with the pairs grown with them; and once the stage was laid out again from the trial point, the passes of the sizing ran the pairs, the tank and the lag round a loop and ended without a point.
+
+`valphi size` prints the model's slowest mode at every corner, both end codes and three tuning voltages (in a scan of every code at the three corners and three tuning voltages on 2026-12-20, by hand and with no study script, the model's rate moved monotonically from one end code to the other), the ring's need, and the lag's angle at ff against 18.2°, the angle of the schematic run with the lag twice as long in which the second mode died at every condition tried. It sizes neither, and `ring:plate_slow_mode` stays in `signoff/pending`.
 
 ## Comparisons
 

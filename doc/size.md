@@ -15,6 +15,7 @@ Every figure below was printed by `valphi size` on this machine with the wiring 
 7. Bias. Tails and line diode run at L = 0.5 µm in 2 µm fingers near g_m/I_D = 10. The line current is 15 times `ibias`, through an NMOS and PMOS mirror, so that the tail gate line settles within 1.5 ns after enable. The enable switches drop 40 mV, and the line diode takes its current through a replica of the coupling tail's switch scaled by the width ratio. The mirror's copies sit at other drain voltages than their diodes, so the line carries 3% more than 15 times `ibias` at tt. The tails' widths are set from the tables at their real drain voltages with the line that the mirror gives at tt.
 8. Kick. The kick capacitor is the least cmim that steps a tank's differential half by 10 mV when only its `p` side is driven, and the second kick follows the first by a quarter of the forward travel.
 9. Verification. Every corner at its code and mid tuning with the full ring model, and every tuning condition with the full tank model.
+10. Slow modes. The report prints valphi's slowest perturbation of the forward state (`doc/ring_model.md`, *Slow modes*) at every corner, band codes 0 and 7 and `vtune_lo`, mid span and `vtune_hi`, against the −0.32 /ns at which a mode starting at 2.7% of the swing at 0.5 ns moves a step by 0.2° at 6 ns (`size.slow_rate_needed`), and the lag's angle at ff against the 18.2° of the schematic run in which the second mode died at every condition tried. Neither sizes anything: the model lies 0.58 /ns to 1.29 /ns more damped than the ring, and at the sizing's own swing the angle leaves no point that swings 0.72 V at ss.
 
 ## The sized point
 
@@ -55,10 +56,14 @@ Every figure below was printed by `valphi size` on this machine with the wiring 
 
 The swing sits on its floor, as step 5 sizes it, so the 20% above the 0.6 V limit is the only margin the swing has.
 
+For the committed point (`make size`, 2026-12-20, 4 passes in 20.9 s with the slow-mode line): lag 70 Ω at tt, 9.9° at ff; the model's slowest mode −0.72 /ns at ff, code 0, vtune 0.6 V, where the ring's second mode at ff grows (`doc/lcvco16.md`, *The second mode at ff*).
+
 ## What the sizing cannot see yet
+
+- The second mode at ff (`ring:plate_slow_mode`): the lag that damps it in the schematic ring costs more swing than the sizing's model leaves at ss.
 
 - The stage bench on the extracted stage gives 11% less R_diff than valphi's tank (1091 Ω against 1220 Ω at tt, band 3, with the next stage's gate left out as the bench has none). If the ring shows the same, the ss swing falls to about 0.64 V, which still meets the 0.6 V limit but spends the margin. The ring bench will measure it.
 - The series R and L of the tank leads and stage links are not extracted (`extract:lead_rl`). They lower the frequency by about 2%, which the codes can take back, but the typical corner's code (1) leaves one code above it.
 - The kit's PSP model gives the varactor a Q above 1000 at 19.2 GHz, so neither valphi nor the simulations see the well resistance of a real varactor.
 - The pair devices are drawn as one multi-finger device a side, not common-centroid, so their mismatch is not helped by the layout. valphi does not predict the step spread from mismatch yet (DR-12).
-- `make size` takes 9.6 s with the tables cached (the run above, on this machine's 8 cores with little else running), close to the 10 s it must stay within. Each pass calls the ring model at every corner, so a slower machine may take longer.
+- `make size` took 9.6 s with the tables cached when first measured, and 19.4 s to 20.9 s on 2026-12-20 with the slow-mode line (which adds about 1.5 s for 18 conditions) on this machine; the 10 s it must stay within is the task of the sizing's speed issue.
