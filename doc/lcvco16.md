@@ -333,7 +333,7 @@ The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns again
 | ff, vtune 0.2 V, 20 ns | | 0.70 mV at 4 ns, below 0.05 mV by 6 ns | 0.143°, 0.157° | |
 | ff, vtune 1.0 V, 20 ns | | 0.59 mV at 4 ns, below 0.02 mV by 6 ns | 0.105°, 0.121° | |
 
-Every corner settles, and at ff the step moves by at most 0.02° between 6 ns and 40 ns. The cost is 40% more current than the sized point, and valphi predicts the trial ring's swing 18% to 20% low (`pred_err_swing_pct` 19.9, 18.5 and 18.4), so `accuracy_swing` misses at every corner there: most of valphi's missing swing grows with the lag and the coupling pair, as the coupling gate's loss behind its lag does (`doc/lcvco16_stage.md`, *The coupling gate at the swing*). With the gate at the swing, valphi's swing for the trial point was 11.5%, 11.3% and 8.5% low.
+Every corner settles, and at ff the step moves by at most 0.02° between 6 ns and 40 ns. The cost is 40% more current than the sized point, and valphi predicts the trial ring's swing 18% to 20% low (`pred_err_swing_pct` 19.9, 18.5 and 18.4), so `accuracy_swing` misses at every corner there: most of valphi's missing swing grows with the lag and the coupling pair, as the coupling gate's loss behind its lag does (`doc/lcvco16_stage.md`, *The coupling gate at the swing*). With the gate at the swing (`doc/studies/gate_capacitance.py build/studies/gate_trial doc/studies/trial_lag_point.toml`), valphi's swing for the trial point was 0.833 V, 0.730 V and 0.954 V, 11.5%, 11.3% and 8.5% low, against 0.754 V, 0.671 V and 0.851 V with the gate at rest.
 
 **The kick's delay centred.** `valphi size` was made to choose the delay MIM that puts the geometric mean of the shortest and longest corner's delay on the window's own (11.26 ps): 1.64 µm, where the drawn ring (`doc/studies/kick_edge.py`, 2026-12-20) gave 11.3 ps at tt, 15.6 ps at ss and 7.6 ps at ff, 1.17 and 1.25 times inside the window's edges. At ff the ring bench's window then failed its envelope test (`ph2` moved 2.62% over the last nanosecond against 1.89% with the 1.79 µm MIM): the kick's timing sets how much of the second mode the start leaves, and at the sized point that mode is undamped. The centred MIM therefore waits for the second mode's fix, and `ring:kick_delay_centre` stays in `signoff/pending`. The kick edges at the drawn buffers were as before (time constants 10.5 ps to 15.2 ps at tt and ss, 8.1 ps to 9.1 ps at ff).
 

@@ -121,7 +121,7 @@ The coupling pair's gates swing by about their tail's worth of drive, and the co
 | 0.45 V | 18.60 fF | 18.57 fF |
 | 0.55 V | 18.20 fF | 18.16 fF |
 
-At the ring's swing the gate holds about 15% less than at rest, so the loss that each gate puts on the tank before it through its lag resistor (about ω²C²R) is about 28% less than valphi's tank takes today. With the gate at the swing, valphi's swing for the sized point moved to within 0.1% at tt, 5.9% low at ss and 6.8% high at ff of the schematic ring (from 7.2%, 11.0% and 2.2% low), and its frequency rose by 0.8% to 1.0%, away from the ring. The ring model does not take it yet; it belongs with the other loss terms of `valphi:tank_loss`. `tests/test_gate.py` holds valphi within 3% of ngspice at rest and at 0.45 V.
+At the ring's swing the gate holds about 15% less than at rest, so the loss that each gate puts on the tank before it through its lag resistor (about ω²C²R) is about 28% less than valphi's tank takes today. With the gate at the swing, valphi's swing for the sized point moved to within 0.1% at tt, 5.9% low at ss and 6.8% high at ff of the schematic ring (from 7.2%, 11.0% and 2.2% low), and its frequency rose by 0.7% to 1.0%, away from the ring. The ring model does not take it yet; it belongs with the other loss terms of `valphi:tank_loss`. `tests/test_gate.py` holds valphi within 3% of ngspice at rest and at 0.45 V.
 
 ## Sign-off state
 

@@ -120,7 +120,7 @@ A 5 mV kick that comes early fails at ss, where the forward mode grows slowly an
 
 The gap between model and ring runs from 0.58 /ns to 1.29 /ns with the gate at rest and from 0.08 /ns to 1.25 /ns with the gate at the swing. Neither is a constant that a rule could carry. The gate at the swing is not in the ring model yet, because it also moves the forward state (below) and belongs with the loss terms of `valphi:tank_loss`.
 
-The gate at the swing lowers each coupling gate's loss behind its lag resistor, so it raises valphi's swing. In `valphi predict` at each corner's band code and mid tuning (the same study), the swing went from 0.865 V to 0.934 V at tt, 0.715 V to 0.756 V at ss and 1.004 V to 1.097 V at ff, against the schematic ring's 0.933 V, 0.804 V and 1.027 V, and the frequency went up by 0.8% to 1.0%, away from the ring.
+The gate at the swing lowers each coupling gate's loss behind its lag resistor, so it raises valphi's swing. In `valphi predict` at each corner's band code and mid tuning (the same study), the swing went from 0.865 V to 0.934 V at tt, 0.715 V to 0.756 V at ss and 1.004 V to 1.097 V at ff, against the schematic ring's 0.933 V, 0.804 V and 1.027 V, and the frequency went up by 0.7% to 1.0%, away from the ring.
 
 The bias current also moves the ring (+0.091 /ns and +0.044 /ns at 0.9 and 1.1 times, against +0.078 /ns as sized); the model with the gate at rest, run by hand on 2026-12-20 with the pairs as drawn, put it at −0.850 /ns and −0.820 /ns (−0.832 /ns as sized), moving the other way. No study script holds that run.
 
