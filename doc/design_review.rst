@@ -174,14 +174,14 @@ The fourth review read the plan against the measured run time of the schematic r
      - critical
      - Stage 4 lies farthest from stage 0 in the floorplan. A long route on one kick output, driven by the buffer's PMOS, adds tens of picoseconds to that kick, far outside the window in which the two kicks favour the forward mode, and the drawn delays already sit 1 ps from the window's edge at ss.
      - Each buffer with its delay MIM is placed beside its own kick capacitor, both are fed from one branch of ``en`` over equal routes, the kick edge keeps a time constant below 1/ω, and the delay MIM centres the corners in the window geometrically.
-     - Not built yet: the kick's delay and amplitude on the extracted ring at every corner and in the samples, and ``start_mode`` and ``start_mode_mc`` on the extracted ring (ring layout and extraction). ``tests/test_kick.py`` holds the drawn delays (13.2, 18.5 and 9.0 ps) inside the window on the schematic. The kick edges were measured on the schematic as drawn (``doc/studies/kick_edge.py``, 2026-12-20): as one pole their time constants are 8.1 ps to 15.6 ps over the corners against 1/ω of 7.8 ps to 8.0 ps, so the edge rule is not met yet, A geometric centre was sized and run on 2026-12-20: a 1.64 µm delay MIM gave 7.6, 11.3 and 15.6 ps on the drawn ring, 1.17 and 1.25 times inside the window's edges, but at ff the ring bench's envelope then moved 2.62% over its last nanosecond, because the sized point's second mode is undamped and the kick's timing sets how much of it the start leaves (``doc/lcvco16.md``, *The kick's delay centred*). The MIM stays at 1.79 µm until that mode is damped (``ring:kick_edge``, ``ring:kick_delay_centre``).
+     - Sizing part covered on the schematic: ``valphi size`` now chooses the delay MIM that centres the corners geometrically (1.64 µm), and the drawn ring gave 11.3, 15.6 and 7.6 ps at tt, ss and ff, 1.17 and 1.25 times inside the window's edges, where the 1.79 µm MIM before gave 18.5 ps at ss, 1.05 times inside (``doc/studies/kick_edge.py``, 2026-12-20; ``tests/test_kick.py`` holds the drawn delays within 35% of valphi's and their geometric mean within 5% of the window's). With the common-source capacitor the ring bench stays forward and settled at every corner with it (``doc/lcvco16.md``, *The kick's delay centred*). Not met: the kick edge. As one pole the edges' time constants at the buffer outputs are 10.5 ps to 15.2 ps at tt and ss and 8.1 ps to 9.1 ps at ff, against 1/ω of 7.8 ps to 8.0 ps; the buffers are sized for the delay alone (``ring:kick_edge``). Not built yet: the placement rules, the kick's delay and amplitude on the extracted ring at every corner and in the samples, and ``start_mode`` and ``start_mode_mc`` on the extracted ring (ring layout and extraction).
    * - RV4-3
      - major
      - The corner budget of the step error assumed that the schematic ring leaves nothing. At ff, with the slow mode damped, the schematic still leaves about 1.1°, so the layout shares of asymmetry, coil coupling and drift together overrun the 2° limit even where both of our own checks pass.
      - The budget is set per corner from the measured schematic residual. The ff residual is traced first and removed where it can be, and what remains sets the symmetry threshold and the coupling allowance at the worst corner.
-     - Traced on the schematic: the ff residual is what the plate changes leave of the 247.5° mode that runs beside the forward one at ff (9 mV to 14 mV a side, 0.86° to 1.32° of step error). With that mode gone (varactors replaced by linear capacitors, lag resistors 1.5 or 2 times as long, 100 fF more on the pairs' common sources, or vtune at 0.2 V or 1.0 V) the ff step error is 0.17° to 0.23° at 20 ns, from runs of ``doc/studies/slow_mode.py`` on 2026-12-20 (``doc/lcvco16.md``, *The second mode at ff*). A trial point with the mode damped (lag 101 Ω, tails 42% up, ``doc/studies/trial_lag_point.toml``) gave 0.183° at ff against 0.272° at tt and 0.268° at ss on the ring bench, and 0.105° to 0.168° at 6 ns in 20 ns to 40 ns runs at ff over codes 0 and 3 and vtune 0.2 V and 1.0 V, so with the mode gone ff leaves the least residual. Not built yet: the per-corner budget and the symmetry threshold in ``valphi size``, which wait for the second mode's sizing rule, and ``phase_step`` on the extracted ring (ring layout and extraction).
+     - Traced on the schematic: the ff residual was what the plate changes left of the 247.5° mode that ran beside the forward one at ff (9 mV to 14 mV a side, 0.86° to 1.32° of step error). With that mode gone (varactors replaced by linear capacitors, lag resistors 1.5 or 2 times as long, 100 fF more on the pairs' common sources, or vtune at 0.2 V or 1.0 V) the ff step error was 0.17° to 0.23° at 20 ns (``doc/lcvco16.md``, *The second mode at ff*). The stage now carries a capacitor on the coupling pair's common source, which removes the mode: the ring bench on the schematic gave 0.275°, 0.336° and 0.313° at tt, ss and ff, and 20 ns to 40 ns runs gave 0.13° to 0.24° at 20 ns at ff over codes 0, 2 and 7 and vtune 0.2 V and 1.0 V, 0.240° at tt and 0.329° at ss (``doc/lcvco16.md``, *The sized point with it*, 2026-12-20). The residual is now largest at ss, not ff. Not built yet: the per-corner budget and the symmetry threshold from these residuals in ``valphi size`` (the threshold is still the capacitance spread that moves a step by 1° at the worst corner), and ``phase_step`` on the extracted ring (ring layout and extraction).
    * - RV4-4
      - major
      - The slow-mode rule had no feasible point. Inside a fixed 2% plate share of the tank loss at ff, ten times shorter plate resistors cost about ten times that share, and ten times longer ones still moved a step by 0.21° between 6 ns and 20 ns.
      - valphi trades the plates' share of the tank loss against tail current, and may choose another plate bias where its model shows that this damps the slow modes at less cost. The 0.2° settling rule stands.
-     - Partly covered: the same runs show that the plates' DC levels take no part (plates held by ideal holders grew as fast) and that the plates' loss only weakens the mode (ten times the off plates' loss leaves 9 mV of it, ten times shorter or longer resistors 12 mV to 14 mV after 20 ns to 40 ns), so no plate share was traded against current. The levers are the lag and the varactors' capacitance against swing: with the lag resistors twice as long the mode died at every condition tried (ff at three tuning voltages and codes 0, 2 and 7, tt and ss at their codes) with the step error settled at 0.12° to 0.32° from 6 ns, at a cost of 10% to 17% of the swing (``doc/lcvco16.md``, *The second mode at ff*). ``valphi ring`` prints the slowest mode of a model with the varactors' large-signal capacitance, which ``tests/test_slow.py`` holds against its reduced ring, but that model lies 0.58 /ns to 1.29 /ns more damped than the schematic ring over seven runs after four recorded attempts, the fourth with the coupling gates at their capacitance for the swing (0.08 /ns to 1.25 /ns; ``doc/ring_model.md``, *Slow modes*). A rule from that model with a fixed gap sized a trial point (lag 101 Ω, tails 42% up, 22.4 mA) that settled at every corner and condition tried on the schematic (``doc/lcvco16.md``, *A trial point with the second mode damped*), but the gap is not fixed and the rule did not land; the lag alone at the 18.2° of the run with twice the lag leaves no point that swings 0.72 V at ss in valphi's sizing. ``valphi size`` now prints the model's slowest mode and the lag's angle at ff against 18.2°. Not built yet: the sizing rule in ``valphi size`` and the redrawn point. The ``ring`` bench still prints no ``step_err_deg`` at ff (``ring:plate_slow_mode``).
+     - Covered on the schematic: the plates' DC levels take no part (plates held by ideal holders grew as fast) and the plates' loss only weakens the mode (ten times the off plates' loss leaves 9 mV of it, ten times shorter or longer resistors 12 mV to 14 mV after 20 ns to 40 ns), so no plate share was traded against current and the plate rule stays at 2%. The levers found are the lag, the varactors' capacitance against swing and the coupling pair's common source. The lag at twice its length damps the mode but costs 10% to 17% of the swing, which valphi's sizing cannot buy back at ss, and a trial point with more lag and 42% more tail current settled but is not taken (``doc/lcvco16.md``, *A trial point with the second mode damped*). A 427 fF cmim on the coupling pair's common source, sized by ``valphi size`` from ring runs, damps it at no cost in current and with the swing unchanged: the mode decays at 0.41 /ns to 0.67 /ns and no step moves by more than 0.14° after 6 ns at any corner, code and tuning voltage run (``doc/lcvco16.md``, *The common-source capacitor* and *The sized point with it*, 2026-12-20). valphi's slow-mode model does not carry that capacitor and lies 0.58 /ns to 1.29 /ns more damped than the ring over seven runs after four recorded attempts (``doc/ring_model.md``, *Slow modes*; ``valphi:slow_mode_model``).

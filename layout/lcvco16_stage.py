@@ -587,6 +587,38 @@ def channel(stage, cursor, half):
     cursor.skip(TAP_HEIGHT + CHANNEL)
 
 
+def source_cap(stage, cursor, line):
+    """The coupling pair's common-source cmim below the last tap strip, centred on x = 0.
+
+    Its top plate reaches the source line by a Metal4 drop at x = 0, which crosses the switch and tail rows where
+    only Metal1 to Metal3 run, and a TopVia1 landing above the cap. Its bottom plate comes up in Metal5 beside the
+    landing to the tap strip, where a stack takes it down to Metal1 and vss.
+    """
+    width, length = um(stage.design["source"]["cap_w"]), um(stage.design["source"]["cap_l"])
+    cell = stage.pcell("cmim", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"})
+    bottom_tap, top_tap, _ = stage.taps[-1]
+    left, bottom, right, top = stage.extent(cell, "Metal5")
+    landing = snap(cursor.y - 1.0)
+    x0 = snap(-(left + right) / 2)
+    y0 = snap(landing - 0.73 - 0.6 - top)
+    top_plate(stage, cell, x0, y0)
+    plate = stage.extent(cell, "TopMetal1")
+
+    stage.via("Metal4", 0.0, line)
+    stage.wire("Metal4", 0.0, line, 0.0, landing, 0.3)
+    stage.via("Metal5", 0.0, landing)
+    for cut in (landing - 0.63, landing + 0.21):
+        stage.box("TopVia1", -0.21, cut, 0.21, cut + 0.42)
+    stage.box("Metal5", -0.31, landing - 0.73, 0.31, landing + 0.73)
+    stage.box("TopMetal1", -STRAP / 2, y0 + plate[3] - STRAP, STRAP / 2, landing + 1.1)  # TV1.d, 0.42 past the cut
+
+    tap = snap((bottom_tap + top_tap) / 2)
+    side = snap(x0 + right - 1.0)
+    stage.box("Metal5", side - 0.5, y0 + top - 0.5, side + 0.5, tap + 0.4)
+    stage.stack(side, tap, "Metal1", "Metal5")
+    cursor.y = y0 + bottom - 1.0
+
+
 # ROWS
 
 def substrate_tap(stage, left, bottom, right, top):
@@ -835,6 +867,9 @@ def build(design):
     cursor.y = y - 1.05
     half = max(abs(tails[-1].left), tails[1].right) + 0.5
     tap_row(stage, cursor, half)
+
+    # COMMON-SOURCE CAPACITOR
+    source_cap(stage, cursor, lines["coupling"])
 
     # VSS SPINES
     # Every tap strip reaches out to a Metal2 spine on each side, which rises to the guard ring's bottom edge.

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -13,7 +14,7 @@ CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ", 27, 0.011, 50),
            "ff": ("mos_ff", "res_bcs", "cap_bcs", 0, 0.0075, 62.5)}
 # What valphi size printed for the MIM it chose, and the window in which the two-site kick still leads the
 # forward mode by 2.4 times or more (half to one and a half times a quarter of the forward travel).
-PREDICTED = {"tt": 13.2e-12, "ss": 19.2e-12, "ff": 9.6e-12}
+PREDICTED = {"tt": 11.2e-12, "ss": 16.4e-12, "ff": 8.2e-12}
 WINDOW = (6.5e-12, 19.5e-12)
 
 
@@ -63,3 +64,16 @@ def test_kick_delay_of_the_drawn_ring(tmp_path, corner):
     delay = kick_delay(tmp_path, corner)
     assert WINDOW[0] <= delay <= WINDOW[1], f"{corner}: {delay * 1e12:.1f} ps"
     assert delay == pytest.approx(PREDICTED[corner], rel=0.35), f"{corner}: {delay * 1e12:.1f} ps"
+
+
+def test_drawn_delays_sit_geometrically_centred(tmp_path):
+    """The shortest and longest corner's delays leave the window's edges equal ratios within 10%: their geometric
+    mean lies within 5% of the window's (11.26 ps). The MIM that valphi size wrote before this rule (1.79 um) gave
+    9.0 and 18.5 ps, whose mean of 12.9 ps lay 15% above it."""
+    delays = []
+    for corner in CORNERS:
+        folder = tmp_path / corner
+        folder.mkdir()
+        delays.append(kick_delay(folder, corner))
+    centre = math.sqrt(WINDOW[0] * WINDOW[1])
+    assert math.sqrt(min(delays) * max(delays)) == pytest.approx(centre, rel=0.05), [f"{value * 1e12:.1f}" for value in delays]

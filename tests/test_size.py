@@ -2,6 +2,7 @@ import math
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy
 import pytest
 
 from valphi import parasitics, size
@@ -180,3 +181,46 @@ def test_the_slowest_mode_is_picked_in_either_order(order):
 def test_no_slow_mode_to_pick_fails():
     with pytest.raises(size.SizingError):
         size.slowest_of({})
+
+
+# THE KICK'S DELAY
+
+SIDES = numpy.array([1.2e-6, 1.4e-6, 1.6e-6, 1.8e-6])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_delay_mim_centres_the_corners_geometrically(order):
+    """Delays rising with the side; the geometric mean of the shortest and longest corner is nearest the aim at the
+    third side (sqrt(8 x 16) = 11.31 ps against 11.26), whichever corner comes first."""
+    delays = {"tt": numpy.array([9.0, 10.0, 11.0, 12.0]) * 1e-12, "ss": numpy.array([13.0, 14.5, 16.0, 17.5]) * 1e-12,
+              "ff": numpy.array([6.5, 7.2, 8.0, 8.8]) * 1e-12}
+    delays = dict(list(delays.items())[::order])
+    assert size.centred(SIDES, delays, 13e-12 * math.sqrt(0.75)) == 2
+
+
+def test_a_delay_mim_that_cannot_reach_the_centre_fails():
+    delays = {"tt": numpy.array([5.0, 6.0, 7.0, 8.0]) * 1e-12, "ss": numpy.array([6.0, 7.0, 8.0, 9.0]) * 1e-12}
+    with pytest.raises(size.SizingError):
+        size.centred(SIDES, delays, 11.26e-12)
+
+
+@pytest.mark.parametrize("bad", [[9.0, math.nan, 11.0, 12.0], [9.0, 10.0, 11.0], [-9.0, 10.0, 11.0, 12.0]],
+                         ids=["nan", "short", "negative"])
+def test_garbled_delays_fail(bad):
+    delays = {"tt": numpy.array(bad) * 1e-12, "ss": numpy.array([13.0, 14.5, 16.0, 17.5]) * 1e-12}
+    with pytest.raises(size.SizingError):
+        size.centred(SIDES, delays, 11.26e-12)
+
+
+# THE COMMON SOURCE
+
+def test_source_capacitance_by_hand():
+    """20 x 5.157 mS over 2 x 2 pi x 19.2 GHz = 427.5 fF; twice the g_m, twice the capacitor."""
+    assert size.source_capacitance(5.157e-3) == pytest.approx(427.5e-15, rel=1e-3)
+    assert size.source_capacitance(2 * 5.157e-3) == pytest.approx(2 * size.source_capacitance(5.157e-3))
+
+
+@pytest.mark.parametrize("gm", [0.0, -1e-3, math.nan])
+def test_a_garbled_gm_fails(gm):
+    with pytest.raises(size.SizingError):
+        size.source_capacitance(gm)

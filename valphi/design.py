@@ -55,6 +55,7 @@ SCHEMA = {
     "stress": {"band": (int, 0, 63), "vtune": (float, 0.0, 1.2)},
     "symmetry": {"threshold": (float, 1e-18, 10e-15)},
     "logic": {"n_w": (float, *WIDTH), "p_w": (float, *WIDTH), "l": (float, *LENGTH)},
+    "source": {"cap_w": (float, CMIM_LEAST, 40e-6), "cap_l": (float, CMIM_LEAST, 40e-6)},
     "plate": {"w": (float, RHIGH_WIDTH, 10e-6), "top_l": (float, RHIGH_LENGTH, 500e-6),
               "bottom_l": (float, RHIGH_LENGTH, 500e-6)},
 }

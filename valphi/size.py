@@ -118,6 +118,7 @@ def first_point():
         "stress": {"band": 0, "vtune": 0.2},
         "symmetry": {"threshold": 0.2e-15},
         "logic": {"n_w": 1e-6, "p_w": 2e-6, "l": 0.13e-6},
+        "source": {"cap_w": 10e-6, "cap_l": 10e-6},
         "plate": {"w": 0.5e-6, "top_l": 1e-6, "bottom_l": 20e-6},
     })
 
@@ -475,12 +476,11 @@ def size_lag(point, tables, corners, low=20.0):
 # SLOW MODES
 # With the varactors' capacitance rising with the swing, the mode next above the forward one can run beside it
 # (doc/lcvco16.md, The second mode at ff). A step moves by less than 0.2 deg from 6 ns on where that mode decays at
-# 0.32 /ns or more in the ring (slow_rate_needed). valphi's slow-mode model lay 0.58 /ns to 1.29 /ns more damped
-# than the schematic ring over seven runs at ff (doc/ring_model.md, Slow modes), too unevenly to size from, so the
-# lag is not sized for it yet. The report prints the model's slowest mode at every corner, end code and tuning, and the
-# lag's angle at ff against LAG_ANGLE, the angle of the schematic run (the lag twice as long) in which the mode died
-# at every code and tuning voltage tried; at the sizing's own currents that angle leaves no point that swings the
-# floor at ss.
+# 0.32 /ns or more in the ring (slow_rate_needed). The common-source capacitor below damps it. valphi's slow-mode
+# model lay 0.58 /ns to 1.29 /ns more damped than the schematic ring over seven runs at ff (doc/ring_model.md, Slow
+# modes) and does not carry that capacitor, so it sizes nothing; the report prints its slowest mode at every corner,
+# end code and tuning, and the lag's angle at ff against LAG_ANGLE, the angle of the schematic run with the lag twice
+# as long, in which the mode died at every code and tuning voltage tried but the swing fell by 10% to 17%.
 
 LAG_ANGLE = 18.2                      # deg at the ff tank's resonance, at the ff band code and mid tuning
 SLOW_START_SHARE = 0.027
@@ -535,6 +535,34 @@ def lag_angle(point, tables, corner):
     stage, *_, figures = stage_model(point.values, tables, corner, point.values["band"][corner.name],
                                      (corner.vtune_lo + corner.vtune_hi) / 2, WIRING)
     return stage.lag(2 * math.pi * figures["tank"]["f0_ghz"] * 1e9)
+
+
+# COMMON SOURCE
+# A MIM from the coupling pair's common source to vss damps the second mode at no cost in swing: in the schematic
+# ring at ff, 200, 400 and 800 fF there took its rate from +0.078 /ns to -0.31, -0.42 and -0.47 /ns, with the
+# forward amplitude unchanged within 3% (doc/lcvco16.md, The second mode at ff). In the linear ring the node is a
+# common-mode one and the slow-mode model does not carry it, so the capacitor is sized from those runs: at twice the
+# carrier its susceptance is SOURCE_RATIO times the coupling device's g_m at ff, which the 400 fF run had (19.3).
+
+SOURCE_RATIO = 20.0
+
+
+def source_capacitance(gm, frequency=FREQUENCY, ratio=SOURCE_RATIO):
+    """The common source's capacitor for a coupling device of this g_m."""
+    if not (math.isfinite(gm) and gm > 0):
+        raise SizingError(f"the coupling device's g_m must be a positive number, not {gm!r}")
+    return ratio * gm / (2 * 2 * math.pi * frequency)
+
+
+def size_source(point, tables, corner):
+    """The least square cmim, on the grid, that holds source_capacitance at the typical MIM corner."""
+    stage, *_ = stage_model(point.values, tables, corner, point.values["band"][corner.name],
+                            (corner.vtune_lo + corner.vtune_hi) / 2, WIRING)
+    aim = source_capacitance(stage.coupling.gm)
+    side = brentq(lambda value: mim(value, value, 1, "typ") - aim, 1e-6, 100e-6)
+    side = max(snapped(math.ceil(side / 0.05e-6) * 0.05e-6), 1.14e-6)
+    point.values["source"] = {"cap_w": side, "cap_l": side}
+    return aim
 
 
 def swing_at(point, tables, corner, id_w, coupling, ratio, shift):
@@ -693,6 +721,7 @@ def kick_volts(cap, stage, vdd=1.2):
 
 
 EDGE = 10e-12   # the rise of en, as the ring bench drives it
+KICK_WINDOW = (0.5, 1.5)   # the kicks' delay that favours the forward mode, over a quarter period (verify's spread)
 
 
 def buffer_delays(tables, corner, logic, extras, load):
@@ -732,12 +761,29 @@ def buffer_delays(tables, corner, logic, extras, load):
     return crossed - EDGE / 2
 
 
+def centred(sides, delays, aim):
+    """The index of the side whose shortest and longest delay over the corners have their geometric mean nearest
+    aim; delays holds each corner's delays, one for each side, rising with it."""
+    try:
+        values = numpy.array(list(delays.values()), float)
+    except ValueError:
+        values = numpy.zeros(0)
+    if values.ndim != 2 or values.shape[1] != len(sides) or not numpy.all(numpy.isfinite(values)) or numpy.any(values <= 0):
+        raise SizingError("the kick's delays are not one positive number a corner for each MIM side")
+    spread = numpy.sqrt(values.min(axis=0) * values.max(axis=0))
+    if spread[-1] < aim:
+        raise SizingError(f"no delay MIM up to {sides[-1] * 1e6:.2f} um square centres the second kick's delay on "
+                          f"{aim * 1e12:.1f} ps")
+    return int(numpy.argmin(numpy.abs(numpy.log(spread / aim))))
+
+
 def size_kick(point, stage, target, tables, corners):
     """The least kick capacitor that steps a tank by the target, and the quarter of the forward travel.
 
     Both kick buffers start from en, and the one to stage N/2 carries a MIM on its first node, so the delay
     between them is that capacitor's charge over the inverter's pull-down current and follows the corners
-    as a ratio. Returns the kick's volts and the delay at every corner.
+    as a ratio. The MIM centres the corners' delays geometrically in KICK_WINDOW of the quarter period, which
+    puts the typical delay below the quarter. Returns the kick's volts and the delay at every corner.
     """
     side = 1.14e-6
     while True:
@@ -750,17 +796,17 @@ def size_kick(point, stage, target, tables, corners):
     logic = point.values["logic"]
     load = cap + KICK_WIRING
     sides = numpy.array([snapped(1.14e-6 + 0.05e-6 * index) for index in range(80)])
-    typical = corners["tt"]
-    found = buffer_delays(tables, typical, logic, [0.0] + [mim(value, value, 1, typical.cap) for value in sides], load)
-    extra = found[1:] - found[0]
-    if extra[-1] < delay:
-        raise SizingError(f"no delay MIM up to {sides[-1] * 1e6:.2f} um square delays the second kick by {delay * 1e12:.1f} ps")
-    delay_side = float(sides[numpy.argmax(extra >= delay)])
-    point.values["kick"] = {"cap_w": side, "cap_l": side, "delay": delay, "delay_w": delay_side, "delay_l": delay_side}
-    delays = {}
+    extra = {}
     for name, corner in corners.items():
-        pair = buffer_delays(tables, corner, logic, [0.0, mim(delay_side, delay_side, 1, corner.cap)], load)
-        delays[name] = float(pair[1] - pair[0])
+        found = buffer_delays(tables, corner, logic, [0.0] + [mim(value, value, 1, corner.cap) for value in sides], load)
+        extra[name] = found[1:] - found[0]
+    # The corners' delays scale together, so the MIM puts the geometric mean of the shortest and the longest on the
+    # window's own geometric centre, which leaves them equal ratios to its edges.
+    low, high = KICK_WINDOW
+    index = centred(sides, extra, delay * math.sqrt(low * high))
+    delay_side = float(sides[index])
+    point.values["kick"] = {"cap_w": side, "cap_l": side, "delay": delay, "delay_w": delay_side, "delay_l": delay_side}
+    delays = {name: float(values[index]) for name, values in extra.items()}
     return kick_volts(cap, stage), delays
 
 
@@ -945,6 +991,10 @@ n_w = {{ v.logic.n_w | n }}
 p_w = {{ v.logic.p_w | n }}
 l = {{ v.logic.l | n }}
 
+[source]               # cmim from the coupling pair's common source to vss, against the second mode
+cap_w = {{ v.source.cap_w | n }}
+cap_l = {{ v.source.cap_l | n }}
+
 [plate]                # rhigh divider from vdd to the plates' off level and on to vss
 w = {{ v.plate.w | n }}
 top_l = {{ v.plate.top_l | n }}
@@ -1007,6 +1057,7 @@ def size(limits_path, tables, parasitics, iterations=6):
     size_switches(point, tables, corners["ss"])
     line = size_bias(point, tables, corners)
     size_plate_divider(point, corners["tt"])
+    source = size_source(point, tables, corners["ff"])
     volts, kick_delays = size_kick(point, shift_at(point, tables, corners["tt"], shift)[0], target, tables, corners)
     worst = stress_point(point, tables, corners["ff"], shift)
     point.values["stress"] = {"band": worst[1], "vtune": worst[2]}
@@ -1029,7 +1080,7 @@ def size(limits_path, tables, parasitics, iterations=6):
     choice = {"gm_id": gm_id, "id_w": id_w, "ratio": ratio, "line": line, "stress": worst, "shift": shift, "passes": passes,
               "kick_delays": kick_delays,
               "reach": reach_figures(point, tables, corners, target, shift), "kick": kick,
-              "current": core_current(point), "slow": slow_rates(point, tables, corners),
+              "current": core_current(point), "slow": slow_rates(point, tables, corners), "source": source,
               "lag": rppd(point.values["lag"]["w"], point.values["lag"]["l"], corners["tt"].res, corners["tt"].temp),
               "lag_angle": lag_angle(point, tables, corners["ff"])}
     return point, rows, choice, target
@@ -1075,16 +1126,19 @@ def report(point, rows, choice, target, seconds):
     out.append(f"size: coil w {coil['w'] * 1e6:g} um, d {coil['d'] * 1e6:g} um; bank units {values['bank']['cap_w'] * 1e6:.2f} um "
                f"square, switch {values['bank']['switch_w'] * 1e6:g} um a unit, plates off at {values['bank']['plate_v']:g} V; "
                f"varactor {values['varactor']['w'] * 1e6:g} um; lag {values['lag']['w'] * 1e6:g} x {values['lag']['l'] * 1e6:g} um")
+    out.append(f"size: common-source cmim {values['source']['cap_w'] * 1e6:.2f} um square, "
+               f"{choice['source'] * 1e15:.0f} fF: {SOURCE_RATIO:g} times the coupling device's g_m at ff at twice the carrier")
     worst = slowest_of(choice["slow"])
-    out.append(f"size: lag {choice['lag']:.0f} ohm at tt, {choice['lag_angle']:.1f} deg at ff against the "
-               f"{LAG_ANGLE:g} deg that damped the second mode in the schematic ring; the slow-mode model's slowest at "
-               f"every corner, end code and tuning is {worst[1] / 1e9:.2f} /ns at {worst[0][0]}, code {worst[0][1]}, vtune "
+    out.append(f"size: lag {choice['lag']:.0f} ohm at tt, {choice['lag_angle']:.1f} deg at ff (the schematic run with "
+               f"{LAG_ANGLE:g} deg damped the second mode at a cost in swing); the slow-mode model's slowest at every "
+               f"corner, end code and tuning is {worst[1] / 1e9:.2f} /ns at {worst[0][0]}, code {worst[0][1]}, vtune "
                f"{worst[0][2]:g} V, where the ring needs {slow_rate_needed() / 1e9:.2f} /ns or faster; the model lies "
-               f"0.58 to 1.29 /ns more damped than the ring, so neither sizes the lag yet")
+               f"0.58 to 1.29 /ns more damped than the ring and leaves the common-source cmim out, so it sizes nothing")
     delays = ", ".join(f"{name} {value * 1e12:.1f}" for name, value in choice["kick_delays"].items())
     out.append(f"size: kick {values['kick']['cap_w'] * 1e6:.2f} um square into stages 0 and {STAGES // 2}, "
                f"{values['kick']['delay'] * 1e12:.1f} ps apart through {values['kick']['delay_w'] * 1e6:.2f} um of MIM "
-               f"({delays} ps); stress point band {values['stress']['band']} at "
+               f"({delays} ps, in {values['kick']['delay'] * KICK_WINDOW[0] * 1e12:.1f} to "
+               f"{values['kick']['delay'] * KICK_WINDOW[1] * 1e12:.1f} ps); stress point band {values['stress']['band']} at "
                f"{values['stress']['vtune']:g} V; symmetry threshold {values['symmetry']['threshold'] * 1e15:.3f} fF")
     out.append(f"{'corner':<8s}{'band':>5s}{'f (GHz)':>9s}{'R_diff':>8s}{'Q':>6s}{'swing':>7s}{'discr':>7s}{'lock ns':>9s}"
                f"{'start ns':>9s}{'noise share':>12s}{'R noise dB':>11s}")

@@ -352,3 +352,12 @@ m=1
 }
 C {lab_pin.sym} 800 370 0 0 {name=p87 sig_type=std_logic lab=an2}
 C {lab_pin.sym} 800 430 0 0 {name=p88 sig_type=std_logic lab=bandb2}
+C {sg13g2_pr/cap_cmim.sym} 1100 400 0 0 {name=CSC
+model=cap_cmim
+w=tcleval($::dp(source,cap_w))
+l=tcleval($::dp(source,cap_l))
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 370 0 0 {name=p_source_top sig_type=std_logic lab=sc}
+C {lab_pin.sym} 1100 430 0 0 {name=p_source_bottom sig_type=std_logic lab=vss}

@@ -109,6 +109,10 @@ n_w = 1e-6
 p_w = 2e-6
 l = 0.13e-6
 
+[source]
+cap_w = 16.5e-6
+cap_l = 16.5e-6
+
 [plate]
 w = 0.5e-6
 top_l = 1.6e-6

@@ -244,6 +244,8 @@ The fit and the crossings differ by 0.330° at most on one output, at the 0.05 p
 
 The ff corner run fails the bench's phase settling test, while tt and ss pass it. The cause is a second oscillation: at ff the 247.5° mode, 6.3% above the forward mode in frequency, is not put down by the forward mode and runs beside it. Its beat with the forward mode is the pattern of one cycle around the ring that the phase steps showed, and the growth of the step error is its growth. The plan took it for a slow mode of the bank plates; the runs below show that the plates' DC levels take no part.
 
+The stage now carries a capacitor on the coupling pair's common source, which damps the mode at every corner, code and tuning voltage run (*The common-source capacitor* and *The sized point with it*, below). The runs before it were made on the stage without it.
+
 **How it was read.** `doc/studies/slow_mode.py` reruns a corner run's deck of the ring bench for longer with every stage's tank nodes and plates kept, on a copy of the stage changed by its options, at the bench's 1 ps step. Its `read` fits two modes and their products over 2 ns every 2 ns, and prints the frequency, amplitude (the mean over the sixteen outputs, a side) and step of the mode above the forward one, and its growth rate from a line through the log of its amplitude between 4 ns and 12 ns. A second reading of the as-sized run by the method of `valphi.slow` (the stages' pattern of the mode, a band around the forward frequency, 1 ns windows) gave +0.075 /ns against the fit's +0.078 /ns. The runs were made on 2026-12-20 from the corner runs of `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0`, copied to `build/studies/runs/C`:
 
     .venv/bin/python doc/studies/slow_mode.py ring build/studies/runs/ff build/studies/plates/ff_sized 40
@@ -335,7 +337,37 @@ The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns again
 
 Every corner settles, and at ff the step moves by at most 0.02° between 6 ns and 40 ns. The cost is 40% more current than the sized point, and valphi predicts the trial ring's swing 18% to 20% low (`pred_err_swing_pct` 19.9, 18.5 and 18.4), so `accuracy_swing` misses at every corner there: most of valphi's missing swing grows with the lag and the coupling pair, as the coupling gate's loss behind its lag does (`doc/lcvco16_stage.md`, *The coupling gate at the swing*). With the gate at the swing (`doc/studies/gate_capacitance.py build/studies/gate_trial doc/studies/trial_lag_point.toml`), valphi's swing for the trial point was 0.833 V, 0.730 V and 0.954 V, 11.5%, 11.3% and 8.5% low, against 0.754 V, 0.671 V and 0.851 V with the gate at rest.
 
-**The kick's delay centred.** `valphi size` was made to choose the delay MIM that puts the geometric mean of the shortest and longest corner's delay on the window's own (11.26 ps): 1.64 µm, where the drawn ring (`doc/studies/kick_edge.py`, 2026-12-20) gave 11.3 ps at tt, 15.6 ps at ss and 7.6 ps at ff, 1.17 and 1.25 times inside the window's edges. At ff the ring bench's window then failed its envelope test (`ph2` moved 2.62% over the last nanosecond against 1.89% with the 1.79 µm MIM): the kick's timing sets how much of the second mode the start leaves, and at the sized point that mode is undamped. The centred MIM therefore waits for the second mode's fix, and `ring:kick_delay_centre` stays in `signoff/pending`. The kick edges at the drawn buffers were as before (time constants 10.5 ps to 15.2 ps at tt and ss, 8.1 ps to 9.1 ps at ff).
+**The common-source capacitor.** A capacitor from the coupling pair's common source (`sc`) to `vss` damps the mode with the swing unchanged. `slow_mode.py ring build/studies/runs/ff build/studies/cs/NAME 12 --stage-line "Ccsc sc 0 400f"` and so on, on 2026-12-20, from the ff run of the design point as it then was (no such capacitor; band code 2, vtune 0.6 V unless named):
+
+| Added (ideal capacitors) | Second mode: growth, 4 to 12 ns | its amplitude at 4 ns, 12 ns | step error at 6 ns, 12 ns | forward amplitude a side |
+|---|---|---|---|---|
+| none (as sized, above) | +0.078 /ns | 18.0 mV, growing to 58.0 mV at 40 ns | 1.98° at 6 ns, 4.20° at 20 ns | 0.510 V |
+| 200 fF on `sx` (cross pair) | +0.060 /ns | 14.95 mV, 24.07 mV | 1.63°, 2.11° | 0.517 V |
+| 200 fF on `sc` | −0.314 /ns | 5.99 mV, 0.48 mV | 0.336°, 0.204° | 0.523 V |
+| 200 fF on each | −0.326 /ns | 5.03 mV, 0.37 mV | 0.306°, 0.208° | 0.523 V |
+| 400 fF on `sc` | −0.416 /ns | 4.34 mV, 0.16 mV | 0.243°, 0.182° | 0.524 V |
+| 800 fF on `sc` | −0.474 /ns | 3.33 mV, 0.08 mV | 0.215°, 0.195° | 0.524 V |
+| 400 fF on `sc`, band code 0 | −0.411 /ns | 3.26 mV, 0.12 mV | 0.228°, 0.195° | 0.531 V |
+| 400 fF on `sc`, band code 7 | −0.617 /ns | 3.22 mV, 0.03 mV | 0.224°, 0.197° | 0.522 V |
+| lag 1.5 times and 100 fF on each | −0.539 /ns | 2.65 mV, 0.04 mV | 0.212°, 0.212° | 0.491 V |
+
+The cross pair's common source does nothing; the coupling pair's does it all, and past 400 fF it gains little. The forward amplitude rises by 2.7% with 400 fF, where the lag costs 4% to 10% (`valphi ring` does not see the capacitor: in the linear ring `sc` is a common-mode node). `valphi size` now draws the capacitor on `sc` (CSC in `doc/lcvco16_stage.md`): its susceptance at twice the carrier is 20 times the coupling device's g_m at ff, which the 400 fF run had (19.3), so 427 fF, a cmim 16.85 µm square.
+
+**The sized point with it.** The ring bench on the schematic gave `step_err_deg` 0.275° at tt, 0.336° at ss and 0.313° at ff, each with its settling test passed, from `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0` on 2026-12-20, copied to `build/studies/runs_kick/C`. From those runs, `slow_mode.py ring build/studies/runs_kick/C build/studies/final/NAME STOP [--band N] [--vtune V]` and `read --from 4 --to 12`:
+
+| Run (stop) | Second mode at 4 ns, 6 ns | its growth, 4 to 12 ns | step error at 6 ns, 20 ns (40 ns) |
+|---|---|---|---|
+| ff, band code 2 (40 ns) | 6.85 mV, 2.99 mV; below 0.03 mV by 20 ns | −0.41 /ns | 0.309°, 0.171° (0.198°) |
+| ff, band code 0 (40 ns) | 6.01 mV, 2.65 mV | −0.41 /ns | 0.281°, 0.179° (0.190°) |
+| ff, band code 7 (20 ns) | 4.28 mV, 0.85 mV | −0.65 /ns | 0.237°, 0.202° |
+| ff, vtune 0.2 V (20 ns) | 4.42 mV, 1.35 mV | −0.59 /ns | 0.174°, 0.128° |
+| ff, vtune 1.0 V (20 ns) | 0.90 mV, 0.04 mV | below the fit's floor by 6 ns | 0.231°, 0.240° |
+| tt, band code 1 (40 ns) | 1.48 mV, 0.16 mV | −0.57 /ns | 0.243°, 0.240° (0.268°) |
+| ss, band code 1 (40 ns) | 1.65 mV, 0.12 mV | −0.67 /ns | 0.330°, 0.329° (0.345°) |
+
+The mode decays at every condition run, and no step moves by more than 0.14° after 6 ns (ff, code 2: 0.309° to 0.171°), inside the 0.2° that the slow-mode issue sets. The step error at 40 ns lies 0.01° to 0.03° above that at 20 ns in every run, the same at every corner, as the fit's last window ends at the run's end.
+
+**The kick's delay centred.** `valphi size` chooses the delay MIM that puts the geometric mean of the shortest and longest corner's delay on the window's own (11.26 ps): 1.64 µm, where the drawn ring gave 11.3 ps at tt, 15.6 ps at ss and 7.6 ps at ff (`doc/studies/kick_edge.py build/studies/kick_edge2`, 2026-12-20), 1.17 and 1.25 times inside the window's edges; the 1.79 µm it drew before gave 9.0, 13.3 and 18.5 ps, 1.05 times inside the upper edge at ss. The centred kick leaves more of the second mode at the start: with the common-source capacitor and the 1.79 µm MIM, the ff run above started at 4.42 mV and its step moved by 0.076° after 6 ns; with the centred MIM, 6.85 mV and 0.138°. Without the capacitor, the centred MIM made the ff window fail its envelope test (`ph2` moved 2.62% over the last nanosecond, against 1.89% with 1.79 µm). The kick edges at the drawn buffers were as before (time constants 10.5 ps to 15.2 ps at tt and ss, 8.1 ps to 9.1 ps at ff, against 1/ω of 7.8 ps to 8.0 ps).
 
 ## Run time
 
@@ -369,7 +401,7 @@ Each entry is the largest change over the runs, with the run where it occurred. 
 - A sample's window at 2.5 ps moves its frequency by 0.53% and its swing by up to 1.15%, past the corners' tolerances. We take the step all the same, because no row judges a sample's frequency, swing or current (`phase_step_mc`, `start_mode_mc` and `start_time_mc` read `step_err_deg`, `forward` and `t90_ns`, which stay inside). The step lowers the frequency by about 0.6 times the (ωh)²/12 that the trapezoidal rule takes from an ideal LC tank (0.85% at 2.5 ps and 0.14% at 1 ps, against 0.53% and 0.075% measured), and raises the swing.
 - The `start` runs take the same draws at both steps, so their `forward` figures compare one by one. All 27 were 1 at both steps. The states that the draws leave in the tanks when `en` rises are not quite the same: in the tt run's deck cut to its first two starts and run outside the study at 0.25 ps, 1 ps and 2.5 ps, the nodes at 95 ps lay up to 13% and 14% of the largest node's departure from the 0.25 ps run at 2.5 ps, and 3% at 1 ps, because the ringing after the impulses is integrated at the coarser step. Each is still a random state of the same size.
 - A 2 ps step in the stress points was tried and not taken: it moved `vgs_max_v` at ff by 13.1 mV.
-- At ff the window's envelope moves 2.07% over its last nanosecond at 0.05 ps, 1.99% at 0.5 ps and 1.89% at 1 ps, against the post script's 2%. The second mode shows in the amplitude too, so `t90_ns` at ff is given at the bench's step and would not be at 0.05 ps. The phase settling figure at ff was 2.41°, 2.42° and 2.33° at the three steps, so `step_err_deg` is withheld at every step, as it must be for today's design point. tt and ss moved at most 0.17° and 0.11% (`ring:plate_slow_mode`).
+- At ff the window's envelope moves 2.07% over its last nanosecond at 0.05 ps, 1.99% at 0.5 ps and 1.89% at 1 ps, against the post script's 2%. The second mode shows in the amplitude too, so `t90_ns` at ff is given at the bench's step and would not be at 0.05 ps. The phase settling figure at ff was 2.41°, 2.42° and 2.33° at the three steps, so `step_err_deg` is withheld at every step, as it had to be for the design point of that day, before the common-source capacitor. tt and ss moved at most 0.17° and 0.11% (`ring:plate_slow_mode`).
 
 **One run of each bench.** `doc/studies/bench_steps.py timing build/studies/steps_source build/studies/steps --core 2` reran each run of the study at the bench's own step, one at a time on one core, on 2026-12-20 with no other simulation on the machine (a test run used two other cores). The time is ngspice's own CPU time, operating point and file writing included. The targets are the schematic's, which leave the extracted ring 1.3 times as much.
 
@@ -417,7 +449,7 @@ Every run stays under the plan's per-run limits with the extracted ring's factor
 
 ## Known weak points
 
-- At ff the 247.5° mode runs beside the forward one (*The second mode at ff*), so `phase_step` is unmet there on the schematic. The lag needs a sizing rule from a model of that mode that agrees with the ring (`ring:plate_slow_mode`).
+- The 247.5° mode that ran beside the forward one at ff is damped by the common-source capacitor (*The second mode at ff*), whose size comes from ring runs: valphi's model of that mode does not agree with the ring and does not carry the capacitor (`valphi:slow_mode_model`). After 6 ns the ff step still moves by up to 0.14°, of the 0.2° allowed, the most of any corner.
 - valphi predicts the swing 7% to 11% low at tt and ss (`accuracy_swing` misses at ss on the schematic).
 - The kick buffers see 1.41 V to 1.42 V from the tank's swing, and valphi's stress model leaves them out.
 - After a band step the plates take up to 112 ns to settle within 1 mV (*The second mode at ff*), so a band calibration must wait that long.

@@ -1,6 +1,6 @@
 # lcvco16_stage
 
-`lcvco16_stage` is one of the eight stages of the ring `lcvco16`: a cross-coupled NMOS pair and a coupling NMOS pair on one LC tank, each pair with an enable switch on the drain side of its own tail, a differential three-bit MIM bank, two PMOS varactors, two kick caps and a p+ guard ring around the tank inductor. Every size comes from the design point that `valphi size` writes (`design/lcvco16.toml`, `doc/size.md`), read through the schema in `valphi/design.py`. `make DESIGN=...` builds the views from another point, such as `tests/cases/design_point.toml`. The figures below are for the sized point.
+`lcvco16_stage` is one of the eight stages of the ring `lcvco16`: a cross-coupled NMOS pair and a coupling NMOS pair on one LC tank, each pair with an enable switch on the drain side of its own tail, a differential three-bit MIM bank, two PMOS varactors, two kick caps, a MIM on the coupling pair's common source and a p+ guard ring around the tank inductor. Every size comes from the design point that `valphi size` writes (`design/lcvco16.toml`, `doc/size.md`), read through the schema in `valphi/design.py`. `make DESIGN=...` builds the views from another point, such as `tests/cases/design_point.toml`. The figures below are for the sized point.
 
 ## Circuit
 
@@ -17,10 +17,13 @@
 | RAP*k*, RAN*k* | `rhigh` | 0.5 µm × 17 µm | from `ap`*k* and `an`*k* to `bandb`*k* |
 | MVP, MVN | `sg13_lv_pmos` | 12 µm / 0.5 µm, 12 fingers | varactors, gates on `outp`/`outn`, source, drain and well on `vtune` |
 | CKP, CKN | `cap_cmim` | 1.34 µm × 1.34 µm | kick caps, top plates on `outp`/`outn`, bottom plates on `kp`/`kn` |
+| CSC | `cap_cmim` | 16.85 µm × 16.85 µm | common-source capacitor, top plate on `sc`, bottom plate on `vss` |
 
 With `band`*k* high the switch joins the two bottom plates of bit *k* and the bit's caps load the tank in series. With `band`*k* low, `bandb`*k* is high and holds both plates at the design point's `plate_v` (1.11 V) through the resistors, which keeps the junctions of the off switch reverse-biased as the tank swings and its gate oxide within 1.65 V. The ring makes `bandb`*k* at that level. No part of the bank goes to `vss`.
 
 The ring drives `kp` of two of its stages with fast edges and holds every other `kp` and every `kn` still. Every stage carries the same kick caps, so every tank sees the same load.
+
+CSC holds the coupling pair's common source at twice the carrier. It damps the ring's second mode at ff at no cost in swing (`doc/lcvco16.md`, *The second mode at ff*); `valphi size` makes it 20 times the coupling device's g_m at ff in susceptance at twice 19.2 GHz (427 fF).
 
 valphi's bias model (`valphi/bias.py`) takes the tails to mirror a diode-connected reference of the `[reference]` size fed with `[bias] line_current`, and the stage bench biases them the same way.
 
@@ -51,6 +54,7 @@ The schematic (`xschem/lcvco16_stage.sch`) is drawn with three bank bits, becaus
 - The bank in one column, bit 0 at the top. Each unit of a bit has its two caps side by side under the two straps and its own switch below them (22 µm in 11 fingers here), so that each bottom plate reaches its switch through one stack: `ap`*k* from the upper comb on the left, `an`*k* from the lower comb on the right. The units of a bit share one Metal5 plate a side, and the `rhigh` resistors hang off the outer edges of the plates.
 - The varactors in one n-well, and under them one row with both pairs: the cross pair in the middle, the coupling pair outside it and the `rppd` lag resistors at the ends. The drains of a side share one Metal1 bar, and each strap comes down to the gate bar of its varactor and to this drain bar.
 - The enable switches and below them the tails, each pair of devices either side of the middle, cross pair left. The sources of each pair come down from both of its devices to one Metal3 line, which runs on to its enable switch.
+- Under the last tap strip, the common-source MIM, centred on x = 0. Its top plate reaches the coupling pair's source line by a Metal4 drop at x = 0, which crosses the switch and tail rows where only Metal1 to Metal3 run, and a TopVia1 landing above the MIM. Its bottom plate comes up in Metal5 at its right edge to the tap strip, where a stack takes it down to `vss`.
 
 A substrate tap strip lies between the kick caps and the bank, between the bits, under the bank, under the pair row and under the tails. The strips reach out to a Metal2 spine on each side, and the spines rise to the bottom edge of the guard ring, which carries the `vss` label.
 
@@ -108,7 +112,7 @@ The stage bench (`xschem/lcvco16_stage_tank.sch`, run by `make bench-stage` thro
 
 ## Varactor and the ring's second mode
 
-A stage's varactors hold more capacitance the larger its swing: driven alone between ideal sines at ff and `vtune` 0.6 V (the deck of `tests/test_slow.py`), the two of the sized stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V, against 28.8 fF in the small-signal table, and valphi's describing function of the table gives 34.30 fF and 34.46 fF. With the bank beside them (`doc/studies/slow_mode.py bank`, 2026-12-20) the stage's capacitance rose by the same 0.16 fF, so the bank's own part does not move with the swing. A stage whose swing grows therefore slows at once, and its phase against its neighbours moves. In the ring this couples the stages' amplitudes to their phases, and at ff, where the swing is largest, it let the 247.5° mode run beside the forward one (`doc/lcvco16.md`, *The second mode at ff*). The bank's plates follow the swing by less than 0.5 mV for 10 mV, so they take no part. More lag in the coupling path puts the mode down, which is the lever that `valphi size` is to use once its model agrees with the ring (`doc/ring_model.md`, *Slow modes*).
+A stage's varactors hold more capacitance the larger its swing: driven alone between ideal sines at ff and `vtune` 0.6 V (the deck of `tests/test_slow.py`), the two of the sized stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V, against 28.8 fF in the small-signal table, and valphi's describing function of the table gives 34.30 fF and 34.46 fF. With the bank beside them (`doc/studies/slow_mode.py bank`, 2026-12-20) the stage's capacitance rose by the same 0.16 fF, so the bank's own part does not move with the swing. A stage whose swing grows therefore slows at once, and its phase against its neighbours moves. In the ring this couples the stages' amplitudes to their phases, and at ff, where the swing is largest, it let the 247.5° mode run beside the forward one (`doc/lcvco16.md`, *The second mode at ff*). The bank's plates follow the swing by less than 0.5 mV for 10 mV, so they take no part. More lag in the coupling path puts the mode down at a cost of 10% to 17% of the swing. A capacitor on the coupling pair's common source puts it down with the swing unchanged, and the stage carries one (CSC, 427 fF): with it the ring's second mode decays at every corner, code and tuning voltage run (`doc/lcvco16.md`, *The common-source capacitor*). valphi's slow-mode model does not carry it (`doc/ring_model.md`, *Slow modes*).
 
 ## The coupling gate at the swing
 
@@ -144,5 +148,5 @@ Each pair device is one multi-finger device on each side of its row, and the hal
 - Our extraction holds no wire resistance, so the plate tracks of the bank and the bank switches' contacts, which sit on half of each finger to keep the plates small, add resistance that neither the bench nor valphi sees.
 - The pair devices are not common-centroid, so gradients across a row reach the pairs' balance.
 - valphi's tank misses 8% to 16% of the stage's loss (see Tank), and it takes the coupling gates at their small-signal capacitance, whose loss behind the lag is about 28% more than at the swing (see The coupling gate at the swing).
-- At ff and mid tuning the varactors' capacitance against swing lets the ring run a second mode (see Varactor and the ring's second mode).
+- At ff and mid tuning the varactors' capacitance against swing lets the ring run a second mode, which the common-source capacitor damps; its size comes from ring runs, not from a model that agrees with them (see Varactor and the ring's second mode).
 - The p+ ring is a closed loop around the coil with the resistance of salicided active only. Its effect on L and Q belongs in the inductor model and the coupling study of the ring.
