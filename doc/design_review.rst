@@ -174,14 +174,14 @@ The fourth review read the plan against the measured run time of the schematic r
      - critical
      - Stage 4 lies farthest from stage 0 in the floorplan. A long route on one kick output, driven by the buffer's PMOS, adds tens of picoseconds to that kick, far outside the window in which the two kicks favour the forward mode, and the drawn delays already sit 1 ps from the window's edge at ss.
      - Each buffer with its delay MIM is placed beside its own kick capacitor, both are fed from one branch of ``en`` over equal routes, the kick edge keeps a time constant below 1/ω, and the delay MIM centres the corners in the window geometrically.
-     - Sizing part covered on the schematic: ``valphi size`` now chooses the delay MIM that centres the corners geometrically (1.64 µm), and the drawn ring gave 11.3, 15.6 and 7.6 ps at tt, ss and ff, 1.17 and 1.25 times inside the window's edges, where the 1.79 µm MIM before gave 18.5 ps at ss, 1.05 times inside (``doc/studies/kick_edge.py``, 2026-12-20; ``tests/test_kick.py`` holds the drawn delays within 35% of valphi's and their geometric mean within 5% of the window's). With the common-source capacitor the ring bench stays forward and settled at every corner with it (``doc/lcvco16.md``, *The kick's delay centred*). Not met: the kick edge. As one pole the edges' time constants at the buffer outputs are 10.5 ps to 15.2 ps at tt and ss and 8.1 ps to 9.1 ps at ff, against 1/ω of 7.8 ps to 8.0 ps; the buffers are sized for the delay alone (``ring:kick_edge``). Not built yet: the placement rules, the kick's delay and amplitude on the extracted ring at every corner and in the samples, and ``start_mode`` and ``start_mode_mc`` on the extracted ring (ring layout and extraction).
+     - Covered on the schematic: ``valphi size`` now builds each kick buffer of four inverters (the logic's, then 6, 12 and 10 times it) so that the model's edge at ss, times 1.19, is faster than 1/ω at 19.2 GHz, and chooses the delay MIM (1.69 µm) that centres the corners geometrically. On the drawn ring the edges as one pole are 6.1 ps at tt, 7.4 ps to 7.5 ps at ss and 5.1 ps at ff, against 8.29 ps, and the delays 11.0, 16.1 and 7.8 ps, 1.20 and 1.21 times inside the window's edges (``tests/test_kick.py``, which holds both; ``doc/studies/kick_edge.py``, 2026-12-20; ``doc/lcvco16.md``, *The kick's edge*). The buffers of two inverters before gave 8.1 ps to 15.6 ps and 18.5 ps at ss, 1.05 times inside. Not built yet: the placement rules, the kick's delay and amplitude on the extracted ring at every corner and in the samples, and ``start_mode`` and ``start_mode_mc`` on the extracted ring (ring layout and extraction; ``ring:kick_placement``).
    * - RV4-3
      - major
      - The corner budget of the step error assumed that the schematic ring leaves nothing. At ff, with the slow mode damped, the schematic still leaves about 1.1°, so the layout shares of asymmetry, coil coupling and drift together overrun the 2° limit even where both of our own checks pass.
      - The budget is set per corner from the measured schematic residual. The ff residual is traced first and removed where it can be, and what remains sets the symmetry threshold and the coupling allowance at the worst corner.
-     - Traced on the schematic: the ff residual was what the plate changes left of the 247.5° mode that ran beside the forward one at ff (9 mV to 14 mV a side, 0.86° to 1.32° of step error). With that mode gone (varactors replaced by linear capacitors, lag resistors 1.5 or 2 times as long, 100 fF more on the pairs' common sources, or vtune at 0.2 V or 1.0 V) the ff step error was 0.17° to 0.23° at 20 ns (``doc/lcvco16.md``, *The second mode at ff*). The stage now carries a capacitor on the coupling pair's common source, which removes the mode: the ring bench on the schematic gave 0.275°, 0.336° and 0.313° at tt, ss and ff, and 20 ns to 40 ns runs gave 0.13° to 0.24° at 20 ns at ff over codes 0, 2 and 7 and vtune 0.2 V and 1.0 V, 0.240° at tt and 0.329° at ss (``doc/lcvco16.md``, *The sized point with it*, 2026-12-20). The residual is now largest at ss, not ff. Not built yet: the per-corner budget and the symmetry threshold from these residuals in ``valphi size`` (the threshold is still the capacitance spread that moves a step by 1° at the worst corner), and ``phase_step`` on the extracted ring (ring layout and extraction).
+     - Traced on the schematic. The ff residual was what the plate changes left of the 247.5° mode that ran beside the forward one at ff (9 mV to 14 mV a side, 0.86° to 1.32° of step error); with that mode gone (varactors replaced by linear capacitors, lag resistors 1.5 or 2 times as long, 100 fF more on the pairs' common sources, or vtune at 0.2 V or 1.0 V) the ff step error was 0.17° to 0.23° at 20 ns (``doc/lcvco16.md``, *The second mode at ff*). The stage now carries a capacitor on the coupling pair's common source, which removes the mode, and the kick buffers now hold their kick caps firmly: with the buffers of two inverters the kicked stages 0 and 4 carried a load through their kick caps that the others did not, and the ring bench's step error fell from 0.275° to 0.049° at tt and from 0.336° to 0.067° at ss when the buffers of four inverters came in. With the capacitor at 855 fF the ring bench gave 0.047°, 0.066° and 0.184° at tt, ss and ff, the ff figure the second mode's remnant at 6 ns, and every step error was below 0.04° by 20 ns (``doc/lcvco16.md``, *The kick's edge* and *The sized point with it*, 2026-12-20). Not built yet: the per-corner budget and the symmetry threshold from these residuals in ``valphi size`` (``valphi:step_budget``), and ``phase_step`` on the extracted ring (ring layout and extraction).
    * - RV4-4
      - major
      - The slow-mode rule had no feasible point. Inside a fixed 2% plate share of the tank loss at ff, ten times shorter plate resistors cost about ten times that share, and ten times longer ones still moved a step by 0.21° between 6 ns and 20 ns.
      - valphi trades the plates' share of the tank loss against tail current, and may choose another plate bias where its model shows that this damps the slow modes at less cost. The 0.2° settling rule stands.
-     - Covered on the schematic: the plates' DC levels take no part (plates held by ideal holders grew as fast) and the plates' loss only weakens the mode (ten times the off plates' loss leaves 9 mV of it, ten times shorter or longer resistors 12 mV to 14 mV after 20 ns to 40 ns), so no plate share was traded against current and the plate rule stays at 2%. The levers found are the lag, the varactors' capacitance against swing and the coupling pair's common source. The lag at twice its length damps the mode but costs 10% to 17% of the swing, which valphi's sizing cannot buy back at ss, and a trial point with more lag and 42% more tail current settled but is not taken (``doc/lcvco16.md``, *A trial point with the second mode damped*). A 427 fF cmim on the coupling pair's common source, sized by ``valphi size`` from ring runs, damps it at no cost in current and with the swing unchanged: the mode decays at 0.41 /ns to 0.67 /ns and no step moves by more than 0.14° after 6 ns at any corner, code and tuning voltage run (``doc/lcvco16.md``, *The common-source capacitor* and *The sized point with it*, 2026-12-20). valphi's slow-mode model does not carry that capacitor and lies 0.58 /ns to 1.29 /ns more damped than the ring over seven runs after four recorded attempts (``doc/ring_model.md``, *Slow modes*; ``valphi:slow_mode_model``).
+     - Covered on the schematic: the plates' DC levels take no part (plates held by ideal holders grew as fast) and the plates' loss only weakens the mode (ten times the off plates' loss leaves 9 mV of it, ten times shorter or longer resistors 12 mV to 14 mV after 20 ns to 40 ns), so no plate share was traded against current and the plate rule stays at 2%. The levers found are the lag, the varactors' capacitance against swing and the coupling pair's common source. The lag at twice its length damps the mode but costs 10% to 17% of the swing, which valphi's sizing cannot buy back at ss, and a trial point with more lag and 42% more tail current settled but is not taken (``doc/lcvco16.md``, *A trial point with the second mode damped*). An 855 fF cmim on the coupling pair's common source, sized by ``valphi size`` from ring runs, damps it at no cost in current and with the swing unchanged: the mode decays at 0.43 /ns to 0.63 /ns and no step moves by more than 0.14° after 6 ns at any corner, code and tuning voltage run (``doc/lcvco16.md``, *The common-source capacitor* and *The sized point with it*, 2026-12-20). valphi's slow-mode model does not carry that capacitor and lies 0.58 /ns to 1.29 /ns more damped than the ring over seven runs after four recorded attempts (``doc/ring_model.md``, *Slow modes*; ``valphi:slow_mode_model``).

@@ -215,8 +215,8 @@ def test_garbled_delays_fail(bad):
 # THE COMMON SOURCE
 
 def test_source_capacitance_by_hand():
-    """20 x 5.157 mS over 2 x 2 pi x 19.2 GHz = 427.5 fF; twice the g_m, twice the capacitor."""
-    assert size.source_capacitance(5.157e-3) == pytest.approx(427.5e-15, rel=1e-3)
+    """40 x 5.157 mS over 2 x 2 pi x 19.2 GHz = 855.0 fF; twice the g_m, twice the capacitor."""
+    assert size.source_capacitance(5.157e-3) == pytest.approx(855.0e-15, rel=1e-3)
     assert size.source_capacitance(2 * 5.157e-3) == pytest.approx(2 * size.source_capacitance(5.157e-3))
 
 

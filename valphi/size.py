@@ -113,7 +113,7 @@ def first_point():
         "bank": {"bits": 3, "cap_w": 3e-6, "cap_l": 3e-6, "switch_w": 20e-6, "switch_l": 0.13e-6, "switch_ng": 10,
                  "resistor_w": 0.5e-6, "resistor_l": 10e-6, "plate_v": 0.75},
         "varactor": {"w": 8e-6, "l": 0.5e-6, "ng": 8},
-        "kick": {"cap_w": 1.14e-6, "cap_l": 1.14e-6, "delay": 13e-12, "delay_w": 2e-6, "delay_l": 2e-6},
+        "kick": {"cap_w": 1.14e-6, "cap_l": 1.14e-6, "delay": 13e-12, "delay_w": 2e-6, "delay_l": 2e-6, "chain1": 2, "chain2": 3, "chain3": 4},
         "band": {"tt": 3, "ss": 3, "ff": 3},
         "stress": {"band": 0, "vtune": 0.2},
         "symmetry": {"threshold": 0.2e-15},
@@ -542,9 +542,11 @@ def lag_angle(point, tables, corner):
 # ring at ff, 200, 400 and 800 fF there took its rate from +0.078 /ns to -0.31, -0.42 and -0.47 /ns, with the
 # forward amplitude unchanged within 3% (doc/lcvco16.md, The second mode at ff). In the linear ring the node is a
 # common-mode one and the slow-mode model does not carry it, so the capacitor is sized from those runs: at twice the
-# carrier its susceptance is SOURCE_RATIO times the coupling device's g_m at ff, which the 400 fF run had (19.3).
+# carrier its susceptance is SOURCE_RATIO times the coupling device's g_m at ff, which the 800 fF run had (38.6). With
+# 427 fF, as the 400 fF run had, the ff step still moved by 0.18 deg after 6 ns with the stronger kick buffers, close
+# to the 0.2 deg allowed (doc/lcvco16.md, The sized point with it).
 
-SOURCE_RATIO = 20.0
+SOURCE_RATIO = 40.0
 
 
 def source_capacitance(gm, frequency=FREQUENCY, ratio=SOURCE_RATIO):
@@ -724,41 +726,44 @@ EDGE = 10e-12   # the rise of en, as the ring bench drives it
 KICK_WINDOW = (0.5, 1.5)   # the kicks' delay that favours the forward mode, over a quarter period (verify's spread)
 
 
-def buffer_delays(tables, corner, logic, extras, load):
-    """From en's 50% point to the 50% point of a two-inverter buffer's rising output, for each extra capacitance
-    on its first node.
+def buffer_edges(tables, corner, logic, stages, extras, load):
+    """From en's 50% point to the 50% point of a kick buffer's rising output, for each extra capacitance on its first
+    node, and the output's edge as one pole: its 10% to 90% rise over ln 9.
 
-    Both nodes are charged in time by the devices' own currents from the tables; the second inverter switches
-    on the first node's ramp, which is what makes an extra capacitance cost more than its own charge time.
+    stages holds each inverter's widths (n_w, p_w), an even count of them. Every node is charged in time by its
+    devices' own currents from the tables, and each inverter switches on the ramp of the node before it, which is
+    what makes an extra capacitance cost more than its own charge time and a slow ramp slow the next edge.
     """
+    if len(stages) % 2:
+        raise SizingError(f"a kick buffer of {len(stages)} inverters turns en over; it needs an even count")
     n = Surface(tables, NMOS, corner.process, corner.temp, logic["l"], 1e-6)
     p = Surface(tables, PMOS, corner.process, corner.temp, logic["l"], 2e-6)
-    width_n, width_p, vdd = logic["n_w"], logic["p_w"], corner.vdd
+    vdd = corner.vdd
 
-    def value(device, quantity, vds, vgs, width, finger):
-        return tables.at(quantity, device, corner.process, corner.temp, logic["l"], vds, vgs=vgs, width=width, finger=finger)
+    def value(device, quantity, vgs, width, finger):
+        return tables.at(quantity, device, corner.process, corner.temp, logic["l"], vdd / 2, vgs=vgs, width=width, finger=finger)
 
-    drains = value(NMOS, "cdd", vdd / 2, vdd, width_n, 1e-6) + value(PMOS, "cdd", vdd / 2, vdd, width_p, 2e-6)
-    gates = value(NMOS, "cgg", vdd / 2, vdd / 2, width_n, 1e-6) + value(PMOS, "cgg", vdd / 2, vdd / 2, width_p, 2e-6)
-    first = drains + gates + numpy.asarray(extras, float)
-    second = drains + load
+    drains = [value(NMOS, "cdd", vdd, n_w, 1e-6) + value(PMOS, "cdd", vdd, p_w, 2e-6) for n_w, p_w in stages]
+    gates = [value(NMOS, "cgg", vdd / 2, n_w, 1e-6) + value(PMOS, "cgg", vdd / 2, p_w, 2e-6) for n_w, p_w in stages]
+    extras = numpy.asarray(extras, float)
+    nodes = [drains[index] + (gates[index + 1] if index + 1 < len(stages) else load) for index in range(len(stages))]
+    nodes[0] = nodes[0] + extras
     step = 0.2e-12
-    one = numpy.full(first.shape, vdd)
-    two = numpy.zeros(first.shape)
-    crossed = numpy.full(first.shape, numpy.nan)
-    for index in range(int(300e-12 / step)):
-        if not numpy.isnan(crossed).any():
+    volts = [numpy.full(extras.shape, vdd if index % 2 == 0 else 0.0) for index in range(len(stages))]
+    crossed = {level: numpy.full(extras.shape, numpy.nan) for level in (0.1, 0.5, 0.9)}
+    for index in range(int(400e-12 / step)):
+        if not numpy.isnan(crossed[0.9]).any():
             break
         time = index * step
-        gate = vdd * min(max(time / EDGE, 0.0), 1.0)
-        pull = width_n * n(gate, one, 0.0) - width_p * p(vdd - gate, vdd - one, 0.0)
-        one = one - pull * step / first
-        push = width_p * p(vdd - one, vdd - two, 0.0) - width_n * n(one, two, 0.0)
-        two = two + push * step / second
-        crossed = numpy.where(numpy.isnan(crossed) & (two >= vdd / 2), time, crossed)
-    if numpy.isnan(crossed).any():
-        raise SizingError(f"a kick buffer does not switch within 300 ps at {corner.name}")
-    return crossed - EDGE / 2
+        inputs = [vdd * min(max(time / EDGE, 0.0), 1.0)] + volts[:-1]
+        for node, ((n_w, p_w), gate) in enumerate(zip(stages, inputs)):
+            push = p_w * p(vdd - gate, vdd - volts[node], 0.0) - n_w * n(gate, volts[node], 0.0)
+            volts[node] = volts[node] + push * step / nodes[node]
+        for level, found in crossed.items():
+            crossed[level] = numpy.where(numpy.isnan(found) & (volts[-1] >= level * vdd), time, found)
+    if numpy.isnan(crossed[0.9]).any():
+        raise SizingError(f"a kick buffer does not switch within 400 ps at {corner.name}")
+    return crossed[0.5] - EDGE / 2, (crossed[0.9] - crossed[0.1]) / math.log(9)
 
 
 def centred(sides, delays, aim):
@@ -777,13 +782,29 @@ def centred(sides, delays, aim):
     return int(numpy.argmin(numpy.abs(numpy.log(spread / aim))))
 
 
+# A kick buffer is four inverters: the logic's, then three of these multiples of it, in order of total width. The
+# model's edge came out 12% to 26% faster than ngspice's on the drawn ring over eight chains, 19% on the mean (doc/
+# lcvco16.md, The kick's edge), so a chain is taken where the model's edge at ss, the slowest corner, times
+# KICK_EDGE_MODEL is below 1/omega at 19.2 GHz. Past about four times the logic inverter the model's edge at ss stops
+# falling, because each inverter's own drain carries more than the kick cap does.
+KICK_CHAINS = ((2, 3, 4), (2, 4, 4), (3, 6, 4), (3, 6, 6), (4, 8, 6), (4, 8, 8), (5, 10, 8), (6, 12, 10))
+KICK_EDGE_MODEL = 1.19
+
+
+def buffer_stages(logic, chain):
+    """The widths (n_w, p_w) of a kick buffer's inverters: the logic's, then each multiple of it in chain."""
+    return [(logic["n_w"], logic["p_w"])] + [(logic["n_w"] * k, logic["p_w"] * k) for k in chain]
+
+
 def size_kick(point, stage, target, tables, corners):
     """The least kick capacitor that steps a tank by the target, and the quarter of the forward travel.
 
     Both kick buffers start from en, and the one to stage N/2 carries a MIM on its first node, so the delay
     between them is that capacitor's charge over the inverter's pull-down current and follows the corners
     as a ratio. The MIM centres the corners' delays geometrically in KICK_WINDOW of the quarter period, which
-    puts the typical delay below the quarter. Returns the kick's volts and the delay at every corner.
+    puts the typical delay below the quarter. Each buffer has four inverters, the first of KICK_CHAINS whose edge at
+    ss is faster than 1/omega at 19.2 GHz by the model's margin, so that the kick reaches its tank as a step.
+    Returns the kick's volts, the delay and the slower buffer's edge time constant at every corner.
     """
     side = 1.14e-6
     while True:
@@ -795,19 +816,33 @@ def size_kick(point, stage, target, tables, corners):
     delay = snapped(travel / 360.0 / FREQUENCY, 0.1e-12)
     logic = point.values["logic"]
     load = cap + KICK_WIRING
+    slow = corners["ss"]
+    for chain in KICK_CHAINS:
+        stages = buffer_stages(logic, chain)
+        _, edge = buffer_edges(tables, slow, logic, stages, [0.0], load)
+        if edge[0] * KICK_EDGE_MODEL <= 1 / (2 * math.pi * FREQUENCY):
+            break
+    else:
+        raise SizingError(f"no kick buffer of {len(KICK_CHAINS)} chains up to {KICK_CHAINS[-1]} times the logic inverter "
+                          f"gives an edge faster than 1/omega at ss")
     sides = numpy.array([snapped(1.14e-6 + 0.05e-6 * index) for index in range(80)])
-    extra = {}
+    extra, edges = {}, {}
     for name, corner in corners.items():
-        found = buffer_delays(tables, corner, logic, [0.0] + [mim(value, value, 1, corner.cap) for value in sides], load)
+        found, rise = buffer_edges(tables, corner, logic, stages,
+                                   [0.0] + [mim(value, value, 1, corner.cap) for value in sides], load)
         extra[name] = found[1:] - found[0]
+        edges[name] = rise
     # The corners' delays scale together, so the MIM puts the geometric mean of the shortest and the longest on the
     # window's own geometric centre, which leaves them equal ratios to its edges.
     low, high = KICK_WINDOW
     index = centred(sides, extra, delay * math.sqrt(low * high))
     delay_side = float(sides[index])
-    point.values["kick"] = {"cap_w": side, "cap_l": side, "delay": delay, "delay_w": delay_side, "delay_l": delay_side}
+    point.values["kick"] = {"cap_w": side, "cap_l": side, "delay": delay, "delay_w": delay_side, "delay_l": delay_side,
+                            "chain1": chain[0], "chain2": chain[1], "chain3": chain[2]}
     delays = {name: float(values[index]) for name, values in extra.items()}
-    return kick_volts(cap, stage), delays
+    # The edge of each corner: the slower of the two buffers, the second with its delay MIM.
+    edges = {name: float(max(values[0], values[index + 1])) for name, values in edges.items()}
+    return kick_volts(cap, stage), delays, edges
 
 
 def stress_point(point, tables, corner, shift):
@@ -975,6 +1010,9 @@ cap_l = {{ v.kick.cap_l | n }}
 delay = {{ v.kick.delay | n }}       # the kick into stage 4 after the one into stage 0
 delay_w = {{ v.kick.delay_w | n }}     # the MIM that delays the buffer to stage 4
 delay_l = {{ v.kick.delay_l | n }}
+chain1 = {{ v.kick.chain1 }}            # the kick buffers' second to fourth inverters, in logic inverters
+chain2 = {{ v.kick.chain2 }}
+chain3 = {{ v.kick.chain3 }}
 
 [band]                 # code of each corner's ring and start benches
 {% for name, code in v.band.items() %}{{ name }} = {{ code }}
@@ -1058,7 +1096,7 @@ def size(limits_path, tables, parasitics, iterations=6):
     line = size_bias(point, tables, corners)
     size_plate_divider(point, corners["tt"])
     source = size_source(point, tables, corners["ff"])
-    volts, kick_delays = size_kick(point, shift_at(point, tables, corners["tt"], shift)[0], target, tables, corners)
+    volts, kick_delays, kick_edges = size_kick(point, shift_at(point, tables, corners["tt"], shift)[0], target, tables, corners)
     worst = stress_point(point, tables, corners["ff"], shift)
     point.values["stress"] = {"band": worst[1], "vtune": worst[2]}
     rows, kick = verify(point, tables, corners, target, shift, volts)
@@ -1078,7 +1116,7 @@ def size(limits_path, tables, parasitics, iterations=6):
     point.values["symmetry"] = {"threshold": c_node * math.radians(1.0) / q_eff}
     design_point.checked(point.values, "the sized design point")
     choice = {"gm_id": gm_id, "id_w": id_w, "ratio": ratio, "line": line, "stress": worst, "shift": shift, "passes": passes,
-              "kick_delays": kick_delays,
+              "kick_delays": kick_delays, "kick_edges": kick_edges,
               "reach": reach_figures(point, tables, corners, target, shift), "kick": kick,
               "current": core_current(point), "slow": slow_rates(point, tables, corners), "source": source,
               "lag": rppd(point.values["lag"]["w"], point.values["lag"]["l"], corners["tt"].res, corners["tt"].temp),
@@ -1135,10 +1173,13 @@ def report(point, rows, choice, target, seconds):
                f"{worst[0][2]:g} V, where the ring needs {slow_rate_needed() / 1e9:.2f} /ns or faster; the model lies "
                f"0.58 to 1.29 /ns more damped than the ring and leaves the common-source cmim out, so it sizes nothing")
     delays = ", ".join(f"{name} {value * 1e12:.1f}" for name, value in choice["kick_delays"].items())
+    edges = ", ".join(f"{name} {value * 1e12:.1f}" for name, value in choice["kick_edges"].items())
     out.append(f"size: kick {values['kick']['cap_w'] * 1e6:.2f} um square into stages 0 and {STAGES // 2}, "
                f"{values['kick']['delay'] * 1e12:.1f} ps apart through {values['kick']['delay_w'] * 1e6:.2f} um of MIM "
                f"({delays} ps, in {values['kick']['delay'] * KICK_WINDOW[0] * 1e12:.1f} to "
-               f"{values['kick']['delay'] * KICK_WINDOW[1] * 1e12:.1f} ps); stress point band {values['stress']['band']} at "
+               f"{values['kick']['delay'] * KICK_WINDOW[1] * 1e12:.1f} ps); buffers of the logic inverter and "
+               f"{values['kick']['chain1']}, {values['kick']['chain2']} and {values['kick']['chain3']} times it, edges as one pole {edges} ps "
+               f"(model) against 1/omega of {1e12 / (2 * math.pi * FREQUENCY):.2f} ps; stress point band {values['stress']['band']} at "
                f"{values['stress']['vtune']:g} V; symmetry threshold {values['symmetry']['threshold'] * 1e15:.3f} fF")
     out.append(f"{'corner':<8s}{'band':>5s}{'f (GHz)':>9s}{'R_diff':>8s}{'Q':>6s}{'swing':>7s}{'discr':>7s}{'lock ns':>9s}"
                f"{'start ns':>9s}{'noise share':>12s}{'R noise dB':>11s}")

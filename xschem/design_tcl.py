@@ -26,6 +26,15 @@ for bit in range(bank["bits"]):
     entries += [f"bank,units{bit} {count}", f"bank,switch_w{bit} {bank['switch_w'] * count!r}",
                 f"bank,switch_ng{bit} {bank['switch_ng'] * count}"]
 
+# KICK BUFFERS
+# Inverter k of each kick buffer (1 to 3 after the first) is chain<k> logic inverters wide, in fingers of the logic's
+# widths.
+kick, logic = design["kick"], design["logic"]
+for index in range(1, 4):
+    count = kick[f"chain{index}"]
+    entries += [f"kick,n_w{index} {logic['n_w'] * count:.6g}", f"kick,p_w{index} {logic['p_w'] * count:.6g}",
+                f"kick,ng{index} {count}"]
+
 with open(target, "w") as file:
     file.write(f"# generated from {source} by xschem/design_tcl.py\n")
     file.write("array set ::dp {\n" + "\n".join(f"  {entry}" for entry in entries) + "\n}\n")

@@ -247,16 +247,16 @@ C {lab_pin.sym} -1630 100 0 1 {name=p47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1630 130 0 1 {name=p48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1400 -20 0 0 {name=MPK2
 l=tcleval($::dp(logic,l))
-w=tcleval($::dp(logic,p_w))
-ng=1
+w=tcleval($::dp(kick,p_w1))
+ng=tcleval($::dp(kick,ng1))
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -1400 100 0 0 {name=MNK2
 l=tcleval($::dp(logic,l))
-w=tcleval($::dp(logic,n_w))
-ng=1
+w=tcleval($::dp(kick,n_w1))
+ng=tcleval($::dp(kick,ng1))
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -266,11 +266,11 @@ N -1440 -20 -1440 40 {lab=kick0b}
 N -1440 40 -1440 100 {lab=kick0b}
 N -1440 100 -1420 100 {lab=kick0b}
 N -1480 40 -1440 40 {lab=kick0b}
-N -1380 10 -1380 40 {lab=kick0}
-N -1380 40 -1380 70 {lab=kick0}
-N -1380 40 -1340 40 {lab=kick0}
+N -1380 10 -1380 40 {lab=kick0c}
+N -1380 40 -1380 70 {lab=kick0c}
+N -1380 40 -1340 40 {lab=kick0c}
 C {lab_pin.sym} -1480 40 0 0 {name=p49 sig_type=std_logic lab=kick0b}
-C {lab_pin.sym} -1340 40 0 1 {name=p50 sig_type=std_logic lab=kick0}
+C {lab_pin.sym} -1340 40 0 1 {name=p50 sig_type=std_logic lab=kick0c}
 C {lab_pin.sym} -1380 -50 0 1 {name=p51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1380 -20 0 1 {name=p52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1380 100 0 1 {name=p53 sig_type=std_logic lab=vss}
@@ -307,16 +307,16 @@ C {lab_pin.sym} -1130 100 0 1 {name=p59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1130 130 0 1 {name=p60 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -20 0 0 {name=MPK4
 l=tcleval($::dp(logic,l))
-w=tcleval($::dp(logic,p_w))
-ng=1
+w=tcleval($::dp(kick,p_w1))
+ng=tcleval($::dp(kick,ng1))
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 100 0 0 {name=MNK4
 l=tcleval($::dp(logic,l))
-w=tcleval($::dp(logic,n_w))
-ng=1
+w=tcleval($::dp(kick,n_w1))
+ng=tcleval($::dp(kick,ng1))
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -326,11 +326,11 @@ N -940 -20 -940 40 {lab=kick4b}
 N -940 40 -940 100 {lab=kick4b}
 N -940 100 -920 100 {lab=kick4b}
 N -980 40 -940 40 {lab=kick4b}
-N -880 10 -880 40 {lab=kick4}
-N -880 40 -880 70 {lab=kick4}
-N -880 40 -840 40 {lab=kick4}
+N -880 10 -880 40 {lab=kick4c}
+N -880 40 -880 70 {lab=kick4c}
+N -880 40 -840 40 {lab=kick4c}
 C {lab_pin.sym} -980 40 0 0 {name=p61 sig_type=std_logic lab=kick4b}
-C {lab_pin.sym} -840 40 0 1 {name=p62 sig_type=std_logic lab=kick4}
+C {lab_pin.sym} -840 40 0 1 {name=p62 sig_type=std_logic lab=kick4c}
 C {lab_pin.sym} -880 -50 0 1 {name=p63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -880 -20 0 1 {name=p64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -880 100 0 1 {name=p65 sig_type=std_logic lab=vss}
@@ -489,3 +489,100 @@ spiceprefix=X
 }
 C {lab_pin.sym} -1000 220 0 0 {name=p_kickdelay sig_type=std_logic lab=kick4b}
 C {lab_pin.sym} -1000 280 0 0 {name=p_kickdelay_vss sig_type=std_logic lab=vss}
+T {KICK DRIVERS} -1740 360 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1650 450 0 0 {name=MPK5
+l=tcleval($::dp(logic,l))
+w=tcleval($::dp(kick,p_w2))
+ng=tcleval($::dp(kick,ng2))
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1650 570 0 0 {name=MNK5
+l=tcleval($::dp(logic,l))
+w=tcleval($::dp(kick,n_w2))
+ng=tcleval($::dp(kick,ng2))
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1670 450 0 0 {name=p_kick5_0 sig_type=std_logic lab=kick0c}
+C {lab_pin.sym} -1670 570 0 0 {name=p_kick5_1 sig_type=std_logic lab=kick0c}
+C {lab_pin.sym} -1630 420 0 1 {name=p_kick5_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1630 450 0 1 {name=p_kick5_3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1630 480 0 1 {name=p_kick5_4 sig_type=std_logic lab=kick0d}
+C {lab_pin.sym} -1630 540 0 1 {name=p_kick5_5 sig_type=std_logic lab=kick0d}
+C {lab_pin.sym} -1630 570 0 1 {name=p_kick5_6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1630 600 0 1 {name=p_kick5_7 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1400 450 0 0 {name=MPK6
+l=tcleval($::dp(logic,l))
+w=tcleval($::dp(kick,p_w3))
+ng=tcleval($::dp(kick,ng3))
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1400 570 0 0 {name=MNK6
+l=tcleval($::dp(logic,l))
+w=tcleval($::dp(kick,n_w3))
+ng=tcleval($::dp(kick,ng3))
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1420 450 0 0 {name=p_kick6_0 sig_type=std_logic lab=kick0d}
+C {lab_pin.sym} -1420 570 0 0 {name=p_kick6_1 sig_type=std_logic lab=kick0d}
+C {lab_pin.sym} -1380 420 0 1 {name=p_kick6_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1380 450 0 1 {name=p_kick6_3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1380 480 0 1 {name=p_kick6_4 sig_type=std_logic lab=kick0}
+C {lab_pin.sym} -1380 540 0 1 {name=p_kick6_5 sig_type=std_logic lab=kick0}
+C {lab_pin.sym} -1380 570 0 1 {name=p_kick6_6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1380 600 0 1 {name=p_kick6_7 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1150 450 0 0 {name=MPK7
+l=tcleval($::dp(logic,l))
+w=tcleval($::dp(kick,p_w2))
+ng=tcleval($::dp(kick,ng2))
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1150 570 0 0 {name=MNK7
+l=tcleval($::dp(logic,l))
+w=tcleval($::dp(kick,n_w2))
+ng=tcleval($::dp(kick,ng2))
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1170 450 0 0 {name=p_kick7_0 sig_type=std_logic lab=kick4c}
+C {lab_pin.sym} -1170 570 0 0 {name=p_kick7_1 sig_type=std_logic lab=kick4c}
+C {lab_pin.sym} -1130 420 0 1 {name=p_kick7_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1130 450 0 1 {name=p_kick7_3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1130 480 0 1 {name=p_kick7_4 sig_type=std_logic lab=kick4d}
+C {lab_pin.sym} -1130 540 0 1 {name=p_kick7_5 sig_type=std_logic lab=kick4d}
+C {lab_pin.sym} -1130 570 0 1 {name=p_kick7_6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1130 600 0 1 {name=p_kick7_7 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -900 450 0 0 {name=MPK8
+l=tcleval($::dp(logic,l))
+w=tcleval($::dp(kick,p_w3))
+ng=tcleval($::dp(kick,ng3))
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 570 0 0 {name=MNK8
+l=tcleval($::dp(logic,l))
+w=tcleval($::dp(kick,n_w3))
+ng=tcleval($::dp(kick,ng3))
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -920 450 0 0 {name=p_kick8_0 sig_type=std_logic lab=kick4d}
+C {lab_pin.sym} -920 570 0 0 {name=p_kick8_1 sig_type=std_logic lab=kick4d}
+C {lab_pin.sym} -880 420 0 1 {name=p_kick8_2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -880 450 0 1 {name=p_kick8_3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -880 480 0 1 {name=p_kick8_4 sig_type=std_logic lab=kick4}
+C {lab_pin.sym} -880 540 0 1 {name=p_kick8_5 sig_type=std_logic lab=kick4}
+C {lab_pin.sym} -880 570 0 1 {name=p_kick8_6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -880 600 0 1 {name=p_kick8_7 sig_type=std_logic lab=vss}

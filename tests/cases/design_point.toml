@@ -91,6 +91,9 @@ cap_l = 1.2e-6
 delay = 13e-12
 delay_w = 2e-6
 delay_l = 2e-6
+chain1 = 2
+chain2 = 3
+chain3 = 4
 
 [band]
 tt = 4

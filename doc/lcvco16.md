@@ -14,7 +14,7 @@
 | replica switch | MSR, `sg13_lv_nmos` | 98 µm / 0.13 µm, 49 fingers | `[switch_reference]` | from `nbias` to `nref`, gate on `vdd` |
 | plate divider | RT, RB, `rhigh` | 0.5 µm × 1.41 µm and 0.5 µm × 18.66 µm | `[plate]` | RT from `vdd` to `vplate`, RB from `vplate` to `vss` |
 | band complements | MPB*k*, MNB*k* (*k* = 0 to 2) | PMOS 2 µm, NMOS 1 µm, L = 0.13 µm | `[logic]` | inverter from `band`*k* to `bandb`*k*, PMOS source on `vplate`, well on `vdd` |
-| kick buffers | MPK1 to MPK4, MNK1 to MNK4 | PMOS 2 µm, NMOS 1 µm, L = 0.13 µm | `[logic]` | on `vdd`, two buffers of two inverters each, `en` to `kick0b` to `kick0` and `en` to `kick4b` to `kick4` |
+| kick buffers | MPK1 to MPK8, MNK1 to MNK8 | first inverter PMOS 2 µm, NMOS 1 µm; then 6, 12 and 10 times that in fingers of it; L = 0.13 µm | `[logic]`, `[kick] chain1` to `chain3` | on `vdd`, two buffers of four inverters each, `en` to `kick0b`, `kick0c`, `kick0d` and `kick0`, and `en` to `kick4b`, `kick4c`, `kick4d` and `kick4` |
 | kick delay | CKD, `cap_cmim` | 1.79 µm × 1.79 µm | `[kick] delay_w, delay_l` | from `kick4b` to `vss` |
 
 `kick0` drives `kp` of stage 0 and `kick4` drives `kp` of stage 4. Every other `kp`, and every `kn`, is tied to `vss`. Every stage shares `nbias`, `en`, `vtune`, `band0` to `band2` and `bandb0` to `bandb2`.
@@ -63,7 +63,7 @@ The mirror is never switched off, and the stages' enable switches sit on the tai
 
 With `band`*k* high, its inverter holds `bandb`*k* at `vss`, and the on switch of bit *k* has both plates at 0 V. With `band`*k* low, the PMOS pulls `bandb`*k* to `vplate`, which holds both plates of the off bit at the plates' level (`[bank] plate_v`, 1.11 V) through the stage's `rhigh` resistors. The PMOS takes its source from `vplate`, so its high level is the plates' level, and its well is on `vdd`. The divider carries about 20 µA. Nothing else draws DC current from `vplate`, so its level is the divider's.
 
-While `en` is low, the enable switches open every tail's path, the tanks rest at `vdd` through their coils, and `kick0` and `kick4` are low. When `en` rises, the tails of every stage conduct at once. A ring that starts from noise alone can end in the backward mode (`doc/ring_model.md`), so the same edge kicks two tanks. Two equal buffers of two inverters are driven from `en` side by side. `kick0` steps `outp` of stage 0 through its kick cap, and `kick4` steps `outp` of stage 4 through its own. The MIM CKD loads the middle node of the second buffer and sets the difference between the two edges, which is aimed at 13 ps (`[kick] delay`, a quarter of the forward travel, since 4 × 202.5° is 90° modulo 360°). At that delay the two kicks add in the forward mode and cancel in the backward one. The ring model keeps the forward lead at 2.4 times or more while the delay lies between half and one and a half times the aim (6.5 ps to 19.5 ps). `valphi size` chose CKD from a time-domain model of the buffers on the kit's tables (`doc/size.md`). A difference of two equal buffers, rather than a chain, keeps the inverters' own delay and its spread over corners out of the kick's timing.
+While `en` is low, the enable switches open every tail's path, the tanks rest at `vdd` through their coils, and `kick0` and `kick4` are low. When `en` rises, the tails of every stage conduct at once. A ring that starts from noise alone can end in the backward mode (`doc/ring_model.md`), so the same edge kicks two tanks. Two equal buffers of four inverters are driven from `en` side by side, each inverter after the first several times wider than the one before, so that the kick leaves its buffer as a sharp step. `kick0` steps `outp` of stage 0 through its kick cap, and `kick4` steps `outp` of stage 4 through its own. The MIM CKD loads the middle node of the second buffer and sets the difference between the two edges, which is aimed near 13 ps (`[kick] delay`, a quarter of the forward travel, since 4 × 202.5° is 90° modulo 360°). At that delay the two kicks add in the forward mode and cancel in the backward one. The ring model keeps the forward lead at 2.4 times or more while the delay lies between half and one and a half times the aim (6.5 ps to 19.5 ps). `valphi size` chose CKD from a time-domain model of the buffers on the kit's tables so that the corners' delays sit geometrically centred in that window, and the buffers' widths so that their edges are faster than 1/ω (`doc/size.md`). A difference of two equal buffers, rather than a chain, keeps the inverters' own delay and its spread over corners out of the kick's timing.
 
 ## Start-up
 
@@ -88,24 +88,34 @@ Operating point of `build/netlist/lcvco16.spice` at tt, 27 °C, `vdd` = 1.2 V, `
 
 The line runs 3% above the 1.5 mA of `[bias] line_current`, because MN1 and MP1 see larger drain voltages than their diodes (0.52 V against 0.46 V, and 0.74 V against 0.68 V). valphi's bias model reads each copy of the mirror at its own drain voltage and MREF at the drain that MSR leaves it, and `valphi size` sets the tails' widths with that line. The cross tail carries 1% less than its 0.322 mA because its width is a whole number of 2 µm fingers.
 
-Kick delay, the whole ring with `en` rising from 0 to 1.2 V in 10 ps at 0.1 ns, 250 ps at 0.2 ps maximum step, each corner at its band code and `vtune` = 0.6 V (ss at 85 °C with `mos_ss`, `res_wcs`, `cap_wcs`, ff at 0 °C with `mos_ff`, `res_bcs`, `cap_bcs`), from the 50% point of `kick0` to that of `kick4` (`tests/test_kick.py`):
+Kick delay and edges, the whole ring with `en` rising from 0 to 1.2 V in 10 ps at 0.1 ns, 400 ps at 0.2 ps maximum step, each corner at its band code and `vtune` = 0.6 V (ss at 85 °C with `mos_ss`, `res_wcs`, `cap_wcs`, ff at 0 °C with `mos_ff`, `res_bcs`, `cap_bcs`), from the 50% point of `kick0` to that of `kick4`, and each output's 10% to 90% rise as one pole (over ln 9) (`tests/test_kick.py`; `doc/studies/kick_edge.py build/studies/kick_edge5`, 2026-12-20):
 
 | Figure | tt | ss | ff | aim |
 |---|---|---|---|---|
-| `kick0` to `kick4`, as drawn | 13.24 ps | 18.51 ps | 8.97 ps | 13 ps (6.5 ps to 19.5 ps) |
-| valphi's buffer model | 13.2 ps | 19.2 ps | 9.6 ps | |
+| `kick0` to `kick4`, as drawn | 11.0 ps | 16.1 ps | 7.8 ps | inside 6.5 ps to 19.5 ps, geometrically centred |
+| valphi's buffer model | 11.0 ps | 16.0 ps | 7.8 ps | |
+| `kick0`, `kick4` 10% to 90%, as drawn | 13.3 ps, 13.4 ps | 16.3 ps, 16.4 ps | 11.1 ps, 11.2 ps | |
+| as one pole, as drawn | 6.1 ps, 6.1 ps | 7.4 ps, 7.5 ps | 5.1 ps, 5.1 ps | below 1/ω (8.29 ps at 19.2 GHz) |
+| as one pole, valphi's model with 3 fF of wiring | 5.7 ps | 6.9 ps | 4.7 ps | |
 
-The test holds the drawn delay inside the window and within 35% of valphi's figure at each corner.
+The shortest and longest delays lie 1.20 and 1.21 times inside the window's edges. The tests hold each drawn delay inside the window and within 35% of valphi's figure, their geometric mean within 5% of the window's, each edge below 1/ω at 19.2 GHz, and the model's edge at tt within 0% to 30% of ngspice's.
 
-The edges themselves, from the same deck with the 10% and 90% points of each buffer output measured (`doc/studies/kick_edge.py build/studies/kick_edge`, 2026-12-20), are slower than the fourth review asks (RV4-2, a time constant below 1/ω, which is 7.8 ps to 8.0 ps at the ring's frequencies):
+**The kick's edge.** RV4-2 asks for a kick edge faster than 1/ω. The buffers of two inverters that the ring had before (`[logic]` widths, 1.79 µm delay MIM) gave time constants of 10.5 ps and 12.2 ps at tt, 13.8 ps and 15.6 ps at ss and 8.1 ps and 9.3 ps at ff (`doc/studies/kick_edge.py build/studies/kick_edge`, 2026-12-20), and making their second inverter wider did not help in valphi's model: the second inverter switched on the slow ramp of the first node, which carries the delay MIM. Two more inverters sharpen that ramp. With the kick cap alone as load, the drawn ring (the deck of `tests/test_kick.py` with the second to fourth inverters set by hand in the netlist, 2026-12-20) gave:
 
-| Figure | tt | ss | ff |
+| Second to fourth inverter, in logic inverters | one pole at tt | at ss | valphi's model at tt, ss (no wiring) |
 |---|---|---|---|
-| `kick0`, 10% to 90% | 23.0 ps | 30.3 ps | 17.8 ps |
-| `kick4`, 10% to 90% | 26.8 ps | 34.3 ps | 20.4 ps |
-| as one pole, `kick0` and `kick4` | 10.5 ps, 12.2 ps | 13.8 ps, 15.6 ps | 8.1 ps, 9.3 ps |
+| 2, 4, 8 | 8.2 ps | 10.0 ps | 6.6 ps, 8.2 ps |
+| 1, 2, 3 | 8.6 ps | 10.7 ps | 6.9 ps, 8.5 ps |
+| 2, 3, 4 | 7.4 ps | 9.1 ps | 6.3 ps, 7.6 ps |
+| 2, 4, 4 | 6.9 ps | 8.5 ps | 6.0 ps, 7.3 ps |
+| 2, 4, 3 | 7.0 ps | 8.7 ps | 5.9 ps, 7.4 ps |
+| 3, 6, 4 | 6.2 ps | 7.8 ps | 5.6 ps, 6.8 ps |
+| 3, 6, 6 | 6.5 ps | 8.0 ps | 5.6 ps, 6.9 ps |
+| 4, 8, 6 | 6.1 ps | 7.5 ps | 5.4 ps, 6.6 ps |
 
-The buffers are sized for the delay alone, and the drawn delays are not yet centred in the window (9.0 ps at ff is 1.4 times its lower edge, 18.5 ps at ss 1.05 times below its upper edge). Both stand in `signoff/pending` (`ring:kick_edge`, `ring:kick_delay_centre`).
+A last inverter wider than the one before it mostly loads itself: the kick cap is a few femtofarads. ngspice's edge lies 12% to 26% above the model's, 19% on the mean, and the model ranks the chains as ngspice does. `valphi size` takes the first chain of its list (by total width) whose model edge at ss, times 1.19, is below 1/ω at 19.2 GHz, with 3 fF of kick wiring that the schematic does not have: 6, 12 and 10, whose drawn edges are in the table above.
+
+With the stronger buffers the kicked stages also lost most of the step error that the schematic ring had kept at tt and ss: the ring bench gave 0.049° at tt and 0.067° at ss, against 0.275° and 0.336° with the buffers of two inverters, both with the common-source capacitor at 427 fF (`signoff sim ... ring --schematic`, 2026-12-20). A kick cap on a weak driver is a load on stages 0 and 4 that the other stages, whose kick caps sit on still lines, do not have.
 
 A stop of the ring with the extracted stage put in by hand, at tt with the design point before the replica switch and before the tails were resized for the mirror, had `en` high from 0.1 ns to 2.1 ns and 5 ns in all. The tanks decayed with a time constant of 180 ps and reached 0.2 mV 1.54 ns after `en` fell. `nbias` dropped to 0.389 V as `en` fell and was back within 1% of 0.455 V 1.5 ns later. The same run started forward at 19.57 GHz, against 21.48 GHz for the ring as drawn, which carries none of the 25 fF a side of tank-node wiring.
 
@@ -351,23 +361,23 @@ Every corner settles, and at ff the step moves by at most 0.02° between 6 ns an
 | 400 fF on `sc`, band code 7 | −0.617 /ns | 3.22 mV, 0.03 mV | 0.224°, 0.197° | 0.522 V |
 | lag 1.5 times and 100 fF on each | −0.539 /ns | 2.65 mV, 0.04 mV | 0.212°, 0.212° | 0.491 V |
 
-The cross pair's common source does nothing; the coupling pair's does it all, and past 400 fF it gains little. The forward amplitude rises by 2.7% with 400 fF, where the lag costs 4% to 10% (`valphi ring` does not see the capacitor: in the linear ring `sc` is a common-mode node). `valphi size` now draws the capacitor on `sc` (CSC in `doc/lcvco16_stage.md`): its susceptance at twice the carrier is 20 times the coupling device's g_m at ff, which the 400 fF run had (19.3), so 427 fF, a cmim 16.85 µm square.
+The cross pair's common source does nothing; the coupling pair's does it all, and past 400 fF it gains little. The forward amplitude rises by 2.7% with 400 fF, where the lag costs 4% to 10% (`valphi ring` does not see the capacitor: in the linear ring `sc` is a common-mode node). `valphi size` now draws the capacitor on `sc` (CSC in `doc/lcvco16_stage.md`): its susceptance at twice the carrier is 40 times the coupling device's g_m at ff, which the 800 fF run had (38.6), so 855 fF, a cmim 23.85 µm square. It first drew 20 times (427 fF, as the 400 fF run had); with the kick buffers of four inverters that left the ff step moving by 0.18° after 6 ns, close to the 0.2° allowed (ff, code 2: 8.12 mV of the mode at 4 ns, step error 0.207° at 6 ns and 0.027° at 20 ns), so the ratio was doubled.
 
-**The sized point with it.** The ring bench on the schematic gave `step_err_deg` 0.275° at tt, 0.336° at ss and 0.313° at ff, each with its settling test passed, from `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0` on 2026-12-20, copied to `build/studies/runs_kick/C`. From those runs, `slow_mode.py ring build/studies/runs_kick/C build/studies/final/NAME STOP [--band N] [--vtune V]` and `read --from 4 --to 12`:
+**The sized point with it.** With the capacitor at 855 fF and the kick buffers of four inverters (*The kick's edge*), the ring bench on the schematic gave `step_err_deg` 0.047° at tt, 0.066° at ss and 0.184° at ff, each with its settling test passed, from `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0` on 2026-12-20, copied to `build/studies/runs_final/C`. From those runs, `slow_mode.py ring build/studies/runs_final/C build/studies/final3/NAME STOP [--band N] [--vtune V]` and `read --from 4 --to 12`:
 
 | Run (stop) | Second mode at 4 ns, 6 ns | its growth, 4 to 12 ns | step error at 6 ns, 20 ns (40 ns) |
 |---|---|---|---|
-| ff, band code 2 (40 ns) | 6.85 mV, 2.99 mV; below 0.03 mV by 20 ns | −0.41 /ns | 0.309°, 0.171° (0.198°) |
-| ff, band code 0 (40 ns) | 6.01 mV, 2.65 mV | −0.41 /ns | 0.281°, 0.179° (0.190°) |
-| ff, band code 7 (20 ns) | 4.28 mV, 0.85 mV | −0.65 /ns | 0.237°, 0.202° |
-| ff, vtune 0.2 V (20 ns) | 4.42 mV, 1.35 mV | −0.59 /ns | 0.174°, 0.128° |
-| ff, vtune 1.0 V (20 ns) | 0.90 mV, 0.04 mV | below the fit's floor by 6 ns | 0.231°, 0.240° |
-| tt, band code 1 (40 ns) | 1.48 mV, 0.16 mV | −0.57 /ns | 0.243°, 0.240° (0.268°) |
-| ss, band code 1 (40 ns) | 1.65 mV, 0.12 mV | −0.67 /ns | 0.330°, 0.329° (0.345°) |
+| ff, band code 2 (40 ns) | 7.06 mV, 2.75 mV; below 0.03 mV by 20 ns | −0.47 /ns | 0.162°, 0.027° (0.031°) |
+| ff, band code 0 (40 ns) | 7.30 mV, 3.05 mV | −0.43 /ns | 0.147°, 0.034° (0.042°) |
+| ff, band code 7 (20 ns) | 3.91 mV, 0.64 mV | −0.63 /ns | 0.048°, 0.028° |
+| ff, vtune 0.2 V (20 ns) | 4.65 mV, 1.33 mV | −0.61 /ns | 0.081°, 0.038° |
+| ff, vtune 1.0 V (20 ns) | 1.16 mV, 0.05 mV | below the fit's floor by 6 ns | 0.030°, 0.035° |
+| tt, band code 1 (40 ns) | 1.75 mV, 0.14 mV | −0.58 /ns | 0.038°, 0.029° (0.043°) |
+| ss, band code 1 (40 ns) | 1.34 mV, 0.07 mV | −0.63 /ns | 0.036°, 0.035° (0.052°) |
 
-The mode decays at every condition run, and no step moves by more than 0.14° after 6 ns (ff, code 2: 0.309° to 0.171°), inside the 0.2° that the slow-mode issue sets. The step error at 40 ns lies 0.01° to 0.03° above that at 20 ns in every run, the same at every corner, as the fit's last window ends at the run's end.
+The mode decays at every condition run, and no step moves by more than 0.14° after 6 ns (ff, code 2: 0.162° to 0.027°), inside the 0.2° that the slow-mode issue sets; by 20 ns every step error is below 0.04°. The step error at 40 ns lies 0.004° to 0.017° above that at 20 ns in every run, as the fit's last window ends at the run's end. With 427 fF the same ff run moved by 0.18° after 6 ns, and with the buffers of two inverters and the 1.79 µm delay MIM by 0.076° (4.42 mV of the mode at 4 ns): the stronger, centred kick leaves more of the mode at the start.
 
-**The kick's delay centred.** `valphi size` chooses the delay MIM that puts the geometric mean of the shortest and longest corner's delay on the window's own (11.26 ps): 1.64 µm, where the drawn ring gave 11.3 ps at tt, 15.6 ps at ss and 7.6 ps at ff (`doc/studies/kick_edge.py build/studies/kick_edge2`, 2026-12-20), 1.17 and 1.25 times inside the window's edges; the 1.79 µm it drew before gave 9.0, 13.3 and 18.5 ps, 1.05 times inside the upper edge at ss. The centred kick leaves more of the second mode at the start: with the common-source capacitor and the 1.79 µm MIM, the ff run above started at 4.42 mV and its step moved by 0.076° after 6 ns; with the centred MIM, 6.85 mV and 0.138°. Without the capacitor, the centred MIM made the ff window fail its envelope test (`ph2` moved 2.62% over the last nanosecond, against 1.89% with 1.79 µm). The kick edges at the drawn buffers were as before (time constants 10.5 ps to 15.2 ps at tt and ss, 8.1 ps to 9.1 ps at ff, against 1/ω of 7.8 ps to 8.0 ps).
+**The kick's delay centred.** `valphi size` now chooses the delay MIM that puts the geometric mean of the shortest and longest corner's delay on the window's own (11.26 ps). With the buffers of two inverters that was 1.64 µm, where the drawn ring gave 11.3 ps at tt, 15.6 ps at ss and 7.6 ps at ff (`doc/studies/kick_edge.py build/studies/kick_edge2`, 2026-12-20); the 1.79 µm drawn before gave 9.0, 13.3 and 18.5 ps, 1.05 times inside the upper edge at ss. With the buffers of four inverters it is 1.69 µm (above). The centred kick leaves more of the second mode at the start: with the common-source capacitor and the buffers of two inverters, the ff run above started at 4.42 mV with the 1.79 µm MIM and its step moved by 0.076° after 6 ns; with the centred MIM, 6.85 mV and 0.138°. Without the capacitor, the centred MIM made the ff window fail its envelope test (`ph2` moved 2.62% over the last nanosecond, against 1.89% with 1.79 µm).
 
 ## Run time
 

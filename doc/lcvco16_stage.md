@@ -17,13 +17,13 @@
 | RAP*k*, RAN*k* | `rhigh` | 0.5 µm × 17 µm | from `ap`*k* and `an`*k* to `bandb`*k* |
 | MVP, MVN | `sg13_lv_pmos` | 12 µm / 0.5 µm, 12 fingers | varactors, gates on `outp`/`outn`, source, drain and well on `vtune` |
 | CKP, CKN | `cap_cmim` | 1.34 µm × 1.34 µm | kick caps, top plates on `outp`/`outn`, bottom plates on `kp`/`kn` |
-| CSC | `cap_cmim` | 16.85 µm × 16.85 µm | common-source capacitor, top plate on `sc`, bottom plate on `vss` |
+| CSC | `cap_cmim` | 23.85 µm × 23.85 µm | common-source capacitor, top plate on `sc`, bottom plate on `vss` |
 
 With `band`*k* high the switch joins the two bottom plates of bit *k* and the bit's caps load the tank in series. With `band`*k* low, `bandb`*k* is high and holds both plates at the design point's `plate_v` (1.11 V) through the resistors, which keeps the junctions of the off switch reverse-biased as the tank swings and its gate oxide within 1.65 V. The ring makes `bandb`*k* at that level. No part of the bank goes to `vss`.
 
 The ring drives `kp` of two of its stages with fast edges and holds every other `kp` and every `kn` still. Every stage carries the same kick caps, so every tank sees the same load.
 
-CSC holds the coupling pair's common source at twice the carrier. It damps the ring's second mode at ff at no cost in swing (`doc/lcvco16.md`, *The second mode at ff*); `valphi size` makes it 20 times the coupling device's g_m at ff in susceptance at twice 19.2 GHz (427 fF).
+CSC holds the coupling pair's common source at twice the carrier. It damps the ring's second mode at ff at no cost in swing (`doc/lcvco16.md`, *The second mode at ff*); `valphi size` makes it 40 times the coupling device's g_m at ff in susceptance at twice 19.2 GHz (855 fF).
 
 valphi's bias model (`valphi/bias.py`) takes the tails to mirror a diode-connected reference of the `[reference]` size fed with `[bias] line_current`, and the stage bench biases them the same way.
 
@@ -112,7 +112,7 @@ The stage bench (`xschem/lcvco16_stage_tank.sch`, run by `make bench-stage` thro
 
 ## Varactor and the ring's second mode
 
-A stage's varactors hold more capacitance the larger its swing: driven alone between ideal sines at ff and `vtune` 0.6 V (the deck of `tests/test_slow.py`), the two of the sized stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V, against 28.8 fF in the small-signal table, and valphi's describing function of the table gives 34.30 fF and 34.46 fF. With the bank beside them (`doc/studies/slow_mode.py bank`, 2026-12-20) the stage's capacitance rose by the same 0.16 fF, so the bank's own part does not move with the swing. A stage whose swing grows therefore slows at once, and its phase against its neighbours moves. In the ring this couples the stages' amplitudes to their phases, and at ff, where the swing is largest, it let the 247.5° mode run beside the forward one (`doc/lcvco16.md`, *The second mode at ff*). The bank's plates follow the swing by less than 0.5 mV for 10 mV, so they take no part. More lag in the coupling path puts the mode down at a cost of 10% to 17% of the swing. A capacitor on the coupling pair's common source puts it down with the swing unchanged, and the stage carries one (CSC, 427 fF): with it the ring's second mode decays at every corner, code and tuning voltage run (`doc/lcvco16.md`, *The common-source capacitor*). valphi's slow-mode model does not carry it (`doc/ring_model.md`, *Slow modes*).
+A stage's varactors hold more capacitance the larger its swing: driven alone between ideal sines at ff and `vtune` 0.6 V (the deck of `tests/test_slow.py`), the two of the sized stage present 34.34 fF a side at 0.515 V and 34.49 fF at 0.525 V, against 28.8 fF in the small-signal table, and valphi's describing function of the table gives 34.30 fF and 34.46 fF. With the bank beside them (`doc/studies/slow_mode.py bank`, 2026-12-20) the stage's capacitance rose by the same 0.16 fF, so the bank's own part does not move with the swing. A stage whose swing grows therefore slows at once, and its phase against its neighbours moves. In the ring this couples the stages' amplitudes to their phases, and at ff, where the swing is largest, it let the 247.5° mode run beside the forward one (`doc/lcvco16.md`, *The second mode at ff*). The bank's plates follow the swing by less than 0.5 mV for 10 mV, so they take no part. More lag in the coupling path puts the mode down at a cost of 10% to 17% of the swing. A capacitor on the coupling pair's common source puts it down with the swing unchanged, and the stage carries one (CSC, 855 fF): with it the ring's second mode decays at every corner, code and tuning voltage run (`doc/lcvco16.md`, *The common-source capacitor*). valphi's slow-mode model does not carry it (`doc/ring_model.md`, *Slow modes*).
 
 ## The coupling gate at the swing
 

@@ -128,7 +128,7 @@ The bias current also moves the ring (+0.091 /ns and +0.044 /ns at 0.9 and 1.1 t
 
 `valphi size` prints the model's slowest mode at every corner, both end codes and three tuning voltages (in a scan of every code at the three corners and three tuning voltages on 2026-12-20, by hand and with no study script, the model's rate moved monotonically from one end code to the other), the ring's need, and the lag's angle at ff against 18.2°, the angle of the schematic run with the lag twice as long. Neither sizes anything.
 
-**What damps the mode instead.** A capacitor on the coupling pair's common source put the ring's second mode down with the swing unchanged (`doc/lcvco16.md`, *The common-source capacitor*), and the stage now carries one, sized from those runs. In the linear ring the common source is a common-mode node, so the model's slowest mode does not move with it; the third attempt's source node moved the model the right way but overstated it. With the capacitor, the ring's second mode decays at every corner, code and tuning voltage run, at 0.41 /ns to 0.67 /ns where a rate was read (`doc/lcvco16.md`, *The sized point with it*). The model's disagreement with the ring stays open as `valphi:slow_mode_model` in `signoff/pending`.
+**What damps the mode instead.** A capacitor on the coupling pair's common source put the ring's second mode down with the swing unchanged (`doc/lcvco16.md`, *The common-source capacitor*), and the stage now carries one, sized from those runs. In the linear ring the common source is a common-mode node, so the model's slowest mode does not move with it; the third attempt's source node moved the model the right way but overstated it. With the capacitor, the ring's second mode decays at every corner, code and tuning voltage run, at 0.43 /ns to 0.63 /ns where a rate was read (`doc/lcvco16.md`, *The sized point with it*). The model's disagreement with the ring stays open as `valphi:slow_mode_model` in `signoff/pending`.
 
 ## Comparisons
 

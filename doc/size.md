@@ -13,9 +13,9 @@ Every figure below was printed by `valphi size` on this machine with the wiring 
 5. Currents. For each ratio I_x/I_c the coupling tail is the least that swings the ss operating point to 0.72 V (0.6 V and 20% margin). It then grows until the phases lock within 0.9 ns at every corner. The ratio of least total current is kept.
 6. Plates. The off bank switches' plates sit at the highest level that keeps the off switch's gate oxide within 1.65 V at the ff stress point. The plate resistors (`rhigh`, 0.5 µm wide) are as long as keeps their loss, with every bit off, within 2% of the tank's loss at ff, where `rhigh` is lowest. The passes from step 2 repeat until the coil, the bank, the varactor and the tails stop moving.
 7. Bias. Tails and line diode run at L = 0.5 µm in 2 µm fingers near g_m/I_D = 10. The line current is 15 times `ibias`, through an NMOS and PMOS mirror, so that the tail gate line settles within 1.5 ns after enable. The enable switches drop 40 mV, and the line diode takes its current through a replica of the coupling tail's switch scaled by the width ratio. The mirror's copies sit at other drain voltages than their diodes, so the line carries 3% more than 15 times `ibias` at tt. The tails' widths are set from the tables at their real drain voltages with the line that the mirror gives at tt.
-8. Kick. The kick capacitor is the least cmim that steps a tank's differential half by 10 mV when only its `p` side is driven, and the second kick follows the first by about a quarter of the forward travel. The delay MIM on the second buffer puts the geometric mean of the shortest and longest corner's delay on that of the window in which the two kicks favour the forward mode (0.5 to 1.5 times the quarter, 6.5 ps to 19.5 ps), so that both ends keep equal ratios to its edges.
+8. Kick. The kick capacitor is the least cmim that steps a tank's differential half by 10 mV when only its `p` side is driven, and the second kick follows the first by about a quarter of the forward travel. The delay MIM on the second buffer puts the geometric mean of the shortest and longest corner's delay on that of the window in which the two kicks favour the forward mode (0.5 to 1.5 times the quarter, 6.5 ps to 19.5 ps), so that both ends keep equal ratios to its edges. Each buffer is four inverters, the logic's and then the first chain of a list, by total width, whose edge at ss in the buffer model, times 1.19 (ngspice's edge over the model's, on the mean of eight chains), is faster than 1/ω at 19.2 GHz: 6, 12 and 10 times the logic inverter (`doc/lcvco16.md`, *The kick's edge*).
 9. Verification. Every corner at its code and mid tuning with the full ring model, and every tuning condition with the full tank model.
-10. Common source and slow modes. A cmim from the coupling pair's common source to `vss` damps the ring's second mode (`doc/lcvco16.md`, *The common-source capacitor*). Its susceptance at twice 19.2 GHz is 20 times the coupling device's g_m at ff, as in the schematic run of 400 fF that put the mode down at 0.42 /ns. The report prints valphi's slowest perturbation of the forward state (`doc/ring_model.md`, *Slow modes*) at every corner, band codes 0 and 7 and `vtune_lo`, mid span and `vtune_hi`, against the −0.32 /ns at which a mode starting at 2.7% of the swing at 0.5 ns moves a step by 0.2° at 6 ns (`size.slow_rate_needed`), and the lag's angle at ff against the 18.2° of the schematic run in which the lag damped the mode at a cost in swing. Neither sizes anything: the model lies 0.58 /ns to 1.29 /ns more damped than the ring and leaves the capacitor out.
+10. Common source and slow modes. A cmim from the coupling pair's common source to `vss` damps the ring's second mode (`doc/lcvco16.md`, *The common-source capacitor*). Its susceptance at twice 19.2 GHz is 40 times the coupling device's g_m at ff, as in the schematic run of 800 fF that put the mode down at 0.47 /ns; at 20 times (the 400 fF run) the ff step still moved by 0.18° after 6 ns with the kick buffers of four inverters, close to the 0.2° allowed. The report prints valphi's slowest perturbation of the forward state (`doc/ring_model.md`, *Slow modes*) at every corner, band codes 0 and 7 and `vtune_lo`, mid span and `vtune_hi`, against the −0.32 /ns at which a mode starting at 2.7% of the swing at 0.5 ns moves a step by 0.2° at 6 ns (`size.slow_rate_needed`), and the lag's angle at ff against the 18.2° of the schematic run in which the lag damped the mode at a cost in swing. Neither sizes anything: the model lies 0.58 /ns to 1.29 /ns more damped than the ring and leaves the capacitor out.
 
 ## The sized point
 
@@ -27,8 +27,8 @@ Every figure below was printed by `valphi size` on this machine with the wiring 
 | lag resistor | rppd 4 µm × 0.81 µm (74.9 Ω at ss) |
 | bank | three bits of 3.24 µm square units, 28 µm of switch a unit, rhigh 0.5 µm × 17 µm, plates off at 1.11 V |
 | varactor | 12 µm / 0.5 µm in 1 µm fingers |
-| kick | cmim 1.34 µm square; delay MIM 1.64 µm square, 11.2 ps at tt (16.4 ps at ss, 8.2 ps at ff) |
-| common source | cmim 16.85 µm square, 427 fF |
+| kick | cmim 1.34 µm square; buffers of 1, 6, 12 and 10 logic inverters; delay MIM 1.69 µm square, 11.0 ps at tt (16.0 ps at ss, 7.8 ps at ff); edges 5.7, 6.9 and 4.7 ps as one pole in the model |
+| common source | cmim 23.85 µm square, 855 fF |
 | line | 1.5 mA (mirror ratio 15) |
 | band codes | tt 1, ss 1, ff 2; stress point code 0 at 1.0 V |
 | symmetry threshold | 0.257 fF |
@@ -57,7 +57,7 @@ Every figure below was printed by `valphi size` on this machine with the wiring 
 
 The swing sits on its floor, as step 5 sizes it, so the 20% above the 0.6 V limit is the only margin the swing has.
 
-For the committed point (`make size`, 2026-12-20, 4 passes in 19.2 s): common-source cmim 427 fF; lag 70 Ω at tt, 9.9° at ff; the model's slowest mode −0.72 /ns at ff, code 0, vtune 0.6 V.
+For the committed point (`make size`, 2026-12-20, 4 passes in 19.2 s): common-source cmim 855 fF; lag 70 Ω at tt, 9.9° at ff; the model's slowest mode −0.72 /ns at ff, code 0, vtune 0.6 V.
 
 ## What the sizing cannot see yet
 
