@@ -124,12 +124,12 @@ class Stage:
         for metal in METALS[METALS.index(lower) + 1:METALS.index(upper) + 1]:
             self.via(metal, x, y, columns)
 
-    def top_via(self, x, y):
-        """Two TopVia1 cuts in a column from a tank strap down to a Metal5 pad, and the stack on to Metal1."""
+    def top_via(self, x, y, lowest="Metal1"):
+        """Two TopVia1 cuts in a column from a TopMetal1 strap down to a Metal5 pad, and the stack on to lowest."""
         for bottom in (y - 0.63, y + 0.21):
             self.box("TopVia1", x - 0.21, bottom, x + 0.21, bottom + 0.42)
         self.box("Metal5", x - 0.31, y - 0.73, x + 0.31, y + 0.73)
-        self.stack(x, y, "Metal1", "Metal5")
+        self.stack(x, y, lowest, "Metal5")
 
     def riser(self, x, start, end):
         """A Metal2 riser from a Metal1 bar or pad at start up or down to a Metal3 track at end."""
@@ -606,10 +606,7 @@ def source_cap(stage, cursor, line):
 
     stage.via("Metal4", 0.0, line)
     stage.wire("Metal4", 0.0, line, 0.0, landing, 0.3)
-    stage.via("Metal5", 0.0, landing)
-    for cut in (landing - 0.63, landing + 0.21):
-        stage.box("TopVia1", -0.21, cut, 0.21, cut + 0.42)
-    stage.box("Metal5", -0.31, landing - 0.73, 0.31, landing + 0.73)
+    stage.top_via(0.0, landing, "Metal4")
     stage.box("TopMetal1", -STRAP / 2, y0 + plate[3] - STRAP, STRAP / 2, landing + 1.1)  # TV1.d, 0.42 past the cut
 
     tap = snap((bottom_tap + top_tap) / 2)

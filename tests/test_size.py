@@ -224,3 +224,9 @@ def test_source_capacitance_by_hand():
 def test_a_garbled_gm_fails(gm):
     with pytest.raises(size.SizingError):
         size.source_capacitance(gm)
+
+
+def test_a_kick_buffer_of_odd_length_fails():
+    """An odd count of inverters turns en over, so the buffer model refuses it before any run."""
+    with pytest.raises(size.SizingError, match="even count"):
+        size.buffer_edges(None, None, {"n_w": 1e-6, "p_w": 2e-6, "l": 0.13e-6}, [(1e-6, 2e-6)] * 3, [0.0], 3e-15)

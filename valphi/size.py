@@ -785,8 +785,8 @@ def centred(sides, delays, aim):
 # A kick buffer is four inverters: the logic's, then three of these multiples of it, in order of total width. The
 # model's edge came out 12% to 26% faster than ngspice's on the drawn ring over eight chains, 19% on the mean (doc/
 # lcvco16.md, The kick's edge), so a chain is taken where the model's edge at ss, the slowest corner, times
-# KICK_EDGE_MODEL is below 1/omega at 19.2 GHz. Past about four times the logic inverter the model's edge at ss stops
-# falling, because each inverter's own drain carries more than the kick cap does.
+# KICK_EDGE_MODEL is below 1/omega at 19.2 GHz. A wider last inverter mostly loads itself, because the kick cap is
+# a few femtofarads, so the chains grow in their middle inverters.
 KICK_CHAINS = ((2, 3, 4), (2, 4, 4), (3, 6, 4), (3, 6, 6), (4, 8, 6), (4, 8, 8), (5, 10, 8), (6, 12, 10))
 KICK_EDGE_MODEL = 1.19
 

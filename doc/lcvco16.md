@@ -184,36 +184,36 @@ Each post script fails the run, with a one-line reason and no figures, for a mis
 
 ## Results on the schematic
 
-Runs: the `signoff run signoff/lcvco16.toml` inside `.ci/run` of commit 01f9bf2 on a clean clone, on 2026-12-20 (`build/signoff/lcvco16/spec/ring`, `start` and `stress`). Until the ring is laid out, `signoff run` runs the schematic, as `signoff sim signoff/lcvco16.toml BENCH --schematic --corner C` does. ngspice runs the netlist as drawn, whose stages carry no wiring, so the ring runs about 1 GHz above the 19.2 GHz that the sizing aims at with the extracted stage's wiring.
+Runs: the `signoff run signoff/lcvco16.toml` inside `.ci/run` of commit 755d0c8 on a clean clone with an empty HOME on two cores, on 2026-12-20 (`build/signoff/lcvco16/spec/ring`, `start` and `stress`). Until the ring is laid out, `signoff run` runs the schematic, as `signoff sim signoff/lcvco16.toml BENCH --schematic --corner C` does. ngspice runs the netlist as drawn, whose stages carry no wiring, so the ring runs about 1 GHz above the 19.2 GHz that the sizing aims at with the extracted stage's wiring.
 
 | Figure | Bench | tt | ss | ff | Row |
 |---|---|---|---|---|---|
 | `forward`, window | `ring` | 1 | 1 | 1 | |
 | `forward`, eight starts and recovery | `start` | 1 in all nine | 1 in all nine | 1 in all nine | at least 1 |
-| `order_margin_deg` | `ring` | 22.17 | 22.09 | not given | |
-| `step_err_deg` | `ring` | 0.332 | 0.410 | not given | at most 2 |
-| `t90_ns` | `ring` | 0.535 | 0.797 | 0.461 | at most 5 |
-| `swing_min_vpk` | `ring` | 0.933 V | 0.804 V | 1.027 V | at least 0.6 V |
-| `idd_ma` | `ring` | 16.48 | 15.63 | 17.61 | at most 30 |
-| `f_ghz` | `ring` | 20.345 | 20.266 | 19.860 | |
-| `pred_err_f_pct` | `ring` | 2.61 | 1.78 | 3.75 | at most 10 |
-| `pred_err_idd_pct` | `ring` | 2.18 | 2.11 | 1.91 | at most 10 |
-| `pred_err_swing_pct` | `ring` | 7.22 | **10.99** | 2.19 | at most 10 |
-| `vgs_max_v` | `stress` | 1.434 | 1.423 | 1.497 | at most 1.65 (stretch) |
-| `vds_max_v` | `stress` | 1.408 | 1.423 | 1.388 | at most 2.0 (stretch) |
+| `order_margin_deg` | `ring` | 22.45 | 22.45 | 22.32 | |
+| `step_err_deg` | `ring` | 0.047 | 0.066 | 0.184 | at most 2 |
+| `t90_ns` | `ring` | 0.707 | 0.963 | 0.610 | at most 5 |
+| `swing_min_vpk` | `ring` | 0.952 V | 0.821 V | 1.050 V | at least 0.6 V |
+| `idd_ma` | `ring` | 16.49 | 15.64 | 17.60 | at most 30 |
+| `f_ghz` | `ring` | 20.316 | 20.241 | 19.834 | |
+| `pred_err_f_pct` | `ring` | 2.76 | 1.91 | 3.88 | at most 10 |
+| `pred_err_idd_pct` | `ring` | 2.24 | 2.16 | 1.84 | at most 10 |
+| `pred_err_swing_pct` | `ring` | 9.11 | **12.88** | 4.33 | at most 10 |
+| `vgs_max_v` | `stress` | 1.447 | 1.392 | 1.508 | at most 1.65 (stretch) |
+| `vds_max_v` | `stress` | 1.289 | 1.295 | 1.278 | at most 2.0 (stretch) |
 
-At ff a phase step moved 2.33° between the fit that ends at 5 ns and the one that ends at 6 ns, so the post script gave neither `step_err_deg` nor `order_margin_deg`, and `phase_step` is not met there (see *The second mode at ff*). `accuracy_swing` misses at ss. Both stand in `signoff/pending` with these figures. Every other row is met at all three corners. Against the former all-in-one deck (0.5 ps, noise sources in the window), the window's figures moved by at most 0.021° in the step, 0.07% in frequency, 0.3% in swing and current and 0.8% in `t90_ns`.
+`accuracy_swing` misses at ss and stands in `signoff/pending` with this figure. Every other row is met at all three corners, `phase_step` with it: the common-source capacitor damps the second mode that kept ff from settling before (*The second mode at ff*), and the kick buffers of four inverters took most of the step error at tt and ss (*The kick's edge*). Against the commit before those two changes (01f9bf2 and 3853f0b: 0.332° and 0.410° at tt and ss and no figure at ff; `t90_ns` 0.535, 0.797 and 0.461 ns; `swing_min_vpk` 0.933, 0.804 and 1.027 V), the capacitor on the common source slows the start by 0.15 ns to 0.17 ns, because it charges through the tail at enable, and the swing rose by 1% to 2%.
 
-The same `signoff run` ran the 40 mismatch samples at tt. All 40 were forward, with the smallest step at least 21.17°. `step_err_deg` ran from 0.32° to 1.41°, mean 0.784° and standard deviation 0.258°, so mean plus three sigma is 1.559° against the 4° of `phase_step_mc`. `t90_ns` ran from 0.535 ns to 0.567 ns, `swing_min_vpk` from 0.923 V to 0.956 V and `idd_ma` from 15.99 mA to 16.97 mA. No sample failed the phase settling test.
+The same `signoff run` ran the 40 mismatch samples at tt. All 40 were forward, with the smallest step at least 21.60°. `step_err_deg` ran from 0.31° to 1.19°, mean 0.649° and standard deviation 0.203°, so mean plus three sigma is 1.257° against the 4° of `phase_step_mc`. `t90_ns` ran from 0.710 ns to 0.758 ns, `swing_min_vpk` from 0.936 V to 0.977 V and `idd_ma` from 16.00 mA to 17.01 mA. No sample failed the phase settling test.
 
 The device voltages by device, read from the same runs' `stress1_nets.txt` and `stress2_nets.txt` with `stress_by_device` of `benches/stress.py`:
 
-- The largest gate voltage at tt and ff is on a varactor at the stress point at `vtune_lo` (1.434 V and 1.497 V). valphi put its worst point at code 0 and `vtune_hi` with 1.60 V (`[stress]`); that run gave 1.438 V at ff, on an off bank switch.
-- At ss, and at tt at `vtune_hi`, the largest voltage is on the NMOS of the kick buffer that drives `kick0` (1.41 V to 1.42 V from drain to source). The tank's swing reaches that buffer's output through the kick capacitor and lifts it above `vdd`.
+- The largest gate voltage is on a varactor at the stress point at `vtune_lo` at every corner (1.446 V, 1.391 V and 1.508 V at tt, ss and ff). valphi put its worst point at code 0 and `vtune_hi` with 1.60 V (`[stress]`); that run gave 1.401 V, 1.374 V and 1.425 V, on an off bank switch.
+- The largest drain-source voltage, 1.28 V to 1.29 V, is on the PMOS of the last inverter of the buffer that drives `kick0`: the tank's swing reaches that buffer's output through the kick capacitor. With the weaker buffers before, the NMOS of that buffer saw 1.41 V to 1.42 V.
 
 valphi's stress model holds the varactor, bank switch and pair devices, not the kick buffers.
 
-The tail gate line `x1.nbias`, read from `stress1_nets.txt` of the same runs (a start from rest at the stress band code), rose 90.1, 95.0 and 90.2 mV above its level before `en` within 13 ps of the edge and was back within 1% of that level for good 1.20, 1.43 and 1.12 ns after the edge's 50% point (tt, ss, ff), against valphi's 82.9, 87.2 and 83.5 mV and 1.1, 1.3 and 1.1 ns (`valphi ring --design design/lcvco16.toml --parasitics design/parasitics.toml`).
+The tail gate line `x1.nbias`, read from `stress1_nets.txt` of the runs of commit 01f9bf2 (a start from rest at the stress band code), rose 90.1, 95.0 and 90.2 mV above its level before `en` within 13 ps of the edge and was back within 1% of that level for good 1.20, 1.43 and 1.12 ns after the edge's 50% point (tt, ss, ff), against valphi's 82.9, 87.2 and 83.5 mV and 1.1, 1.3 and 1.1 ns (`valphi ring --design design/lcvco16.toml --parasitics design/parasitics.toml`).
 
 ### valphi predict against the schematic ring
 
@@ -332,7 +332,7 @@ A bit that turns off is slowest. Its plates start from 0 V, are pulled down to �
 | vtune 1.0 V | −1.063 /ns | −0.41 /ns | −0.65 /ns |
 | band code 0 | −0.762 /ns | −0.003 /ns | −0.76 /ns |
 
-The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns against −0.33 /ns and −0.64 /ns) but lies about 0.9 /ns more damped than the ring. It predicts the growth at ff as a decay, so the comparison that the slow-mode issue asks for (within a factor of 1.5) fails. The comparison of the model with its own ingredients in the time domain holds within 4% (`doc/ring_model.md`). The attempts so far, the two runs added since (vtune 0.2 V and half the lag, which widen the gap to 1.29 /ns) and what is left are in `doc/ring_model.md`, *Slow modes*.
+The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns against −0.33 /ns and −0.64 /ns) but lies about 0.9 /ns more damped than the ring. It predicts the growth at ff as a decay, so the comparison that the plan asks for in *Slow dynamics of the ring* (within a factor of 1.5 in the issue that built it) fails. The comparison of the model with its own ingredients in the time domain holds within 4% (`doc/ring_model.md`). The attempts so far, the two runs added since (vtune 0.2 V and half the lag, which widen the gap to 1.29 /ns) and what is left are in `doc/ring_model.md`, *Slow modes*.
 
 **A trial point with the second mode damped.** A sizing rule tried on 2026-12-20 and not landed (`doc/ring_model.md`, *Slow modes*) had `valphi size` write a point with the lag at 2 × 0.51 µm (101 Ω at tt, 21.3° at the ff tank's resonance on the schematic's stage model against 10.8° as sized) and the tails 42% up (0.458 mA and 1.832 mA, 22.4 mA of core current by valphi), on the wiring of the stage as then drawn. It is kept as `doc/studies/trial_lag_point.toml`. Its schematic ring, netlisted from it in a copy of the checkout, ran `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0` and, at ff, `slow_mode.py ring` from that run:
 
@@ -375,7 +375,7 @@ The cross pair's common source does nothing; the coupling pair's does it all, an
 | tt, band code 1 (40 ns) | 1.75 mV, 0.14 mV | −0.58 /ns | 0.038°, 0.029° (0.043°) |
 | ss, band code 1 (40 ns) | 1.34 mV, 0.07 mV | −0.63 /ns | 0.036°, 0.035° (0.052°) |
 
-The mode decays at every condition run, and no step moves by more than 0.14° after 6 ns (ff, code 2: 0.162° to 0.027°), inside the 0.2° that the slow-mode issue sets; by 20 ns every step error is below 0.04°. The step error at 40 ns lies 0.004° to 0.017° above that at 20 ns in every run, as the fit's last window ends at the run's end. With 427 fF the same ff run moved by 0.18° after 6 ns, and with the buffers of two inverters and the 1.79 µm delay MIM by 0.076° (4.42 mV of the mode at 4 ns): the stronger, centred kick leaves more of the mode at the start.
+The mode decays at every condition run, and no step moves by more than 0.14° after 6 ns (ff, code 2: 0.162° to 0.027°), inside the 0.2° that the plan sets in *Slow dynamics of the ring*; by 20 ns every step error is below 0.04°. The step error at 40 ns lies 0.004° to 0.017° above that at 20 ns in every run, as the fit's last window ends at the run's end. With 427 fF the same ff run moved by 0.18° after 6 ns, and with the buffers of two inverters and the 1.79 µm delay MIM by 0.076° (4.42 mV of the mode at 4 ns): the stronger, centred kick leaves more of the mode at the start.
 
 **The kick's delay centred.** `valphi size` now chooses the delay MIM that puts the geometric mean of the shortest and longest corner's delay on the window's own (11.26 ps). With the buffers of two inverters that was 1.64 µm, where the drawn ring gave 11.3 ps at tt, 15.6 ps at ss and 7.6 ps at ff (`doc/studies/kick_edge.py build/studies/kick_edge2`, 2026-12-20); the 1.79 µm drawn before gave 9.0, 13.3 and 18.5 ps, 1.05 times inside the upper edge at ss. With the buffers of four inverters it is 1.69 µm (above). The centred kick leaves more of the second mode at the start: with the common-source capacitor and the buffers of two inverters, the ff run above started at 4.42 mV with the 1.79 µm MIM and its step moved by 0.076° after 6 ns; with the centred MIM, 6.85 mV and 0.138°. Without the capacitor, the centred MIM made the ff window fail its envelope test (`ph2` moved 2.62% over the last nanosecond, against 1.89% with 1.79 µm).
 
@@ -424,6 +424,17 @@ Each entry is the largest change over the runs, with the run where it occurred. 
 
 Before the split, a corner's run of the one deck took 15.9 minutes and a sample's 50 s on a loaded machine.
 
+**After the common-source capacitor and the kick buffers of four inverters.** The same timing on core 2 on 2026-12-20, with no other simulation on the machine, of the runs of `signoff sim` for the design point of commit 755d0c8 (`bench_steps.py timing build/studies/steps_source2 build/studies/steps2 --core 2`), and right after it of the `ring` runs of the point before (commit a229da7, from its `.ci/run`), gave:
+
+| Run | Step | Commit 755d0c8 | Commit a229da7, the same hour | Target |
+|---|---|---|---|---|
+| `ring`, a corner | 1 ps | 41.1 s (ff), 44.0 s (ss), 52.7 s (tt) | 36.4 s (ff), 35.3 s (ss), 41.3 s (tt) | 72 s |
+| `ring`, a sample | 2.5 ps | 16.8 s to 22.1 s (tt, samples 1 to 4) | 19.4 s to 21.6 s | 20 s |
+| `start`, a corner | 2.5 ps | 104.0 s (tt), 109.4 s (ss), 112.0 s (ff) | not run | 138 s |
+| `stress`, a corner | 1.5 ps | 39.8 s (tt), 36.9 s (ss), 48.0 s (ff) | not run | 48 s |
+
+The core ran the older deck's samples 1.6 to 1.7 times slower than in the table above, so the machine, not the deck, set most of the change; against the older deck in the same hour the corners took 13% to 28% longer and the samples about the same. Two samples and the ff `stress` run reach or pass their targets on this slower core. The whole `.ci/run` of commit 755d0c8 took 1324 s on two cores, against 1323 s for commit a229da7 and 1281 s for the commit between them.
+
 **The whole run.** `.ci/run` of commit 01f9bf2 on a clean clone beside a copy of `shared/`, with an empty HOME, under `taskset -c 0,1` on 2026-12-20 with no other simulation on the machine, ended SIGNOFF OPEN with exit 0 in 1174 s (19.6 minutes). `.ci/run` prints the time at the end of each stage, and signoff's `report.json` the time of each check:
 
 | Stage | Wall time on 2 cores |
@@ -461,7 +472,7 @@ Every run stays under the plan's per-run limits with the extracted ring's factor
 
 - The 247.5° mode that ran beside the forward one at ff is damped by the common-source capacitor (*The second mode at ff*), whose size comes from ring runs: valphi's model of that mode does not agree with the ring and does not carry the capacitor (`valphi:slow_mode_model`). After 6 ns the ff step still moves by up to 0.14°, of the 0.2° allowed, the most of any corner.
 - valphi predicts the swing 7% to 11% low at tt and ss (`accuracy_swing` misses at ss on the schematic).
-- The kick buffers see 1.41 V to 1.42 V from the tank's swing, and valphi's stress model leaves them out.
+- The kick buffers see up to 1.29 V from the tank's swing through the kick caps (1.41 V to 1.42 V with the buffers of two inverters), and valphi's stress model leaves them out.
 - After a band step the plates take up to 112 ns to settle within 1 mV (*The second mode at ff*), so a band calibration must wait that long.
 - The kick's timing is measured on the netlist as drawn. The ring has no layout yet, and the wiring of `kick4b` adds to CKD, so the delay will grow after extraction unless CKD is sized with the extracted wiring.
 - `signoff sim ... --schematic` and the rows on the schematic run the stage as drawn, with no wiring, so they run 1 GHz above the sized frequency. The stop run above, with the extracted stage put in by hand, ran at 19.57 GHz. `valphi predict` without `--parasitics` is the prediction for the ring as drawn. The extracted ring needs `--parasitics`: without it, valphi was 11.8% above that stop run's frequency.

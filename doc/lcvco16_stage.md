@@ -129,16 +129,16 @@ At the ring's swing the gate holds about 15% less than at rest, so the loss that
 
 ## Sign-off state
 
-From `signoff run signoff/lcvco16.toml` on this machine with the sized point:
+From the `signoff run signoff/lcvco16.toml` inside `.ci/run` of commit 755d0c8 on a clean clone (2026-12-20), with the sized point:
 
 | Item | Result |
 |---|---|
-| DRC (kit's KLayout deck) | no violation, 8 s |
-| LVS (kit's KLayout deck, because of the inductor) | 30 devices and 17 ports match, 5 s |
-| pex (our extraction, `doc/extraction.md`) | pass, 289.3 fF of wiring in our netlist |
-| area | 47999 µm² |
+| DRC (kit's KLayout deck) | no violation, 70 s on two cores |
+| LVS (kit's KLayout deck, because of the inductor) | 31 devices and 17 ports match, 66 s |
+| pex (our extraction, `doc/extraction.md`) | pass, 281.4 fF of wiring in our netlist |
+| area | 53122 µm² (47999 µm² before the common-source MIM) |
 | guard-ring rule | pass, and the `no_guard_ring` fault is caught |
-| faults | both caught, 104 s |
+| faults | both caught, 176 s |
 
 Each pair device is one multi-finger device on each side of its row, and the halves of a bank switch are merged into one device each.
 
