@@ -334,7 +334,7 @@ A bit that turns off is slowest. Its plates start from 0 V, are pulled down to �
 
 The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns against −0.33 /ns and −0.64 /ns) but lies about 0.9 /ns more damped than the ring. It predicts the growth at ff as a decay, so the comparison that the plan asks for in *Slow dynamics of the ring* (within a factor of 1.5 in the issue that built it) fails. The comparison of the model with its own ingredients in the time domain holds within 4% (`doc/ring_model.md`). The attempts so far, the two runs added since (vtune 0.2 V and half the lag, which widen the gap to 1.29 /ns) and what is left are in `doc/ring_model.md`, *Slow modes*.
 
-**A trial point with the second mode damped.** A sizing rule tried on 2026-12-20 and not landed (`doc/ring_model.md`, *Slow modes*) had `valphi size` write a point with the lag at 2 × 0.51 µm (101 Ω at tt, 21.3° at the ff tank's resonance on the schematic's stage model against 10.8° as sized) and the tails 42% up (0.458 mA and 1.832 mA, 22.4 mA of core current by valphi), on the wiring of the stage as then drawn. It is kept as `doc/studies/trial_lag_point.toml`. Its schematic ring, netlisted from it in a copy of the checkout, ran `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0` and, at ff, `slow_mode.py ring` from that run:
+**A trial point with the second mode damped.** A sizing rule tried on 2026-12-20 and not landed (`doc/ring_model.md`, *Slow modes*) had `valphi size` write a point with the lag at 2 × 0.51 µm (101 Ω at tt, 21.3° at the ff tank's resonance on the schematic's stage model against 10.8° as sized) and the tails 42% up (0.458 mA and 1.832 mA, 22.4 mA of core current by valphi), on the wiring of the stage as then drawn. Against the design point of that day it had the cross pair at two halves of 3 µm in 3 fingers and the coupling pair at two halves of 11 µm in 11 fingers, tails of 46 µm and 184 µm, enable switches of 30 µm and 118 µm, the bank at 2.54 µm units with 18 µm of switch a unit and plates at 1.17 V and 9.5 µm of `rhigh`, a 2 mA line and band codes 2, 1 and 3. The code that wrote it did not land, so the point is not kept as a file; it is recorded here only. Its schematic ring, netlisted from it in a copy of the checkout, ran `signoff sim signoff/lcvco16.toml ring --schematic --corner C --samples 0` and, at ff, `slow_mode.py ring` from that run:
 
 | Run of the trial point | `step_err_deg` (ring bench) | Second mode | step error at 6 ns, 20 ns (40 ns) | `swing_min_vpk`, `idd_ma` |
 |---|---|---|---|---|
@@ -345,7 +345,7 @@ The model moves with the lag as the ring does (−0.33 /ns and −0.61 /ns again
 | ff, vtune 0.2 V, 20 ns | | 0.70 mV at 4 ns, below 0.05 mV by 6 ns | 0.143°, 0.157° | |
 | ff, vtune 1.0 V, 20 ns | | 0.59 mV at 4 ns, below 0.02 mV by 6 ns | 0.105°, 0.121° | |
 
-Every corner settles, and at ff the step moves by at most 0.02° between 6 ns and 40 ns. The cost is 40% more current than the sized point, and valphi predicts the trial ring's swing 18% to 20% low (`pred_err_swing_pct` 19.9, 18.5 and 18.4), so `accuracy_swing` misses at every corner there: most of valphi's missing swing grows with the lag and the coupling pair, as the coupling gate's loss behind its lag does (`doc/lcvco16_stage.md`, *The coupling gate at the swing*). With the gate at the swing (`doc/studies/gate_capacitance.py build/studies/gate_trial doc/studies/trial_lag_point.toml`), valphi's swing for the trial point was 0.833 V, 0.730 V and 0.954 V, 11.5%, 11.3% and 8.5% low, against 0.754 V, 0.671 V and 0.851 V with the gate at rest.
+Every corner settles, and at ff the step moves by at most 0.02° between 6 ns and 40 ns. The cost is 40% more current than the sized point, and valphi predicts the trial ring's swing 18% to 20% low (`pred_err_swing_pct` 19.9, 18.5 and 18.4), so `accuracy_swing` misses at every corner there: most of valphi's missing swing grows with the lag and the coupling pair, as the coupling gate's loss behind its lag does (`doc/lcvco16_stage.md`, *The coupling gate at the swing*). With the gate at the swing (`doc/studies/gate_capacitance.py build/studies/gate_trial POINT`, with the trial point written to a file), valphi's swing for the trial point was 0.833 V, 0.730 V and 0.954 V, 11.5%, 11.3% and 8.5% low, against 0.754 V, 0.671 V and 0.851 V with the gate at rest.
 
 **The common-source capacitor.** A capacitor from the coupling pair's common source (`sc`) to `vss` damps the mode with the swing unchanged. `slow_mode.py ring build/studies/runs/ff build/studies/cs/NAME 12 --stage-line "Ccsc sc 0 400f"` and so on, on 2026-12-20, from the ff run of the design point as it then was (no such capacitor; band code 2, vtune 0.6 V unless named):
 
