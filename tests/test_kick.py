@@ -56,6 +56,11 @@ OMEGA = 2 * math.pi * 19.2e9
 def kick_run(folder, corner):
     """The deck at one corner, with the 50% points of both kicks and the 10% and 90% points of each."""
     kick_deck(folder, corner)
+    return kick_run_deck(folder)
+
+
+def kick_run_deck(folder):
+    """kick_run on the kick.sp that folder already holds."""
     deck = (folder / "kick.sp").read_text()
     measures = "\n".join(f"meas tran {node}_{name} when v(x1.{node})={level} rise=1"
                          for node in ("kick0", "kick4") for name, level in LEVELS.items())

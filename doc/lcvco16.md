@@ -100,20 +100,21 @@ Kick delay and edges, the whole ring with `en` rising from 0 to 1.2 V in 10 ps a
 
 The shortest and longest delays lie 1.20 and 1.21 times inside the window's edges. The tests hold each drawn delay inside the window and within 35% of valphi's figure, their geometric mean within 5% of the window's, each edge below 1/ω at 19.2 GHz, and the model's edge at tt within 0% to 30% of ngspice's.
 
-**The kick's edge.** RV4-2 asks for a kick edge faster than 1/ω. The buffers of two inverters that the ring had before (`[logic]` widths, 1.79 µm delay MIM) gave time constants of 10.5 ps and 12.2 ps at tt, 13.8 ps and 15.6 ps at ss and 8.1 ps and 9.3 ps at ff (`doc/studies/kick_edge.py build/studies/kick_edge`, 2026-12-20), and making their second inverter wider did not help in valphi's model: the second inverter switched on the slow ramp of the first node, which carries the delay MIM. Two more inverters sharpen that ramp. With the kick cap alone as load, the drawn ring (the deck of `tests/test_kick.py` with the second to fourth inverters set by hand in the netlist, 2026-12-20) gave:
+**The kick's edge.** RV4-2 asks for a kick edge faster than 1/ω. The buffers of two inverters that the ring had before (`[logic]` widths, 1.79 µm delay MIM) gave time constants of 10.5 ps and 12.2 ps at tt, 13.8 ps and 15.6 ps at ss and 8.1 ps and 9.3 ps at ff (`doc/studies/kick_edge.py build/studies/kick_edge`, 2026-12-20), and making their second inverter wider did not help in valphi's model: the second inverter switched on the slow ramp of the first node, which carries the delay MIM. Two more inverters sharpen that ramp. With the kick cap alone as load, the drawn ring (the deck of `tests/test_kick.py` on copies of the netlist with the second to fourth inverters set to each chain, `doc/studies/kick_chains.py build/studies/kick_chains`, 2026-12-20, with the delay MIM of the design point) gave, `kick0` and `kick4` alike within 0.1 ps:
 
 | Second to fourth inverter, in logic inverters | one pole at tt | at ss | valphi's model at tt, ss (no wiring) |
 |---|---|---|---|
-| 2, 4, 8 | 8.2 ps | 10.0 ps | 6.6 ps, 8.2 ps |
+| 2, 4, 8 | 8.2 ps | 10.1 ps | 6.6 ps, 8.2 ps |
 | 1, 2, 3 | 8.6 ps | 10.7 ps | 6.9 ps, 8.5 ps |
 | 2, 3, 4 | 7.4 ps | 9.1 ps | 6.3 ps, 7.6 ps |
-| 2, 4, 4 | 6.9 ps | 8.5 ps | 6.0 ps, 7.3 ps |
+| 2, 4, 4 | 6.9 ps | 8.6 ps | 6.0 ps, 7.3 ps |
 | 2, 4, 3 | 7.0 ps | 8.7 ps | 5.9 ps, 7.4 ps |
-| 3, 6, 4 | 6.2 ps | 7.8 ps | 5.6 ps, 6.8 ps |
+| 3, 6, 4 | 6.3 ps | 7.8 ps | 5.6 ps, 6.8 ps |
 | 3, 6, 6 | 6.5 ps | 8.0 ps | 5.6 ps, 6.9 ps |
 | 4, 8, 6 | 6.1 ps | 7.5 ps | 5.4 ps, 6.6 ps |
+| 6, 12, 10 (drawn) | 6.1 ps | 7.4 ps | 5.3 ps, 6.5 ps |
 
-A last inverter wider than the one before it mostly loads itself: the kick cap is a few femtofarads. ngspice's edge lies 12% to 26% above the model's, 19% on the mean, and the model ranks the chains as ngspice does. `valphi size` takes the first chain of its list (by total width) whose model edge at ss, times 1.19, is below 1/ω at 19.2 GHz, with 3 fF of kick wiring that the schematic does not have: 6, 12 and 10, whose drawn edges are in the table above.
+A last inverter wider than the one before it mostly loads itself: the kick cap is a few femtofarads. Over the first eight chains, which were first run from edited copies of the netlist and then by the script, with the same results within 0.1 ps, ngspice's edge lies 12% to 26% above the model's, 19% on the mean, and the model ranks the chains as ngspice does. `valphi size` takes the first chain of its list (by total width) whose model edge at ss, times 1.19, is below 1/ω at 19.2 GHz, with 3 fF of kick wiring that the schematic does not have: 6, 12 and 10, whose drawn edges are in the table above.
 
 With the stronger buffers the kicked stages also lost most of the step error that the schematic ring had kept at tt and ss: the ring bench gave 0.049° at tt and 0.067° at ss, against 0.275° and 0.336° with the buffers of two inverters, both with the common-source capacitor at 427 fF (`signoff sim ... ring --schematic`, 2026-12-20). A kick cap on a weak driver is a load on stages 0 and 4 that the other stages, whose kick caps sit on still lines, do not have.
 

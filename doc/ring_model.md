@@ -122,11 +122,11 @@ The gap between model and ring runs from 0.58 /ns to 1.29 /ns with the gate at r
 
 The gate at the swing lowers each coupling gate's loss behind its lag resistor, so it raises valphi's swing. In `valphi predict` at each corner's band code and mid tuning (the same study), the swing went from 0.865 V to 0.934 V at tt, 0.715 V to 0.756 V at ss and 1.004 V to 1.097 V at ff, against the schematic ring's 0.933 V, 0.804 V and 1.027 V, and the frequency went up by 0.7% to 1.0%, away from the ring.
 
-The bias current also moves the ring (+0.091 /ns and +0.044 /ns at 0.9 and 1.1 times, against +0.078 /ns as sized); the model with the gate at rest, run by hand on 2026-12-20 with the pairs as drawn, put it at −0.850 /ns and −0.820 /ns (−0.832 /ns as sized), moving the other way. No study script holds that run.
+The bias current also moves the ring (+0.091 /ns and +0.044 /ns at 0.9 and 1.1 times, against +0.078 /ns as sized); the model with the gate at rest, run outside any study script on 2026-12-20 with the pairs as drawn, put it at −0.850 /ns and −0.820 /ns (−0.832 /ns as sized), moving the other way. No study script holds that run.
 
 **A rule from the model with a fixed gap.** With the second attempt's model and its largest gap then known (0.91 /ns over five runs), a rule was tried in `valphi size`: the model's slowest mode at both end codes and three tuning voltages of every corner at −1.23 /ns or faster (the ring's need of −0.32 /ns, `size.slow_rate_needed`, less the gap), with the lag at one of five multiples of the discrimination's least and the tails raised until it held. It sized a trial point with the lag at 101 Ω and the tails 42% up (22.4 mA of core current), which settled on the schematic ring at every corner and condition tried (`doc/lcvco16.md`, *A trial point with the second mode damped*). The rule did not land: the two runs added since (vtune 0.2 V and half the lag) widened the gap to 1.29 /ns; the rule leaned on the tails, whose effect on the mode the ring was never run against with the pairs grown with them; and once the stage was laid out again from the trial point, the passes of the sizing ran the pairs, the tank and the lag round a loop and ended without a point.
 
-`valphi size` prints the model's slowest mode at every corner, both end codes and three tuning voltages (in a scan of every code at the three corners and three tuning voltages on 2026-12-20, by hand and with no study script, the model's rate moved monotonically from one end code to the other), the ring's need, and the lag's angle at ff against 18.2°, the angle of the schematic run with the lag twice as long. Neither sizes anything.
+`valphi size` prints the model's slowest mode at every corner, both end codes and three tuning voltages (in a scan of every code at the three corners and three tuning voltages on 2026-12-20, with no study script, the model's rate moved monotonically from one end code to the other), the ring's need, and the lag's angle at ff against 18.2°, the angle of the schematic run with the lag twice as long. Neither sizes anything.
 
 **What damps the mode instead.** A capacitor on the coupling pair's common source put the ring's second mode down with the swing unchanged (`doc/lcvco16.md`, *The common-source capacitor*), and the stage now carries one, sized from those runs. In the linear ring the common source is a common-mode node, so the model's slowest mode does not move with it; the third attempt's source node moved the model the right way but overstated it. With the capacitor, the ring's second mode decays at every corner, code and tuning voltage run, at 0.43 /ns to 0.63 /ns where a rate was read (`doc/lcvco16.md`, *The sized point with it*). The model's disagreement with the ring stays open as `valphi:slow_mode_model` in `signoff/pending`.
 
