@@ -72,9 +72,10 @@ def corners(path="signoff/lcvco16.limits.toml"):
     return {corner.name: corner for corner in found}
 
 
-# DEVICE CURRENT
-# Drain current per width against VGS, VDS and VSB, from the table sheets of one length. A line at
-# VDS = 0 with no current is added below the grid, so that a device pushed into deep triode stays sane.
+# DEVICE CURRENT AND GATE CAPACITANCE
+# Drain current (or a capacitance) per width against VGS, VDS and VSB, from the table sheets of one length. A line at
+# VDS = 0 is added below the grid: with no current, so that a device pushed into deep triode stays sane, and for a
+# capacitance with the first line's values.
 
 class Surface:
     """quantity per width over (VSB, VDS, VGS) at one length; the drain current unless a capacitance is named, which
