@@ -185,3 +185,21 @@ The fourth review read the plan against the measured run time of the schematic r
      - The slow-mode rule had no feasible point. Inside a fixed 2% plate share of the tank loss at ff, ten times shorter plate resistors cost about ten times that share, and ten times longer ones still moved a step by 0.21° between 6 ns and 20 ns.
      - valphi trades the plates' share of the tank loss against tail current, and may choose another plate bias where its model shows that this damps the slow modes at less cost. The 0.2° settling rule stands.
      - Covered on the schematic: the plates' DC levels take no part (plates held by ideal holders grew as fast) and the plates' loss only weakens the mode (ten times the off plates' loss leaves 9 mV of it, ten times shorter or longer resistors 12 mV to 14 mV after 20 ns to 40 ns), so no plate share was traded against current and the plate rule stays at 2%. The levers found are the lag, the varactors' capacitance against swing and the coupling pair's common source. The lag at twice its length damps the mode but costs 10% to 17% of the swing, which valphi's sizing cannot buy back at ss, and a trial point with more lag and 42% more tail current settled but is not taken (``doc/lcvco16.md``, *A trial point with the second mode damped*). An 855 fF cmim on the coupling pair's common source, sized by ``valphi size`` from ring runs, damps it at no cost in current and with the swing unchanged: the mode decays at 0.43 /ns to 0.63 /ns and no step moves by more than 0.14° after 6 ns at any corner, code and tuning voltage run (``doc/lcvco16.md``, *The common-source capacitor* and *The sized point with it*, 2026-12-20). valphi's slow-mode model does not carry that capacitor and lies 0.58 /ns to 1.29 /ns more damped than the ring over seven runs after four recorded attempts (``doc/ring_model.md``, *Slow modes*; ``valphi:slow_mode_model``).
+
+Cases found during the work
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - W-1
+     - minor
+     - The documents gave each corner's band code as holding 19.2 GHz. On the ring with the extracted stage none does.
+     - Documents corrected.
+     - Run extracted, codes 0 to 2 at both tuning ends (``doc/lcvco16.md``, *Figures*).

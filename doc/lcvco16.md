@@ -120,6 +120,22 @@ With the stronger buffers the kicked stages also lost most of the step error tha
 
 A stop of the ring with the extracted stage put in by hand, at tt with the design point before the replica switch and before the tails were resized for the mirror, had `en` high from 0.1 ns to 2.1 ns and 5 ns in all. The tanks decayed with a time constant of 180 ps and reached 0.2 mV 1.54 ns after `en` fell. `nbias` dropped to 0.389 V as `en` fell and was back within 1% of 0.455 V 1.5 ns later. The same run started forward at 19.57 GHz, against 21.48 GHz for the ring as drawn, which carries none of the 25 fF a side of tank-node wiring.
 
+**Band codes on the ring with the extracted stage.** The `ring` deck that `signoff sim signoff/lcvco16.toml ring --schematic --corner ss` wrote on 2026-12-21 at commit 26a27a7 was run extracted, with the corner's model sections, temperature, `rsh_tm2` and `rho_sub` set for each condition, the band bits and `vtune` from ideal sources, and 4.5 ns from rest at a 1 ps maximum step. The frequency is read from the rising zero crossings of `ph0` − `ph8` over the last 1.2 ns, and those of `ph5` alone agree within 0.03%. The decks were written by a script outside the repository, which is not kept. Each code's span from `vtune_lo` to `vtune_hi` (0.2 V and 1.0 V):
+
+| Condition | Code 0 (GHz) | Code 1 (GHz) | Code 2 (GHz) | Corner's code |
+|---|---|---|---|---|
+| tt, 0 °C | 18.060 to 19.557 | 17.755 to 19.181 | 17.442 to 18.797 | 1 |
+| tt, 27 °C | 18.050 to 19.552 | 17.748 to 19.178 | 17.438 to 18.797 | 1 |
+| tt, 85 °C | 18.023 to 19.523 | 17.726 to 19.157 | 17.421 to 18.783 | 1 |
+| ss, 0 °C | 18.069 to 19.517 | 17.718 to 19.086 | 17.362 to 18.651 | 1 |
+| ss, 85 °C | 18.006 to 19.478 | 17.664 to 19.058 | 17.319 to 18.633 | 1 |
+| ff, 0 °C | 17.979 to 19.556 | 17.718 to 19.237 | 17.450 to 18.907 | 2 |
+| ff, 85 °C | 17.971 to 19.512 | 17.717 to 19.203 | 17.455 to 18.882 | 2 |
+
+19.2 GHz lies above the span of the corner's own code at every condition. The top of that span lies 0.10% to 0.22% below 19.2 GHz at tt, 0.59% and 0.74% below at ss and 1.52% and 1.66% below at ff. Code 0 holds it at every condition, 1.45% (ss, 85 °C) to 1.86% (tt, 0 °C) inside its span by the measure of `valphi size` (the smaller of 19.2 GHz over the low end and the high end over 19.2 GHz, less one), against the 3% that the sizing aims at. Code 1 holds it at ff only, by 0.19% at 0 °C and 0.01% at 85 °C. At a 0.5 ps step the top of each corner's code and of code 1 at ff rose by 0.06% to 0.08%, and at 0.25 ps by 0.02% more at tt, 0 °C and ff, 85 °C (code 1). The top of code 1 at tt, 0 °C then lies 0.02% below 19.2 GHz and at ff, 85 °C 0.11% above it, so no verdict above changes with the step.
+
+Runs made the same way at each corner's code and `vtune` = 0.6 V gave 18.670, 18.559 and 18.358 GHz at tt (27 °C), ss (85 °C) and ff (0 °C), where `valphi predict --corner C --band B --vtune 0.6 --parasitics design/parasitics.toml` gives 19.318, 19.098 and 19.166 GHz. valphi lies 2.9% to 4.4% high, inside the 10% of `accuracy_f`, but enough that no corner's code reaches 19.2 GHz.
+
 ## Benches
 
 Three benches run the whole ring, each from its own testbench, and each is a `[[bench]]` of `signoff/lcvco16.toml`. `make benches` netlists the testbenches to `build/benches/`, and each bench's post script turns what its deck writes into figures of the specification.
@@ -185,7 +201,7 @@ Each post script fails the run, with a one-line reason and no figures, for a mis
 
 ## Results on the schematic
 
-Runs: the `signoff run signoff/lcvco16.toml` inside `.ci/run` of commit 755d0c8 on a clean clone with an empty HOME on two cores, on 2026-12-20 (`build/signoff/lcvco16/spec/ring`, `start` and `stress`). Until the ring is laid out, `signoff run` runs the schematic, as `signoff sim signoff/lcvco16.toml BENCH --schematic --corner C` does. ngspice runs the netlist as drawn, whose stages carry no wiring, so the ring runs about 1 GHz above the 19.2 GHz that the sizing aims at with the extracted stage's wiring.
+Runs: the `signoff run signoff/lcvco16.toml` inside `.ci/run` of commit 755d0c8 on a clean clone with an empty HOME on two cores, on 2026-12-20 (`build/signoff/lcvco16/spec/ring`, `start` and `stress`). Until the ring is laid out, `signoff run` runs the schematic, as `signoff sim signoff/lcvco16.toml BENCH --schematic --corner C` does. ngspice runs the netlist as drawn, whose stages carry no wiring, so the ring runs 0.6 GHz to 1.1 GHz above 19.2 GHz (`f_ghz`). With the extracted stage it runs lower, and no corner's code reaches 19.2 GHz (*Figures*).
 
 | Figure | Bench | tt | ss | ff | Row |
 |---|---|---|---|---|---|
