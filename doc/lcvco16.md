@@ -132,7 +132,7 @@ A stop of the ring with the extracted stage put in by hand, at tt with the desig
 | ff, 0 °C | 17.979 to 19.556 | 17.718 to 19.237 | 17.450 to 18.907 | 2 |
 | ff, 85 °C | 17.971 to 19.512 | 17.717 to 19.203 | 17.455 to 18.882 | 2 |
 
-19.2 GHz lies above the span of the corner's own code at every condition. The top of that span lies 0.10% to 0.22% below 19.2 GHz at tt, 0.59% and 0.74% below at ss and 1.52% and 1.66% below at ff. Code 0 holds it at every condition, 1.45% (ss, 85 °C) to 1.86% (tt, 0 °C) inside its span by the measure of `valphi size` (the smaller of 19.2 GHz over the low end and the high end over 19.2 GHz, less one), against the 3% that the sizing aims at. Code 1 holds it at ff only, by 0.19% at 0 °C and 0.01% at 85 °C. At a 0.5 ps step the top of each corner's code and of code 1 at ff rose by 0.06% to 0.08%, and at 0.25 ps by 0.02% more at tt, 0 °C and ff, 85 °C (code 1). The top of code 1 at tt, 0 °C then lies 0.02% below 19.2 GHz and at ff, 85 °C 0.11% above it, so no verdict above changes with the step.
+19.2 GHz lies above the span of the corner's own code at every condition. The top of that span lies 0.10% to 0.22% below 19.2 GHz at tt, 0.59% and 0.74% below at ss and 1.52% and 1.66% below at ff. Code 0 holds it at every condition, 1.45% (ss, 85 °C) to 1.86% (tt, 0 °C) inside its span by the measure of `valphi size` (the smaller of 19.2 GHz over the low end and the high end over 19.2 GHz, less one), against the 3% that the sizing aims at. Code 1 holds it at ff only, by 0.19% at 0 °C and 0.01% at 85 °C. At a 0.5 ps step the top of each corner's code and of code 1 at ff rose by 0.06% to 0.08%. Two of them were also run at 0.25 ps and rose by 0.02% more: the top of code 1 then lies 0.02% below 19.2 GHz at tt and 0 °C, and 0.11% above it at ff and 85 °C. No verdict above changes with the step.
 
 Runs made the same way at each corner's code and `vtune` = 0.6 V gave 18.670, 18.559 and 18.358 GHz at tt (27 °C), ss (85 °C) and ff (0 °C), where `valphi predict --corner C --band B --vtune 0.6 --parasitics design/parasitics.toml` gives 19.318, 19.098 and 19.166 GHz. valphi lies 2.9% to 4.4% high, inside the 10% of `accuracy_f`, but enough that no corner's code reaches 19.2 GHz.
 
