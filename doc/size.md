@@ -8,7 +8,7 @@ Every figure below was printed by `valphi size` on this machine with the wiring 
 
 1. Pairs. Both pairs run at L = 0.13 µm in 1 µm fingers, at the g_m/I_D where f_T at ss (85 °C) is 2.5 times 19.2 GHz. That is 5.06 S/A and 81 µA/µm. A pair at f_T/2.5 still switches quasi-statically, which the describing functions of the ring model assume.
 2. Tank. The coil is the one of largest parallel resistance at ss (two turns, w of 6, 8 or 10 µm, s = 2.1 µm, outer diameter at most 120 µm, never below the PCell's least d) whose tank leaves room for a tuning plan. The plan works in side capacitance at every corner at 0 °C, 85 °C and its own temperature. At each condition a code of the bank must span the ring's 19.2 GHz times and over 1.03 with its varactor from `vtune_lo` to `vtune_hi`, and it must still do so with 5 fF more or less of wiring than the extraction gave. The bank unit's switch is as wide as a unit Q of 30 at ss asks, and the varactor is the smallest that lets the plan close with the typical corner's code two codes from either end.
-3. Band codes. Each corner's code is the one whose ring, not bare tank, runs nearest 19.2 GHz at mid tuning. The ring runs 2.1% to 2.6% below the tank's resonance, because the coupling devices' C_gd sees an antiphase gate. These codes are valphi's. On the ring with the extracted stage, 19.2 GHz lies above the span of each corner's code at every temperature from 0 °C to 85 °C, so none of them reaches it. Code 0 reaches it at every corner, and code 1 at ff only (`doc/lcvco16.md`, *Figures*).
+3. Band codes. Each corner's code is the one whose ring, not bare tank, runs nearest 19.2 GHz at mid tuning. The ring runs 2.1% to 2.6% below the tank's resonance, because the coupling devices' C_gd sees an antiphase gate. These codes are valphi's. On the ring with the extracted stage, 19.2 GHz lies above the span of each corner's code at every temperature from 0 °C to 85 °C. Code 0 reaches it at every corner, and code 1 at ff only (`doc/lcvco16.md`, *Figures*).
 4. Lag. The lag resistor is the least that holds the discrimination at 1.12 or more at every corner. The start kick sets the start direction, and every ohm of lag costs sin²θ/R of tank loss.
 5. Currents. For each ratio I_x/I_c the coupling tail is the least that swings the ss operating point to 0.72 V (0.6 V and 20% margin). It then grows until the phases lock within 0.9 ns at every corner. The ratio of least total current is kept.
 6. Plates. The off bank switches' plates sit at the highest level that keeps the off switch's gate oxide within 1.65 V at the ff stress point. The plate resistors (`rhigh`, 0.5 µm wide) are as long as keeps their loss, with every bit off, within 2% of the tank's loss at ff, where `rhigh` is lowest. The passes from step 2 repeat until the coil, the bank, the varactor and the tails stop moving.
@@ -55,7 +55,7 @@ Every figure below was printed by `valphi size` on this machine with the wiring 
 | largest device stress at ff (stretch) | ≤ 1.65 V | 1.60 V | 0.05 V |
 | wrong-mode share from noise alone (reported) | < 1e-6 | 2.6e-2 | unmet without the kick |
 
-The reach of 19.2 GHz inside a code's span is valphi's figure, from its tank model with the best code at each condition. On the ring with the extracted stage the best code is code 0 at every condition, and it holds 19.2 GHz by less than the 3% that the sizing aims at (`doc/lcvco16.md`, *Figures*).
+The reach of 19.2 GHz inside a code's span is valphi's figure, from its tank model with the best code at each condition. On the ring with the extracted stage that code is code 0, and it holds 19.2 GHz by less than 3% (step 3).
 
 The swing sits on its floor, as step 5 sizes it, so the 20% above the 0.6 V limit is the only margin the swing has.
 
@@ -66,7 +66,7 @@ For the committed point (`make size`, 2026-12-20, 4 passes in 19.2 s): common-so
 - The second mode at ff: its damping by the common-source capacitor is sized from ring runs, because valphi's slow-mode model does not agree with the ring (`valphi:slow_mode_model`).
 
 - The stage bench on the extracted stage gives 11% less R_diff than valphi's tank (1091 Ω against 1220 Ω at tt, band 3, with the next stage's gate left out as the bench has none). If the ring shows the same, the ss swing falls to about 0.64 V, which still meets the 0.6 V limit but spends the margin. The ring bench will measure it.
-- The series R and L of the tank leads and stage links are not extracted (`extract:lead_rl`). They lower the frequency by about 2%, and no code is left to take that back. On the ring with the extracted stage, code 0, the code of highest frequency, is already the only code that reaches 19.2 GHz at tt and ss, and it holds 19.2 GHz by only 1.45% at ss and 85 °C (`doc/lcvco16.md`, *Figures*).
+- The series R and L of the tank leads and stage links are not extracted (`extract:lead_rl`). They lower the frequency by about 2%, and no code is left to take that back. Code 0, the code of highest frequency, is already the only code that reaches 19.2 GHz at tt and ss on the ring with the extracted stage, and at ss and 85 °C it holds 19.2 GHz by less than that shift (step 3).
 - The kit's PSP model gives the varactor a Q above 1000 at 19.2 GHz, so neither valphi nor the simulations see the well resistance of a real varactor.
 - The pair devices are drawn as one multi-finger device a side, not common-centroid, so their mismatch is not helped by the layout. valphi does not predict the step spread from mismatch yet (DR-12).
 - `make size` took 9.6 s with the tables cached when first measured, and 19.4 s to 20.9 s on 2026-12-20 with the slow-mode line (which adds about 1.5 s for 18 conditions) on this machine; the 10 s it must stay within is the task of the sizing's speed issue.
