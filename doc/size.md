@@ -55,7 +55,7 @@ Every figure below was printed by `valphi size` on this machine with the wiring 
 | largest device stress at ff (stretch) | ≤ 1.65 V | 1.60 V | 0.05 V |
 | wrong-mode share from noise alone (reported) | < 1e-6 | 2.6e-2 | unmet without the kick |
 
-The reach of 19.2 GHz inside a code's span is valphi's figure, from its tank model with the best code at each condition. On the ring with the extracted stage that code is code 0, and it holds 19.2 GHz by less than 3% (step 3).
+The reach of 19.2 GHz inside a code's span is valphi's figure, from its tank model with the best code at each condition. On the ring with the extracted stage that code is code 0, and it holds 19.2 GHz by less than 3% (`doc/lcvco16.md`, *Figures*).
 
 The swing sits on its floor, as step 5 sizes it, so the 20% above the 0.6 V limit is the only margin the swing has.
 
@@ -66,7 +66,7 @@ For the committed point (`make size`, 2026-12-20, 4 passes in 19.2 s): common-so
 - The second mode at ff: its damping by the common-source capacitor is sized from ring runs, because valphi's slow-mode model does not agree with the ring (`valphi:slow_mode_model`).
 
 - The stage bench on the extracted stage gives 11% less R_diff than valphi's tank (1091 Ω against 1220 Ω at tt, band 3, with the next stage's gate left out as the bench has none). If the ring shows the same, the ss swing falls to about 0.64 V, which still meets the 0.6 V limit but spends the margin. The ring bench will measure it.
-- The series R and L of the tank leads and stage links are not extracted (`extract:lead_rl`). They lower the frequency by about 2%, and no code is left to take that back. Code 0, the code of highest frequency, is already the only code that reaches 19.2 GHz at tt and ss on the ring with the extracted stage, and at ss and 85 °C it holds 19.2 GHz by less than that shift (step 3).
+- The series R and L of the tank leads and stage links are not extracted (`extract:lead_rl`). They lower the frequency by about 2%, and no code is left to take that back. Code 0, the code of highest frequency, is already the only code that reaches 19.2 GHz at tt and ss on the ring with the extracted stage, and at ss and 85 °C it holds 19.2 GHz by less than that shift (`doc/lcvco16.md`, *Figures*).
 - The kit's PSP model gives the varactor a Q above 1000 at 19.2 GHz, so neither valphi nor the simulations see the well resistance of a real varactor.
 - The pair devices are drawn as one multi-finger device a side, not common-centroid, so their mismatch is not helped by the layout. valphi does not predict the step spread from mismatch yet (DR-12).
 - `make size` took 9.6 s with the tables cached when first measured, and 19.4 s to 20.9 s on 2026-12-20 with the slow-mode line (which adds about 1.5 s for 18 conditions) on this machine; the 10 s it must stay within is the task of the sizing's speed issue.
