@@ -24,3 +24,12 @@ def design():
 @pytest.fixture(scope="session")
 def ff():
     return corners(ROOT / "signoff/lcvco16.limits.toml")["ff"]
+
+
+# The kit's PCell library writes a file of a fixed name into the temp folder as KLayout starts and deletes it again,
+# so two KLayout runs started by two workers at once can lose each other's file. Each worker gets a temp folder.
+@pytest.fixture(scope="session", autouse=True)
+def worker_temp_folder(tmp_path_factory):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("TMPDIR", str(tmp_path_factory.mktemp("tmp")))
+        yield
